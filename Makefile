@@ -4,11 +4,17 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists probes clean
+all: netlists cosim probes
 
 netlists: $(NETLISTS)
+
+probes: build/probes/revku_hbt.sp
+
+build/probes/revku_hbt.sp: scripts/hbt_probes.py $(TOP_SPICE) $(NETLISTS)
+	python3 scripts/hbt_probes.py revku xdut $@ $(TOP_SPICE) $(NETLISTS)
 
 # xschem comments out its top .subckt; restore it so decks can include the file
 build/xschem/%.spice: xschem/%.sch
@@ -18,3 +24,21 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# ---- Calibration logic revku_cal: RTL test and the d_cosim build ----
+CAL_RTL := rtl/revku_cal.sv
+
+.PHONY: test-rtl cosim
+test-rtl: build/tests/rtl/tb_revku_cal.vvp
+	vvp -N $<
+
+build/tests/rtl/tb_revku_cal.vvp: $(CAL_RTL) tests/rtl/tb_revku_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s tb_revku_cal -o $@ $^
+
+# d_cosim's ivlng mode loads this with ngspice's installed ivlng.so, ivlng.vpi and libvvp.so.
+cosim: build/cosim/revku_cal_cosim.vvp
+
+build/cosim/revku_cal_cosim.vvp: $(CAL_RTL) rtl/revku_cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s revku_cal_cosim -o $@ $^

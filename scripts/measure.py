@@ -1,0 +1,234 @@
+"""Figures of the cal and tune benches, computed from the ngspice raw files that the decks write."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_PERIOD_S = 10e-9
+MIN_PERIODS = 100
+SETTLE_DELAY_S = 20e-9
+FINAL_WINDOW_S = 10e-9
+PUSH_STEP_V = 0.1
+TUNE_START_S = 3e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILES
+
+def read_raw(path):
+    """{vector name in lower case: values} of a binary ngspice raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace")
+    fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):[ \t]*(.*)$", header))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks the variable or point count") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise MeasureError(f"{path}: only real plots are read, not {fields.get('Flags', '').strip()!r}")
+    names = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+\S+", header.split("\nVariables:", 1)[-1])
+    if [int(index) for index, _ in names] != list(range(count)):
+        raise MeasureError(f"{path}: the variable list does not match its count of {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise MeasureError(f"{path}: {len(body)} bytes of data for {count} vectors of {points} points")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: the data holds nan or inf")
+    vectors = {name.lower(): table[:, int(index)].copy() for index, name in names}
+    time = vectors.get("time")
+    if time is None or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: no rising time vector")
+    return vectors
+
+
+def vector(vectors, name):
+    try:
+        return vectors[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the raw file has no vector {name}") from None
+
+
+# WAVEFORMS
+
+def crossings(time, values, level=0.0, rising=True):
+    """Times at which the waveform crosses level in one direction, interpolated linearly."""
+    above = values > level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_edge(time, values, level, rising=True, after=-math.inf):
+    found = [edge for edge in crossings(time, values, level, rising) if edge > after]
+    if not found:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} edge through {level:g} after {after:g} s")
+    return found[0]
+
+
+def frequency(time, values, start, stop, min_periods=MIN_PERIODS):
+    """Mean frequency over whole periods between the first and last rising zero crossing in the window."""
+    edges = [edge for edge in crossings(time, values) if start <= edge <= stop]
+    periods = len(edges) - 1
+    if periods < min_periods:
+        raise MeasureError(f"{periods} periods between {start:g} and {stop:g} s, fewer than {min_periods}")
+    return periods / (edges[-1] - edges[0])
+
+
+def amplitude(time, values, start, stop, min_periods=3):
+    """Peak amplitude: half the mean peak-to-peak swing of the whole periods in the window."""
+    edges = [edge for edge in crossings(time, values) if start <= edge <= stop]
+    if len(edges) - 1 < min_periods:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} periods between {start:g} and {stop:g} s, fewer than {min_periods}")
+    swings = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time >= begin) & (time <= end)
+        swings.append(values[inside].max() - values[inside].min())
+    return float(np.mean(swings)) / 2
+
+
+def largest(time, waveforms, windows):
+    """(name, value) of the waveform with the highest sample in any of the windows (start, stop)."""
+    mask = np.zeros(time.shape, dtype=bool)
+    for start, stop in windows:
+        mask |= (time >= start) & (time <= stop)
+    if not waveforms or not mask.any():
+        raise MeasureError("no waveform or no sample in the windows")
+    best = max(((float(values[mask].max()), name) for name, values in waveforms.items()), key=lambda pair: pair[0])
+    return best[1], best[0]
+
+
+def level_at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+# CAL BENCH
+
+def junctions(vectors):
+    """{device: (vbe, vbc)} of every HBT whose junction voltages were saved."""
+    found = {}
+    for name in vectors:
+        match = re.fullmatch(r"@(q\S+)\[vbe\]", name)
+        if match and f"@{match[1]}[vbc]" in vectors:
+            found[match[1]] = (vectors[name], vectors[f"@{match[1]}[vbc]"])
+    if not found:
+        raise MeasureError("the raw file holds no HBT junction voltages")
+    return found
+
+
+def cal_figures(vectors, vddd):
+    time = vector(vectors, "time")
+    threshold = vddd / 2
+    tank = vector(vectors, "v(xdut.outp)") - vector(vectors, "v(xdut.outn)")
+    clock = vector(vectors, "v(clk)")
+    t_enable = first_edge(time, vector(vectors, "v(en)"), threshold)
+    t_on = first_edge(time, vector(vectors, "v(xdut.on)"), threshold, after=t_enable)
+    t_done = first_edge(time, vector(vectors, "v(done)"), threshold, after=t_on)
+    clock_edges = [edge for edge in crossings(time, clock, threshold) if edge >= t_on - CLOCK_PERIOD_S]
+    if len(clock_edges) < 3:
+        raise MeasureError("too few clock edges after enable")
+    period = (clock_edges[-1] - clock_edges[0]) / (len(clock_edges) - 1)
+    t_end = time[-1]
+    if t_end < t_done + SETTLE_DELAY_S + FINAL_WINDOW_S:
+        raise MeasureError(f"the run ends {t_end:g} s, before the settling and final windows after done at {t_done:g} s")
+
+    bits = [level_at(time, vector(vectors, f"v(code[{bit}])"), t_end) > threshold for bit in range(5)]
+    final_start = t_end - FINAL_WINDOW_S
+    final_amplitude = amplitude(time, tank, final_start, t_end)
+    settle_amplitude = amplitude(time, tank, t_done + SETTLE_DELAY_S - 0.5e-9, t_done + SETTLE_DELAY_S + 0.5e-9)
+
+    devices = junctions(vectors)
+    vce = {name: vbe - vbc for name, (vbe, vbc) in devices.items()}
+    vbc = {name: values for name, (_, values) in devices.items()}
+    idle = (min(2e-9, t_enable / 2), t_enable)
+    calibrated = (t_done, t_end)
+    startup = (t_on, t_on + 2 * period)
+    vce_device, vce_max = largest(time, vce, [idle, calibrated])
+    vbc_device, vbc_max = largest(time, vbc, [idle, calibrated])
+    final = time >= final_start
+    supply = vector(vectors, "v(vcc)") * vector(vectors, "i(vcc)") + vector(vectors, "v(vddd)") * vector(vectors, "i(vddd)")
+    core = sum(values for name, values in vectors.items() if re.fullmatch(r"@q\.xdut\.xcore\.xcolpitts\.xqh[pn]\.qnpn13g2\[ic\]", name))
+    if np.isscalar(core):
+        raise MeasureError("the raw file holds no core collector current")
+
+    idle_mask = (time >= idle[0]) & (time <= t_on)
+    figures = {
+        "f_ghz": frequency(time, tank, final_start, t_end) / 1e9,
+        "code": sum(bit << index for index, bit in enumerate(bits)),
+        "amp_diff_v": final_amplitude,
+        "vce_max_v": vce_max,
+        "vbc_max_v": vbc_max,
+        "vce_startup_v": largest(time, vce, [startup])[1],
+        "vbc_startup_v": largest(time, vbc, [startup])[1],
+        "vce_idle_v": largest(time, vce, [idle])[1],
+        "cycles": round((t_done - t_on) / period),
+        "settle_pct": 100 * (1 - abs(settle_amplitude - final_amplitude) / final_amplitude),
+        "power_mw": -float(np.mean(supply[final])) * 1e3,
+        "core_ma": float(np.mean(core[final])) * 1e3,
+        "idle_amp_v": float(np.abs(tank[idle_mask]).max()),
+    }
+    notes = {"vce_max_device": vce_device, "vbc_max_device": vbc_device}
+    return figures, notes
+
+
+# TUNE BENCH
+
+def tune_figures(runs, step_v):
+    """runs: {label: (time, tank)} with labels b0_hi .. b3_lo (band, vtune at vcc or 0) and push_hi, push_lo."""
+
+    def hertz(label):
+        if label not in runs:
+            raise MeasureError(f"the tune run {label} is missing")
+        time, tank = runs[label]
+        return frequency(time, tank, TUNE_START_S, time[-1])
+
+    found = {label: hertz(label) for label in [f"b{band}_{end}" for band in range(4) for end in ("lo", "hi")] + ["push_hi", "push_lo"]}
+    overlaps = [found[f"b{band + 1}_hi"] - found[f"b{band}_lo"] for band in range(3)]
+    figures = {
+        "f_min_ghz": found["b3_lo"] / 1e9,
+        "f_max_ghz": found["b0_hi"] / 1e9,
+        "overlap_min_mhz": min(overlaps) / 1e6,
+        "pushing_mhz_v": abs(found["push_hi"] - found["push_lo"]) / (2 * step_v) / 1e6,
+    }
+    return figures, {label: value / 1e9 for label, value in found.items()}
+
+
+# COMMAND LINE
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("cal", "tune"):
+        raise MeasureError("usage: measure.py cal|tune, with SIGNOFF_DIR set")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if argv[1] == "cal":
+        figures, notes = cal_figures(read_raw(folder / "cal.raw"), float(os.environ["SIGNOFF_VDDD"]))
+    else:
+        runs = {}
+        for path in sorted(folder.glob("tune_*.raw")):
+            vectors = read_raw(path)
+            runs[path.stem[len("tune_"):]] = (vector(vectors, "time"), vector(vectors, "v(outp)") - vector(vectors, "v(outn)"))
+        figures, notes = tune_figures(runs, PUSH_STEP_V)
+    for name, value in notes.items():
+        print(f"{name}: {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

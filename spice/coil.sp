@@ -1,0 +1,7 @@
+* Lumped differential coil: 0.6 nH, Q = 12 at 13.5 GHz from series loss
+.subckt coil outp outn vcc
+l1 outp tapp 0.3n
+r1 tapp vcc 2.12
+l2 outn tapn 0.3n
+r2 tapn vcc 2.12
+.ends coil

@@ -1,0 +1,3 @@
+.subckt top a gnd
+xmystery a gnd missing_cell
+.ends top

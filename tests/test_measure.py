@@ -1,0 +1,237 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 2e-12
+
+
+def write_raw(path, vectors):
+    """A binary raw file in ngspice's layout."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def sine(frequency, peak, stop, offset=0.0, step=STEP):
+    time = np.arange(0, stop, step)
+    return time, offset + peak * np.sin(2 * np.pi * frequency * time)
+
+
+# WAVEFORMS
+
+def test_frequency_known_sine():
+    time, wave = sine(13.5e9, 0.5, 10e-9)
+    assert measure.frequency(time, wave, 0, 10e-9) == pytest.approx(13.5e9, rel=1e-4)
+
+
+def test_frequency_double_reads_double():
+    time, wave = sine(27e9, 0.5, 10e-9)
+    assert measure.frequency(time, wave, 0, 10e-9) == pytest.approx(27e9, rel=1e-4)
+
+
+def test_frequency_needs_100_periods():
+    time, wave = sine(13.5e9, 0.5, 7e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, wave, 0, 7e-9)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 4, 401)
+    wave = np.where(time < 2, time - 1, 3 - time)
+    assert measure.crossings(time, wave, rising=True) == pytest.approx([1.0])
+    assert measure.crossings(time, wave, rising=False) == pytest.approx([3.0])
+
+
+def test_amplitude_known_sine_with_offset():
+    time, wave = sine(13.5e9, 0.45, 5e-9, offset=0.2)
+    assert measure.amplitude(time, wave - 0.2, 0, 5e-9) == pytest.approx(0.45, rel=5e-3)
+
+
+def test_amplitude_is_peak_not_peak_to_peak():
+    time, wave = sine(13.5e9, 1.0, 5e-9)
+    assert measure.amplitude(time, wave, 0, 5e-9) == pytest.approx(1.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_largest_picks_the_higher_in_either_order(order):
+    time = np.linspace(0, 1, 101)
+    shapes = {"low": 1.2 * np.ones(101), "high": 1.4 * np.ones(101)}
+    name, value = measure.largest(time, {key: shapes[key] for key in order}, [(0, 1)])
+    assert (name, value) == ("high", pytest.approx(1.4))
+
+
+def test_largest_ignores_peaks_outside_the_windows():
+    time = np.linspace(0, 1, 101)
+    spike = np.where(time > 0.9, 3.0, 1.0)
+    flat = 1.5 * np.ones(101)
+    assert measure.largest(time, {"spike": spike, "flat": flat}, [(0, 0.5)]) == ("flat", pytest.approx(1.5))
+    assert measure.largest(time, {"spike": spike, "flat": flat}, [(0, 0.5), (0.95, 1)])[0] == "spike"
+
+
+# RAW FILES
+
+def test_raw_round_trip(tmp_path):
+    time, wave = sine(1e9, 1.0, 2e-9)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(out)": wave})
+    vectors = measure.read_raw(tmp_path / "a.raw")
+    assert np.allclose(vectors["v(out)"], wave)
+
+
+def test_raw_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_raw_truncated_fails(tmp_path):
+    time, wave = sine(1e9, 1.0, 2e-9)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(out)": wave})
+    data = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "a.raw").write_bytes(data[:-12])
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "a.raw")
+
+
+def test_raw_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.read_raw(CASES / "garbled.raw")
+
+
+def test_raw_nan_fails(tmp_path):
+    time, wave = sine(1e9, 1.0, 2e-9)
+    wave[10] = np.nan
+    write_raw(tmp_path / "a.raw", {"time": time, "v(out)": wave})
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "a.raw")
+
+
+def test_raw_written_by_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed to write the raw file"
+    subprocess.run([ngspice, "-b", str(CASES / "sine.sp")], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    vectors = measure.read_raw(tmp_path / "sine.raw")
+    frequency = measure.frequency(vectors["time"], vectors["v(out)"], 0, vectors["time"][-1])
+    assert frequency == pytest.approx(13.5e9, rel=1e-3)
+    assert measure.amplitude(vectors["time"], vectors["v(out)"], 0, vectors["time"][-1]) == pytest.approx(0.5, rel=1e-2)
+
+
+# CAL FIGURES
+
+def cal_vectors(code=9, vce_peaks=(1.3, 1.1), settled=1.0, power_sign=-1):
+    time = np.arange(0, 125e-9, STEP)
+    vddd = 1.2
+
+    def step(at):
+        return np.where(time >= at, vddd, 0.0)
+
+    envelope = np.where(time < 12.2e-9, 0.0, np.where(time < 105e-9, 0.45 * settled, 0.45))
+    tank = envelope * np.sin(2 * np.pi * 13.5e9 * time)
+    vectors = {"time": time, "v(xdut.outp)": 3.3 + tank, "v(xdut.outn)": 3.3 - tank,
+               "v(clk)": np.where(((time - 2e-9) % 10e-9) < 5e-9, vddd, 0.0), "v(en)": step(7e-9),
+               "v(xdut.on)": step(12.2e-9), "v(done)": step(82.2e-9)}
+    for bit in range(5):
+        vectors[f"v(code[{bit}])"] = step(82.2e-9) if code >> bit & 1 else np.zeros_like(time)
+    for name, peak in zip(("q.xdut.xa.q1", "q.xdut.xb.q2"), vce_peaks):
+        vbc = -0.2 * np.ones_like(time)
+        vectors[f"@{name}[vbe]"] = vbc + peak * np.where(time > 100e-9, 1.0, 0.5)
+        vectors[f"@{name}[vbc]"] = vbc
+    vectors["v(vcc)"] = 3.3 * np.ones_like(time)
+    vectors["i(vcc)"] = power_sign * 0.015 * np.ones_like(time)
+    vectors["v(vddd)"] = vddd * np.ones_like(time)
+    vectors["i(vddd)"] = power_sign * 0.0002 * np.ones_like(time)
+    vectors["@q.xdut.xcore.xcolpitts.xqhp.qnpn13g2[ic]"] = 1.7e-3 * np.ones_like(time)
+    vectors["@q.xdut.xcore.xcolpitts.xqhn.qnpn13g2[ic]"] = 1.7e-3 * np.ones_like(time)
+    return vectors
+
+
+def test_cal_figures_known_answers():
+    figures, notes = measure.cal_figures(cal_vectors(), 1.2)
+    assert figures["code"] == 9
+    assert figures["cycles"] == 7
+    assert figures["f_ghz"] == pytest.approx(13.5, rel=1e-3)
+    assert figures["amp_diff_v"] == pytest.approx(0.9, rel=1e-2)
+    assert figures["vce_max_v"] == pytest.approx(1.3)
+    assert notes["vce_max_device"] == "q.xdut.xa.q1"
+    assert figures["vbc_max_v"] == pytest.approx(-0.2)
+    assert figures["settle_pct"] == pytest.approx(100, abs=1)
+    assert figures["power_mw"] == pytest.approx(3.3 * 15 + 1.2 * 0.2, rel=1e-6)
+    assert figures["core_ma"] == pytest.approx(3.4)
+    assert figures["idle_amp_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_cal_figures_other_code_and_device_order():
+    figures, notes = measure.cal_figures(cal_vectors(code=22, vce_peaks=(1.1, 1.45)), 1.2)
+    assert figures["code"] == 22
+    assert notes["vce_max_device"] == "q.xdut.xb.q2"
+    assert figures["vce_max_v"] == pytest.approx(1.45)
+
+
+def test_cal_figures_settling_shortfall():
+    figures, _ = measure.cal_figures(cal_vectors(settled=0.8), 1.2)
+    assert figures["settle_pct"] == pytest.approx(80, abs=1)
+
+
+def test_cal_figures_power_sign():
+    figures, _ = measure.cal_figures(cal_vectors(power_sign=+1), 1.2)
+    assert figures["power_mw"] < 0
+
+
+def test_cal_figures_missing_vector_fails():
+    vectors = cal_vectors()
+    del vectors["v(done)"]
+    with pytest.raises(MeasureError):
+        measure.cal_figures(vectors, 1.2)
+
+
+def test_cal_figures_without_done_fails():
+    vectors = cal_vectors()
+    vectors["v(done)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError):
+        measure.cal_figures(vectors, 1.2)
+
+
+# TUNE FIGURES
+
+def tune_runs(frequencies):
+    runs = {}
+    for label, frequency in frequencies.items():
+        runs[label] = sine(frequency, 0.5, 13e-9, step=1e-12)
+    return runs
+
+
+BANDS = {"b0_lo": 14.0e9, "b0_hi": 14.8e9, "b1_lo": 13.2e9, "b1_hi": 14.1e9, "b2_lo": 12.8e9, "b2_hi": 13.3e9,
+         "b3_lo": 12.4e9, "b3_hi": 12.9e9, "push_hi": 13.52e9, "push_lo": 13.50e9}
+
+
+def test_tune_figures_known_answers():
+    figures, _ = measure.tune_figures(tune_runs(BANDS), 0.1)
+    assert figures["f_min_ghz"] == pytest.approx(12.4, rel=1e-4)
+    assert figures["f_max_ghz"] == pytest.approx(14.8, rel=1e-4)
+    assert figures["overlap_min_mhz"] == pytest.approx(100, abs=2)
+    assert figures["pushing_mhz_v"] == pytest.approx(100, abs=2)
+
+
+def test_tune_figures_gap_is_negative_and_pushing_a_magnitude():
+    frequencies = dict(BANDS, b2_hi=13.0e9, push_hi=13.50e9, push_lo=13.52e9)
+    figures, _ = measure.tune_figures(tune_runs(frequencies), 0.1)
+    assert figures["overlap_min_mhz"] == pytest.approx(-200, abs=2)
+    assert figures["pushing_mhz_v"] == pytest.approx(100, abs=2)
+
+
+def test_tune_figures_missing_run_fails():
+    frequencies = dict(BANDS)
+    del frequencies["b2_lo"]
+    with pytest.raises(MeasureError):
+        measure.tune_figures(tune_runs(frequencies), 0.1)

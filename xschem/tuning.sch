@@ -1,0 +1,159 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_svaricap.sym} 0 0 0 0 {name=CV model=sg13_hv_svaricap w=9.74e-6 l=0.8e-6 Nx=3 spiceprefix=X}
+C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 0 -30 0 0 {name=l2 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 40 0 0 0 {name=l3 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 0 30 0 0 {name=l4 sig_type=std_logic lab=gnd}
+T {Nx=3: 52 to 24 fF differential, 1.6 bank steps} 40 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
+C {lab_pin.sym} -200 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -200 30 0 0 {name=l6 sig_type=std_logic lab=gatep}
+T {600 fF: coupling, gates biased apart from the tank} -160 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCN model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 200 -30 0 0 {name=l7 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 200 30 0 0 {name=l8 sig_type=std_logic lab=gaten}
+C {sg13g2_pr/rhigh.sym} -200 300 0 0 {name=RGP model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} -200 270 0 0 {name=l9 sig_type=std_logic lab=vg_var}
+C {lab_pin.sym} -200 330 0 0 {name=l10 sig_type=std_logic lab=gatep}
+T {24 kohm: gate bias, well above the tank impedance} -160 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RGN model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 200 270 0 0 {name=l11 sig_type=std_logic lab=vg_var}
+C {lab_pin.sym} 200 330 0 0 {name=l12 sig_type=std_logic lab=gaten}
+C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 0 {name=l13 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 400 -170 0 0 {name=l14 sig_type=std_logic lab=gnd}
+T {tank wiring estimate} 440 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 -230 0 0 {name=l15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 -170 0 0 {name=l16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CA0 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l17 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1000 30 0 0 {name=l18 sig_type=std_logic lab=xa0}
+T {48 fF: one 18 fF differential step with the switch on} 1040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MS0 model=sg13_hv_nmos w=50e-6 l=0.45e-6 ng=10 m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=xa0}
+C {lab_pin.sym} 1180 0 0 0 {name=l20 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 1220 30 0 0 {name=l21 sig_type=std_logic lab=xb0}
+C {lab_pin.sym} 1220 0 0 0 {name=l22 sig_type=std_logic lab=gnd}
+T {w=50u: switch Q near 17 at 13.5 GHz, 6 fF off} 1240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CB0 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=l23 sig_type=std_logic lab=xb0}
+C {lab_pin.sym} 1400 30 0 0 {name=l24 sig_type=std_logic lab=outn}
+C {sg13g2_pr/rhigh.sym} 1000 300 0 0 {name=RA0 model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 1000 270 0 0 {name=l25 sig_type=std_logic lab=xa0}
+C {lab_pin.sym} 1000 330 0 0 {name=l26 sig_type=std_logic lab=hold0}
+T {24 kohm: holds the switch at vcc when off, at ground when on} 1040 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 300 0 0 {name=RB0 model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 1400 270 0 0 {name=l27 sig_type=std_logic lab=xb0}
+C {lab_pin.sym} 1400 330 0 0 {name=l28 sig_type=std_logic lab=hold0}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CA1 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l29 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1600 30 0 0 {name=l30 sig_type=std_logic lab=xa1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MS1 model=sg13_hv_nmos w=50e-6 l=0.45e-6 ng=10 m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l31 sig_type=std_logic lab=xa1}
+C {lab_pin.sym} 1780 0 0 0 {name=l32 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 1820 30 0 0 {name=l33 sig_type=std_logic lab=xb1}
+C {lab_pin.sym} 1820 0 0 0 {name=l34 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CB1 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 2000 -30 0 0 {name=l35 sig_type=std_logic lab=xb1}
+C {lab_pin.sym} 2000 30 0 0 {name=l36 sig_type=std_logic lab=outn}
+C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=RA1 model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 1600 270 0 0 {name=l37 sig_type=std_logic lab=xa1}
+C {lab_pin.sym} 1600 330 0 0 {name=l38 sig_type=std_logic lab=hold1}
+C {sg13g2_pr/rhigh.sym} 2000 300 0 0 {name=RB1 model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 2000 270 0 0 {name=l39 sig_type=std_logic lab=xb1}
+C {lab_pin.sym} 2000 330 0 0 {name=l40 sig_type=std_logic lab=hold1}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CA2 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 2200 -30 0 0 {name=l41 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2200 30 0 0 {name=l42 sig_type=std_logic lab=xa2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MS2 model=sg13_hv_nmos w=50e-6 l=0.45e-6 ng=10 m=1 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l43 sig_type=std_logic lab=xa2}
+C {lab_pin.sym} 2380 0 0 0 {name=l44 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 2420 30 0 0 {name=l45 sig_type=std_logic lab=xb2}
+C {lab_pin.sym} 2420 0 0 0 {name=l46 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=CB2 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 2600 -30 0 0 {name=l47 sig_type=std_logic lab=xb2}
+C {lab_pin.sym} 2600 30 0 0 {name=l48 sig_type=std_logic lab=outn}
+C {sg13g2_pr/rhigh.sym} 2200 300 0 0 {name=RA2 model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 2200 270 0 0 {name=l49 sig_type=std_logic lab=xa2}
+C {lab_pin.sym} 2200 330 0 0 {name=l50 sig_type=std_logic lab=hold1}
+C {sg13g2_pr/rhigh.sym} 2600 300 0 0 {name=RB2 model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 2600 270 0 0 {name=l51 sig_type=std_logic lab=xb2}
+C {lab_pin.sym} 2600 330 0 0 {name=l52 sig_type=std_logic lab=hold1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPI0 model=sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3020 30 0 0 {name=l53 sig_type=std_logic lab=bandn0}
+C {lab_pin.sym} 2980 0 0 0 {name=l54 sig_type=std_logic lab=band[0]}
+C {lab_pin.sym} 3020 -30 0 0 {name=l55 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 3020 0 0 0 {name=l56 sig_type=std_logic lab=vddd}
+T {input inverter, 1.2 V domain} 3040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MNI0 model=sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 0 {name=l57 sig_type=std_logic lab=bandn0}
+C {lab_pin.sym} 2980 200 0 0 {name=l58 sig_type=std_logic lab=band[0]}
+C {lab_pin.sym} 3020 230 0 0 {name=l59 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3020 200 0 0 {name=l60 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 200 0 0 {name=MNL0 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 3220 170 0 0 {name=l61 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 3180 200 0 0 {name=l62 sig_type=std_logic lab=band[0]}
+C {lab_pin.sym} 3220 230 0 0 {name=l63 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3220 200 0 0 {name=l64 sig_type=std_logic lab=gnd}
+T {w=4u: overpowers the cross-coupled pmos at 1.08 V} 3240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 200 0 0 {name=MNR0 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 170 0 0 {name=l65 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 3380 200 0 0 {name=l66 sig_type=std_logic lab=bandn0}
+C {lab_pin.sym} 3420 230 0 0 {name=l67 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3420 200 0 0 {name=l68 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=MPL0 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3220 30 0 0 {name=l69 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 3180 0 0 0 {name=l70 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 3220 -30 0 0 {name=l71 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3220 0 0 0 {name=l72 sig_type=std_logic lab=vcc}
+T {weak cross-coupled load} 3240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 0 0 0 {name=MPR0 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 30 0 0 {name=l73 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 3380 0 0 0 {name=l74 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 3420 -30 0 0 {name=l75 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3420 0 0 0 {name=l76 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 0 0 0 {name=MPI1 model=sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 30 0 0 {name=l77 sig_type=std_logic lab=bandn1}
+C {lab_pin.sym} 3880 0 0 0 {name=l78 sig_type=std_logic lab=band[1]}
+C {lab_pin.sym} 3920 -30 0 0 {name=l79 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 3920 0 0 0 {name=l80 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=MNI1 model=sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 170 0 0 {name=l81 sig_type=std_logic lab=bandn1}
+C {lab_pin.sym} 3880 200 0 0 {name=l82 sig_type=std_logic lab=band[1]}
+C {lab_pin.sym} 3920 230 0 0 {name=l83 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3920 200 0 0 {name=l84 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 200 0 0 {name=MNL1 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 4120 170 0 0 {name=l85 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 4080 200 0 0 {name=l86 sig_type=std_logic lab=band[1]}
+C {lab_pin.sym} 4120 230 0 0 {name=l87 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4120 200 0 0 {name=l88 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 200 0 0 {name=MNR1 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 4320 170 0 0 {name=l89 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 4280 200 0 0 {name=l90 sig_type=std_logic lab=bandn1}
+C {lab_pin.sym} 4320 230 0 0 {name=l91 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4320 200 0 0 {name=l92 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 0 0 0 {name=MPL1 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 4120 30 0 0 {name=l93 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 4080 0 0 0 {name=l94 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 4120 -30 0 0 {name=l95 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 4120 0 0 0 {name=l96 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 0 0 0 {name=MPR1 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 4320 30 0 0 {name=l97 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 4280 0 0 0 {name=l98 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 4320 -30 0 0 {name=l99 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 4320 0 0 0 {name=l100 sig_type=std_logic lab=vcc}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=outp}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=outn}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=vtune}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=vg_var}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=band[1]}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=band[0]}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=vddd}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=gnd}
