@@ -6,8 +6,18 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes clean
+.PHONY: all netlists probes test test-py sim clean
 all: netlists cosim probes
+
+# PROJECT TESTS
+test: test-py test-rtl
+
+test-py:
+	python3 -m pytest -q tests
+
+# WHOLE CIRCUIT AT TT
+sim: all
+	signoff sim signoff/revku.toml cal --corner tt
 
 netlists: $(NETLISTS)
 

@@ -48,7 +48,7 @@ iseed 0 bufp pulse(0 1u 12.5n 1p 1p 10p 1)
 .control
 set num_threads=1
 set filetype=binary
-tran 2p 125n 0 2p
+tran 2p 116n 0 2p
 write cal.raw
 .endc
 .end

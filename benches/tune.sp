@@ -45,8 +45,8 @@ xloadrp vrp 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
 
 * KICK
-* A 20 fC differential kick starts the oscillation within a few ns.
-ikick 0 outp pulse(0 1m 50p 10p 10p 20p 1)
+* A 100 fC differential kick starts the oscillation within 2 ns.
+ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 
 .save v(outp) v(outn)
 
@@ -59,42 +59,42 @@ alterparam band1=0
 alterparam band0=0
 alterparam tune=0
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b0_lo.raw
 alterparam tune=1
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b0_hi.raw
 
 alterparam band0=1
 alterparam tune=0
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b1_lo.raw
 alterparam tune=1
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b1_hi.raw
 
 alterparam band1=1
 alterparam band0=0
 alterparam tune=0
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b2_lo.raw
 alterparam tune=1
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b2_hi.raw
 
 alterparam band0=1
 alterparam tune=0
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b3_lo.raw
 alterparam tune=1
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_b3_hi.raw
 
 * Pushing: band 1, vtune held at the nominal vcc/2, vcc moved by 0.1 V each way
@@ -102,11 +102,11 @@ alterparam band1=0
 alterparam tune=0.5
 alterparam push=0.1
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_push_hi.raw
 alterparam push=-0.1
 reset
-tran 1p 13n 0 1p
+tran 1p 12n 0 1p
 write tune_push_lo.raw
 .endc
 .end
