@@ -48,7 +48,9 @@ def read_raw(path):
     table = np.frombuffer(body, dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: the data holds nan or inf")
-    vectors = {name.lower(): table[:, int(index)].copy() for index, name in names}
+    # ngspice writes a saved device quantity as v(@q...[vbe]) or i(@q...[ic])
+    plain = [(index, re.sub(r"^[vi]\((@.*)\)$", r"\1", name.lower())) for index, name in names]
+    vectors = {name: table[:, int(index)].copy() for index, name in plain}
     time = vectors.get("time")
     if time is None or np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: no rising time vector")

@@ -90,6 +90,14 @@ def test_raw_round_trip(tmp_path):
     assert np.allclose(vectors["v(out)"], wave)
 
 
+def test_raw_device_vectors_lose_their_wrapper(tmp_path):
+    time, wave = sine(1e9, 1.0, 2e-9)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(@q.xdut.xq1.qnpn13g2[vbe])": wave, "i(@q.xdut.xq1.qnpn13g2[ic])": -wave})
+    vectors = measure.read_raw(tmp_path / "a.raw")
+    assert np.allclose(vectors["@q.xdut.xq1.qnpn13g2[vbe]"], wave)
+    assert np.allclose(vectors["@q.xdut.xq1.qnpn13g2[ic]"], -wave)
+
+
 def test_raw_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_raw(tmp_path / "none.raw")

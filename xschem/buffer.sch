@@ -17,19 +17,19 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=ib_buf}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {1:1 copy} 470 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R1 w=1e-6 l=2.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R1 w=1e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=vbb}
-T {vbb = vcc - 80 mV} 890 -80 0 0 0.2 0.2 {}
+T {vbb = vcc - 150 mV: Vbc margin at the top of the window} 890 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l11 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1260 30 0 0 {name=l12 sig_type=std_logic lab=vbb}
 T {holds vbb to vcc} 1310 -80 0 0 0.2 0.2 {}
 T {P SIDE} -40 340 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=CP1 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=CP1 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 450 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 510 0 0 {name=l14 sig_type=std_logic lab=tapp}
-T {18 fF, tap of 0.56 with the follower input} 50 400 0 0 0.2 0.2 {}
+T {13 fF, tap of about 0.48 with the follower input: holds Vbc under 0.3 V} 50 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 480 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 420 450 0 0 {name=l15 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 420 510 0 0 {name=l16 sig_type=std_logic lab=gnd}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 2100 450 0 0 {name=l25 sig_type=std_logic lab=bufp}
 C {lab_pin.sym} 2100 510 0 0 {name=l26 sig_type=std_logic lab=gnd}
 T {wire load} 2150 400 0 0 0.2 0.2 {}
 T {N SIDE} -40 820 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=CN1 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=CN1 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 990 0 0 {name=l28 sig_type=std_logic lab=tapn}
 C {sg13g2_pr/cap_cpara.sym} 420 960 0 0 {name=CN2 model=cparasitic C=5f spiceprefix=X}

@@ -16,22 +16,22 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=blp}
 C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {Nx=8: low re, so gm sets the Colpitts optimum near 2.8 mA} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1p model=cap_cmim w=12.8e-6 l=12.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1p model=cap_cmim w=14.1e-6 l=14.1e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 30 0 0 {name=l10 sig_type=std_logic lab=emp}
-T {250 fF: C1, ke = C1/(C1+C2) = 0.2} 340 -10 0 0 0.2 0.2 {}
+T {300 fF: C1, ke = 0.23, Cs 230 fF centres band 1} 340 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2p model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l11 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 300 230 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {1 pF: C2, CT = 1.25 pF per side} 340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CB1p model=cap_cmim w=7.2e-6 l=7.2e-6 spiceprefix=X m=1}
+T {1 pF: C2, CT = 1.3 pF per side} 340 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CB1p model=cap_cmim w=5.7e-6 l=5.7e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 -170 0 0 {name=l14 sig_type=std_logic lab=bhp}
-T {80 fF: upper base takes 0.6 of the swing} 340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=CB2p model=cap_cmim w=5.7e-6 l=5.7e-6 spiceprefix=X m=1}
+T {50 fF: with the Cbc of QH the upper base takes about half the swing, so both devices see the same Vce swing} 340 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=CB2p model=cap_cmim w=6.8e-6 l=6.8e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 -430 0 0 {name=l15 sig_type=std_logic lab=bhp}
 C {lab_pin.sym} 300 -370 0 0 {name=l16 sig_type=std_logic lab=vcc}
-T {50 fF: divider bottom, returned to vcc} 340 -410 0 0 0.2 0.2 {}
+T {70 fF: divider bottom, returned to vcc} 340 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RBHp model=rhigh w=0.5e-6 l=1.8e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 600 -230 0 0 {name=l17 sig_type=std_logic lab=vb_hi}
 C {lab_pin.sym} 600 -170 0 0 {name=l18 sig_type=std_logic lab=bhp}
@@ -64,16 +64,16 @@ C {lab_pin.sym} 920 170 0 0 {name=l33 sig_type=std_logic lab=midn}
 C {lab_pin.sym} 880 200 0 0 {name=l34 sig_type=std_logic lab=bln}
 C {lab_pin.sym} 920 230 0 0 {name=l35 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 920 200 0 0 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1n model=cap_cmim w=12.8e-6 l=12.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1n model=cap_cmim w=14.1e-6 l=14.1e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 30 0 0 {name=l38 sig_type=std_logic lab=emn}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2n model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l39 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 1200 230 0 0 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=CB1n model=cap_cmim w=7.2e-6 l=7.2e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=CB1n model=cap_cmim w=5.7e-6 l=5.7e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1200 -230 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 -170 0 0 {name=l42 sig_type=std_logic lab=bhn}
-C {sg13g2_pr/cap_cmim.sym} 1200 -400 0 0 {name=CB2n model=cap_cmim w=5.7e-6 l=5.7e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 -400 0 0 {name=CB2n model=cap_cmim w=6.8e-6 l=6.8e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1200 -430 0 0 {name=l43 sig_type=std_logic lab=bhn}
 C {lab_pin.sym} 1200 -370 0 0 {name=l44 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/rhigh.sym} 1500 -200 0 0 {name=RBHn model=rhigh w=0.5e-6 l=1.8e-6 spiceprefix=X b=0 m=1 body=gnd}

@@ -85,10 +85,10 @@ C {lab_pin.sym} 1420 170 0 0 {name=l57 sig_type=std_logic lab=code4_n}
 C {lab_pin.sym} 1380 200 0 0 {name=l58 sig_type=std_logic lab=code[4]}
 C {lab_pin.sym} 1420 230 0 0 {name=l59 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1420 200 0 0 {name=l60 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RCp model=rppd w=1e-6 l=4.35e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RCp model=rppd w=1e-6 l=5.5e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} -200 770 0 0 {name=l61 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -200 830 0 0 {name=l62 sig_type=std_logic lab=cfp}
-T {1.2 kohm: drops 1.2 V so the follower stays under 1.5 V Vce} -160 790 0 0 0.2 0.2 {}
+T {1.5 kohm: keeps the follower near 1 V Vce, still reverse at slow} -160 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QFp1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 970 0 0 {name=l63 sig_type=std_logic lab=cfp}
 C {lab_pin.sym} -20 1000 0 0 {name=l64 sig_type=std_logic lab=vb_dac}
@@ -209,11 +209,11 @@ C {lab_pin.sym} 820 1470 0 0 {name=l147 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 780 1500 0 0 {name=l148 sig_type=std_logic lab=ubp0}
 C {lab_pin.sym} 820 1530 0 0 {name=l149 sig_type=std_logic lab=uep0}
 C {lab_pin.sym} 820 1500 0 0 {name=l150 sig_type=std_logic lab=gnd}
-T {unit, 50 uA} 840 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 3300 0 0 {name=RUp0 model=rppd w=0.5e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+T {unit, 35 uA} 840 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 3300 0 0 {name=RUp0 model=rppd w=0.5e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 800 3270 0 0 {name=l151 sig_type=std_logic lab=uep0}
 C {lab_pin.sym} 800 3330 0 0 {name=l152 sig_type=std_logic lab=gnd}
-T { 2 kohm over the bit weight: 0.1 V degeneration, one resistor a bit} 840 3290 0 0 0.2 0.2 {}
+T {3.1 kohm over the bit weight: 35 uA units, 31 of them add 1.1 mA} 840 3290 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1500 0 0 {name=QUp1_0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 1470 0 0 {name=l153 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 980 1500 0 0 {name=l154 sig_type=std_logic lab=ubp1}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1220 1470 0 0 {name=l157 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 1180 1500 0 0 {name=l158 sig_type=std_logic lab=ubp1}
 C {lab_pin.sym} 1220 1530 0 0 {name=l159 sig_type=std_logic lab=uep1}
 C {lab_pin.sym} 1220 1500 0 0 {name=l160 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1000 3300 0 0 {name=RUp1 model=rppd w=1e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1000 3300 0 0 {name=RUp1 model=rppd w=1e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1000 3270 0 0 {name=l161 sig_type=std_logic lab=uep1}
 C {lab_pin.sym} 1000 3330 0 0 {name=l162 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1400 1500 0 0 {name=QUp2_0 model=npn13G2 spiceprefix=X Nx=1}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 2020 1470 0 0 {name=l175 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 1980 1500 0 0 {name=l176 sig_type=std_logic lab=ubp2}
 C {lab_pin.sym} 2020 1530 0 0 {name=l177 sig_type=std_logic lab=uep2}
 C {lab_pin.sym} 2020 1500 0 0 {name=l178 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1200 3300 0 0 {name=RUp2 model=rppd w=2e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1200 3300 0 0 {name=RUp2 model=rppd w=2e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1200 3270 0 0 {name=l179 sig_type=std_logic lab=uep2}
 C {lab_pin.sym} 1200 3330 0 0 {name=l180 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 2200 1500 0 0 {name=QUp3_0 model=npn13G2 spiceprefix=X Nx=1}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 3620 1470 0 0 {name=l209 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 3580 1500 0 0 {name=l210 sig_type=std_logic lab=ubp3}
 C {lab_pin.sym} 3620 1530 0 0 {name=l211 sig_type=std_logic lab=uep3}
 C {lab_pin.sym} 3620 1500 0 0 {name=l212 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1400 3300 0 0 {name=RUp3 model=rppd w=4e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1400 3300 0 0 {name=RUp3 model=rppd w=4e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1400 3270 0 0 {name=l213 sig_type=std_logic lab=uep3}
 C {lab_pin.sym} 1400 3330 0 0 {name=l214 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 3800 1500 0 0 {name=QUp4_0 model=npn13G2 spiceprefix=X Nx=1}
@@ -373,10 +373,10 @@ C {lab_pin.sym} 3620 1870 0 0 {name=l275 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 3580 1900 0 0 {name=l276 sig_type=std_logic lab=ubp4}
 C {lab_pin.sym} 3620 1930 0 0 {name=l277 sig_type=std_logic lab=uep4}
 C {lab_pin.sym} 3620 1900 0 0 {name=l278 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1600 3300 0 0 {name=RUp4 model=rppd w=8e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1600 3300 0 0 {name=RUp4 model=rppd w=8e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1600 3270 0 0 {name=l279 sig_type=std_logic lab=uep4}
 C {lab_pin.sym} 1600 3330 0 0 {name=l280 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} -200 2200 0 0 {name=RCn model=rppd w=1e-6 l=4.35e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} -200 2200 0 0 {name=RCn model=rppd w=1e-6 l=5.5e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} -200 2170 0 0 {name=l281 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -200 2230 0 0 {name=l282 sig_type=std_logic lab=cfn}
 C {sg13g2_pr/npn13G2.sym} 0 2400 0 0 {name=QFn1 model=npn13G2 spiceprefix=X Nx=10}
@@ -492,7 +492,7 @@ C {lab_pin.sym} 820 2870 0 0 {name=l367 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 780 2900 0 0 {name=l368 sig_type=std_logic lab=ubn0}
 C {lab_pin.sym} 820 2930 0 0 {name=l369 sig_type=std_logic lab=uen0}
 C {lab_pin.sym} 820 2900 0 0 {name=l370 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 800 4700 0 0 {name=RUn0 model=rppd w=0.5e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 800 4700 0 0 {name=RUn0 model=rppd w=0.5e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 800 4670 0 0 {name=l371 sig_type=std_logic lab=uen0}
 C {lab_pin.sym} 800 4730 0 0 {name=l372 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1000 2900 0 0 {name=QUn1_0 model=npn13G2 spiceprefix=X Nx=1}
@@ -505,7 +505,7 @@ C {lab_pin.sym} 1220 2870 0 0 {name=l377 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 1180 2900 0 0 {name=l378 sig_type=std_logic lab=ubn1}
 C {lab_pin.sym} 1220 2930 0 0 {name=l379 sig_type=std_logic lab=uen1}
 C {lab_pin.sym} 1220 2900 0 0 {name=l380 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1000 4700 0 0 {name=RUn1 model=rppd w=1e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1000 4700 0 0 {name=RUn1 model=rppd w=1e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1000 4670 0 0 {name=l381 sig_type=std_logic lab=uen1}
 C {lab_pin.sym} 1000 4730 0 0 {name=l382 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1400 2900 0 0 {name=QUn2_0 model=npn13G2 spiceprefix=X Nx=1}
@@ -528,7 +528,7 @@ C {lab_pin.sym} 2020 2870 0 0 {name=l395 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 1980 2900 0 0 {name=l396 sig_type=std_logic lab=ubn2}
 C {lab_pin.sym} 2020 2930 0 0 {name=l397 sig_type=std_logic lab=uen2}
 C {lab_pin.sym} 2020 2900 0 0 {name=l398 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1200 4700 0 0 {name=RUn2 model=rppd w=2e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1200 4700 0 0 {name=RUn2 model=rppd w=2e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1200 4670 0 0 {name=l399 sig_type=std_logic lab=uen2}
 C {lab_pin.sym} 1200 4730 0 0 {name=l400 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 2200 2900 0 0 {name=QUn3_0 model=npn13G2 spiceprefix=X Nx=1}
@@ -571,7 +571,7 @@ C {lab_pin.sym} 3620 2870 0 0 {name=l429 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 3580 2900 0 0 {name=l430 sig_type=std_logic lab=ubn3}
 C {lab_pin.sym} 3620 2930 0 0 {name=l431 sig_type=std_logic lab=uen3}
 C {lab_pin.sym} 3620 2900 0 0 {name=l432 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1400 4700 0 0 {name=RUn3 model=rppd w=4e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1400 4700 0 0 {name=RUn3 model=rppd w=4e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1400 4670 0 0 {name=l433 sig_type=std_logic lab=uen3}
 C {lab_pin.sym} 1400 4730 0 0 {name=l434 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 3800 2900 0 0 {name=QUn4_0 model=npn13G2 spiceprefix=X Nx=1}
@@ -654,7 +654,7 @@ C {lab_pin.sym} 3620 3270 0 0 {name=l495 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 3580 3300 0 0 {name=l496 sig_type=std_logic lab=ubn4}
 C {lab_pin.sym} 3620 3330 0 0 {name=l497 sig_type=std_logic lab=uen4}
 C {lab_pin.sym} 3620 3300 0 0 {name=l498 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1600 4700 0 0 {name=RUn4 model=rppd w=8e-6 l=3.6e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rppd.sym} 1600 4700 0 0 {name=RUn4 model=rppd w=8e-6 l=5.6e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 1600 4670 0 0 {name=l499 sig_type=std_logic lab=uen4}
 C {lab_pin.sym} 1600 4730 0 0 {name=l500 sig_type=std_logic lab=gnd}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=emp}
