@@ -1,0 +1,10 @@
+# Run time of the transistor benches
+
+The whole-circuit run is dominated by the evaluation of the MOS models. A profile of 3 ns of the core at tt spent 7.7 s of 11.2 s loading the matrix, and removing the 24 MOS of the tail DAC alone cut the run from 12 s to 5.3 s. The PSP models cost roughly four times an npn13G2 and the r3_cmc resistors about as much as an npn13G2 each.
+
+We took these steps, each checked in a short run at tt:
+- one degeneration resistor for each bit of the tail DAC instead of one per unit (62 resistors became 10);
+- kit inverters rather than buffers at the ports of the calibration logic, with the inversion taken back in its d_cosim wrapper (44 MOS became 22);
+- the tune bench runs each of its ten transients for 12 ns at 1 ps, with a 100 fC kick, and averages from 3 ns on.
+
+One tune transient takes about 60 s alone on a core, and one cal run (116 ns at 2 ps) about 11 minutes. The comparator (37 MOS) and the bias (20 MOS) are now the largest remaining costs.
