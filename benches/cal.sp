@@ -7,12 +7,12 @@ vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 
 * CONTROLS, 100 ps edges through 50 ohm
-* The enable edge falls between clock edges, so edge 0 is the rising edge at 12 ns.
-vclk clk_source 0 pulse(0 {vddd} 2n 100p 100p 4.9n 10n)
+* The enable edge falls between clock edges, so edge 0 is the rising edge at 5 ns.
+vclk clk_source 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 3n 0 3.1n {vddd})
+vrst rst_source 0 pwl(0 0 1n 0 1.1n {vddd})
 rrst rst_source rst_n 50
-ven en_source 0 pwl(0 0 7n 0 7.1n {vddd})
+ven en_source 0 pwl(0 0 2.5n 0 2.6n {vddd})
 ren en_source en 50
 vband1 band1_source 0 0
 rband1 band1_source band[1] 50
@@ -39,7 +39,7 @@ xloaddone done 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 * Matched halves need a differential start, which noise gives a real part.
 * A 1 uA, 10 ps pulse into one output leaves about 100 uV there and a few uV
 * across the tank, so it cannot hide an in-phase start.
-iseed 0 bufp pulse(0 1u 12.5n 1p 1p 10p 1)
+iseed 0 bufp pulse(0 1u 5.5n 1p 1p 10p 1)
 
 .save v(xdut.outp) v(xdut.outn) v(xdut.on) v(clk) v(en) v(done) v(code[4]) v(code[3]) v(code[2]) v(code[1]) v(code[0])
 .save v(vcc) v(vddd) i(vcc) i(vddd) v(bufp) v(bufn)
@@ -48,7 +48,7 @@ iseed 0 bufp pulse(0 1u 12.5n 1p 1p 10p 1)
 .control
 set num_threads=1
 set filetype=binary
-tran 2p 116n 0 2p
+tran 2p 106n 0 2p
 write cal.raw
 .endc
 .end

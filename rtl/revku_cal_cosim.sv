@@ -1,9 +1,8 @@
-// Inverted input and output vectors around revku_cal, as the d_cosim bench of the whole circuit needs.
+// One input and one inverted output vector around revku_cal, as d_cosim and the kit inverters at its ports need.
 `timescale 1ns / 1ps
 
-// The kit inverters at the SPICE ports invert every line once more.
 module revku_cal_cosim (
-    input  logic [3:0] in_n,   // {clk, rst_n, en, cmp}, inverted
+    input  logic [3:0] in,     // {clk, rst_n, en, cmp}
     output logic [6:0] out_n   // {on, code[4:0], done}, inverted
 );
   logic       on;
@@ -11,10 +10,10 @@ module revku_cal_cosim (
   logic       done;
 
   revku_cal u_cal (
-      .clk  (~in_n[3]),
-      .rst_n(~in_n[2]),
-      .en   (~in_n[1]),
-      .cmp  (~in_n[0]),
+      .clk  (in[3]),
+      .rst_n(in[2]),
+      .en   (in[1]),
+      .cmp  (in[0]),
       .on   (on),
       .code (code),
       .done (done)

@@ -85,69 +85,45 @@ C {lab_pin.sym} 2200 330 0 0 {name=l50 sig_type=std_logic lab=hold1}
 C {sg13g2_pr/rhigh.sym} 2600 300 0 0 {name=RB2 model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 2600 270 0 0 {name=l51 sig_type=std_logic lab=xb2}
 C {lab_pin.sym} 2600 330 0 0 {name=l52 sig_type=std_logic lab=hold1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPI0 model=sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 3020 30 0 0 {name=l53 sig_type=std_logic lab=bandn0}
-C {lab_pin.sym} 2980 0 0 0 {name=l54 sig_type=std_logic lab=band[0]}
-C {lab_pin.sym} 3020 -30 0 0 {name=l55 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 3020 0 0 0 {name=l56 sig_type=std_logic lab=vddd}
-T {input inverter, 1.2 V domain} 3040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MNI0 model=sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 3020 170 0 0 {name=l57 sig_type=std_logic lab=bandn0}
-C {lab_pin.sym} 2980 200 0 0 {name=l58 sig_type=std_logic lab=band[0]}
-C {lab_pin.sym} 3020 230 0 0 {name=l59 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 3020 200 0 0 {name=l60 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 200 0 0 {name=MNL0 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 3220 170 0 0 {name=l61 sig_type=std_logic lab=hold0}
-C {lab_pin.sym} 3180 200 0 0 {name=l62 sig_type=std_logic lab=band[0]}
-C {lab_pin.sym} 3220 230 0 0 {name=l63 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 3220 200 0 0 {name=l64 sig_type=std_logic lab=gnd}
-T {w=4u: overpowers the cross-coupled pmos at 1.08 V} 3240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 200 0 0 {name=MNR0 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 3420 170 0 0 {name=l65 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 3380 200 0 0 {name=l66 sig_type=std_logic lab=bandn0}
-C {lab_pin.sym} 3420 230 0 0 {name=l67 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 3420 200 0 0 {name=l68 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=MPL0 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 3220 30 0 0 {name=l69 sig_type=std_logic lab=hold0}
-C {lab_pin.sym} 3180 0 0 0 {name=l70 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 3220 -30 0 0 {name=l71 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 3220 0 0 0 {name=l72 sig_type=std_logic lab=vcc}
-T {weak cross-coupled load} 3240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 0 0 0 {name=MPR0 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 3420 30 0 0 {name=l73 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 3380 0 0 0 {name=l74 sig_type=std_logic lab=hold0}
-C {lab_pin.sym} 3420 -30 0 0 {name=l75 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 3420 0 0 0 {name=l76 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 0 0 0 {name=MPI1 model=sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 3920 30 0 0 {name=l77 sig_type=std_logic lab=bandn1}
-C {lab_pin.sym} 3880 0 0 0 {name=l78 sig_type=std_logic lab=band[1]}
-C {lab_pin.sym} 3920 -30 0 0 {name=l79 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 3920 0 0 0 {name=l80 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=MNI1 model=sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 3920 170 0 0 {name=l81 sig_type=std_logic lab=bandn1}
-C {lab_pin.sym} 3880 200 0 0 {name=l82 sig_type=std_logic lab=band[1]}
-C {lab_pin.sym} 3920 230 0 0 {name=l83 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 3920 200 0 0 {name=l84 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 200 0 0 {name=MNL1 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 4120 170 0 0 {name=l85 sig_type=std_logic lab=hold1}
-C {lab_pin.sym} 4080 200 0 0 {name=l86 sig_type=std_logic lab=band[1]}
-C {lab_pin.sym} 4120 230 0 0 {name=l87 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 4120 200 0 0 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 200 0 0 {name=MNR1 model=sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 4320 170 0 0 {name=l89 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 4280 200 0 0 {name=l90 sig_type=std_logic lab=bandn1}
-C {lab_pin.sym} 4320 230 0 0 {name=l91 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 4320 200 0 0 {name=l92 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4100 0 0 0 {name=MPL1 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 4120 30 0 0 {name=l93 sig_type=std_logic lab=hold1}
-C {lab_pin.sym} 4080 0 0 0 {name=l94 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 4120 -30 0 0 {name=l95 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 4120 0 0 0 {name=l96 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4300 0 0 0 {name=MPR1 model=sg13_hv_pmos w=0.5e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 4320 30 0 0 {name=l97 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 4280 0 0 0 {name=l98 sig_type=std_logic lab=hold1}
-C {lab_pin.sym} 4320 -30 0 0 {name=l99 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 4320 0 0 0 {name=l100 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MNL0 model=sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 0 {name=l53 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 2980 200 0 0 {name=l54 sig_type=std_logic lab=band[0]}
+C {lab_pin.sym} 3020 230 0 0 {name=l55 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3020 200 0 0 {name=l56 sig_type=std_logic lab=gnd}
+T {pulls hold low from a 1.08 V gate} 3040 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3000 0 0 0 {name=RL0 model=rhigh w=0.5e-6 l=73.5e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 3000 -30 0 0 {name=l57 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3000 30 0 0 {name=l58 sig_type=std_logic lab=hold0}
+T {200 kohm pull-up, 16 uA while the bit is set} 3040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=MPG0 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3220 30 0 0 {name=l59 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 3180 0 0 0 {name=l60 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 3220 -30 0 0 {name=l61 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3220 0 0 0 {name=l62 sig_type=std_logic lab=vcc}
+T {switch gate driver} 3240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 200 0 0 {name=MNG0 model=sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3220 170 0 0 {name=l63 sig_type=std_logic lab=gate0}
+C {lab_pin.sym} 3180 200 0 0 {name=l64 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 3220 230 0 0 {name=l65 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3220 200 0 0 {name=l66 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 200 0 0 {name=MNL1 model=sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3720 170 0 0 {name=l67 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 3680 200 0 0 {name=l68 sig_type=std_logic lab=band[1]}
+C {lab_pin.sym} 3720 230 0 0 {name=l69 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3720 200 0 0 {name=l70 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 3700 0 0 0 {name=RL1 model=rhigh w=0.5e-6 l=73.5e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {lab_pin.sym} 3700 -30 0 0 {name=l71 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3700 30 0 0 {name=l72 sig_type=std_logic lab=hold1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 0 0 0 {name=MPG1 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 30 0 0 {name=l73 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 3880 0 0 0 {name=l74 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 3920 -30 0 0 {name=l75 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3920 0 0 0 {name=l76 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 200 0 0 {name=MNG1 model=sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 3920 170 0 0 {name=l77 sig_type=std_logic lab=gate1}
+C {lab_pin.sym} 3880 200 0 0 {name=l78 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 3920 230 0 0 {name=l79 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3920 200 0 0 {name=l80 sig_type=std_logic lab=gnd}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=outn}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=vtune}

@@ -4,7 +4,9 @@ The whole-circuit run is dominated by the evaluation of the MOS models. A profil
 
 We took these steps, each checked in a short run at tt:
 - one degeneration resistor for each bit of the tail DAC instead of one per unit (62 resistors became 10);
-- kit inverters rather than buffers at the ports of the calibration logic, with the inversion taken back in its d_cosim wrapper (44 MOS became 22);
+- kit inverters rather than buffers at the output ports of the calibration logic, with the inversion taken back in its d_cosim wrapper, and no cells at its input ports, where the bridges read the nets directly (44 MOS became 14);
+- a resistor-loaded level shifter for each bank bit instead of a cross-coupled one (12 MOS became 6);
+- edge 0 of the cal bench at 5 ns, and the run ended 30 ns after the final code (116 ns became 106 ns);
 - the tune bench runs each of its ten transients for 12 ns at 1 ps, with a 100 fC kick, and averages from 3 ns on.
 
 One tune transient takes about 60 s alone on a core, and one cal run (116 ns at 2 ps) about 11 minutes. The comparator (37 MOS) and the bias (20 MOS) are now the largest remaining costs.
