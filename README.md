@@ -24,7 +24,32 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor-level schematic (no layout is extracted yet) and comes from the CI run of `signoff run signoff/revku.toml` on 2026-12-21.
+Phase noise and the model's frequency error come from the model, which is not built yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.38 | | | met |
+| Calibrated code (function) | 1 to 30 | 14 | 31 | stopped | pending |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.39 | 11.92 | stopped | pending |
+| Highest frequency (cover_high) | at least 13.8 GHz | 14.35 | 13.77 | stopped | pending |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | 283 | 192 | stopped | pending |
+| Supply pushing (pushing) | at most 150 MHz/V | 28.4 | 26.6 | stopped | pending |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.976 | 0.817 | stopped | pending |
+| Amplitude, 5 mismatch samples (amplitude_mismatch) | 0.8 to 1.1 V | 0.960 to 1.007 | | | met |
+| Highest HBT Vce (vce_peak) | at most 1.5 V | 1.357 | 1.317 | stopped | pending |
+| Highest HBT Vbc forward (vbc_forward) | at most 0.3 V | 0.210 | 0.193 | stopped | pending |
+| Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | stopped | pending |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100 | stopped | pending |
+| Power (power) | at most 80 mW | 53.7 | | | met |
+| Core current (core_current, stretch) | at most 4 mA | 3.997 | 3.67 | stopped | printed |
+| Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | met |
+| Phase noise at 1 MHz (phase_noise) | at most -95 dBc/Hz | | | | pending, model |
+| Model frequency error (model_frequency) | at most 1 % | | | | pending, model |
+
+"stopped" means the transient stops at its first time point at 85 C, because of the kit's varactor model (see doc/notes/varactor-hot-corner.md).
+At the slow corner the search ends on the top code, so the calibrated amplitude there is set by the tail DAC's range, not by the search.
+The start-up peaks at the top code, which have no row, were 1.417 V Vce and 0.311 V Vbc at tt, and 1.322 V and 0.601 V at slow.
 
 ## Use
 
