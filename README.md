@@ -47,7 +47,7 @@ Phase noise and the model's frequency error come from the model, which is not bu
 | Phase noise at 1 MHz (phase_noise) | at most -95 dBc/Hz | | | | pending, model |
 | Model frequency error (model_frequency) | at most 1 % | | | | pending, model |
 
-"stopped" means the transient stops at its first time point at 85 C, because of the kit's varactor model (see doc/notes/varactor-hot-corner.md).
+"stopped" means the transient stops at its first time point at 85 C, because of the kit's varactor model (see the design note on the varactor model above 45 C).
 At the slow corner the search ends on the top code, so the calibrated amplitude there is set by the tail DAC's range, not by the search.
 The start-up peaks at the top code, which have no row, were 1.417 V Vce and 0.311 V Vbc at tt, and 1.322 V and 0.601 V at slow.
 
