@@ -38,7 +38,7 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
    * - DR-4
      - The buffer could not drive 100 fF at 4 mA or meet both HBT rows at slow.
      - high
-     - Followers fed from a capacitive tap of about 0.56, biased near vcc - 0.15 V, about 5 mA per side.
+     - Followers fed from a capacitive tap of about 0.48, biased near vcc - 0.15 V, about 5 mA per side into rppd.
      - ``cal`` vce_max_v and vbc_max_v including the buffer devices, with 100 fF on each output.
    * - DR-5
      - Base charge kicked the shared vb_dac and moved the search 1 to 2 LSB high.
@@ -49,14 +49,15 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
    * - DR-6
      - The search ends below the threshold by up to one LSB, and the divider mismatch was not counted.
      - medium
-     - Threshold 0.48 V single-ended (k = 0.833), common-centroid rhigh divider.
+     - Threshold 0.48 V single-ended at the tank, set by a 0.6 capacitive tap and k = 10/11 in a common-centroid
+       rhigh divider (w = 3 um). The detector bench trips at 0.957 to 0.960 V differential at tt, slow and fast.
      - ``cal`` amplitude at every corner and the amplitude_mismatch row. The model's calibration Monte Carlo with the
        comparator offset is pending with the model.
    * - DR-7
      - The top code approached breakdown at the fast corner.
      - medium
-     - Stack at 1.15 V per device. The top-code amplitude at fast is measured, not yet bounded by the tail
-       reference.
+     - Stack at 1.15 V per device, tail units of 35 uA so that the top code gives 2.7 mA per side. The top-code
+       amplitude at fast is not bounded yet, and the fast corner does not run yet (kit varactor model above 45 C).
      - ``cal`` vce_startup_v and vbc_startup_v, printed at every corner.
    * - DR-8
      - The core could not be switched off, and en named two nets.
