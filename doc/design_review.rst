@@ -49,8 +49,8 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
    * - DR-6
      - The search ends below the threshold by up to one LSB, and the divider mismatch was not counted.
      - medium
-     - Threshold 0.48 V single-ended at the tank, set by a 0.6 capacitive tap and k = 10/11 in a common-centroid
-       rhigh divider (w = 3 um). The detector bench trips at 0.957 to 0.960 V differential at tt, slow and fast.
+     - Threshold 0.48 V single-ended at the tank, set by a 0.6 capacitive tap and k = 10/11 in a divider of eleven
+       equal rhigh units (w = 3 um), to be drawn common-centroid. The detector bench trips at 0.957 to 0.960 V differential at tt, slow and fast.
      - ``cal`` amplitude at every corner and the amplitude_mismatch row. The model's calibration Monte Carlo with the
        comparator offset is pending with the model.
    * - DR-7
