@@ -114,7 +114,7 @@ def test_raw_truncated_fails(tmp_path):
 
 def test_raw_garbled_fails():
     with pytest.raises(MeasureError):
-        measure.read_raw(CASES / "garbled.raw")
+        measure.read_raw(CASES / "garbled_header.txt")
 
 
 def test_raw_nan_fails(tmp_path):

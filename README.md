@@ -40,7 +40,7 @@ Phase noise and the model's frequency error come from the model, which is not bu
 | Highest HBT Vce (vce_peak) | at most 1.5 V | 1.357 | 1.317 | stopped | pending |
 | Highest HBT Vbc forward (vbc_forward) | at most 0.3 V | 0.210 | 0.193 | stopped | pending |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | stopped | pending |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100 | stopped | pending |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.998 | 99.9996 | stopped | pending |
 | Power (power) | at most 80 mW | 53.7 | | | met |
 | Core current (core_current, stretch) | at most 4 mA | 3.997 | 3.67 | stopped | printed |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | met |
@@ -49,6 +49,7 @@ Phase noise and the model's frequency error come from the model, which is not bu
 
 "stopped" means the transient stops at its first time point at 85 C, because of the kit's varactor model (see the design note on the varactor model above 45 C).
 At the slow corner the search ends on the top code, so the calibrated amplitude there is set by the tail DAC's range, not by the search.
+That CI run took 1551 s on 8 cores, of which the cal runs (tt, slow and five mismatch samples at tt) and the tune runs took about 25 minutes side by side.
 The start-up peaks at the top code, which have no row, were 1.417 V Vce and 0.311 V Vbc at tt, and 1.322 V and 0.601 V at slow.
 
 ## Use

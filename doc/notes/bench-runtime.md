@@ -9,4 +9,15 @@ We took these steps, each checked in a short run at tt:
 - edge 0 of the cal bench at 5 ns, and the run ended 30 ns after the final code (116 ns became 106 ns);
 - the tune bench runs each of its ten transients for 12 ns at 1 ps, with a 100 fC kick, and averages from 3 ns on.
 
-One tune transient takes about 60 s alone on a core, and one cal run (116 ns at 2 ps) about 11 minutes. The comparator (37 MOS) and the bias (20 MOS) are now the largest remaining costs.
+One tune transient takes about 60 s alone on a core. With every core busy, as in CI, the runs take longer:
+
+| Bench | Run at tt | Time of one run |
+|---|---|---|
+| cal | whole circuit, 106 ns at 2 ps | about 16 minutes beside seven other runs |
+| tune | ten transients of 12 ns at 1 ps | about 16 minutes beside seven other runs |
+| bias | two supply ramps | about 5 s |
+| logic | calibration logic alone | about 18 s |
+| detector, comparator, buffer | block benches | about 80 s, 32 s and 3 s |
+| tail, step | recorded runs | about 1 minute and 2.3 minutes |
+
+The comparator (37 MOS) and the bias (20 MOS) are now the largest remaining costs of the cal run.
