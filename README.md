@@ -1,7 +1,7 @@
 # Revku
 
 Revku is a 13.5 GHz differential VCO for the transmit and receive synthesizers of a Ku-band point-to-point radio, in IHP SG13G2.
-Its core is a cascode Colpitts stage: on each side two stacked npn13G2 devices share the tank swing, because the upper base is driven by a capacitive divider from the tank (about 0.6 of the swing) while the lower base is held at AC ground.
+Its core is a cascode Colpitts stage: on each side two stacked npn13G2 devices share the tank swing, because the upper base is driven by a capacitive divider from the tank (about half of the swing, with the upper device's own Cbc) while the lower base is held at AC ground.
 The tank is a lumped 0.6 nH coil with a Q of 12, tuned by a back-to-back sg13_hv MOS varactor and a 2-bit cap_cmim bank.
 At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC so that a peak detector and a latched comparator find the amplitude that the reference asks for.
 
