@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes test test-py sim clean
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean
 all: netlists cosim probes
 
 # PROJECT TESTS
@@ -35,10 +35,9 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-# ---- Calibration logic revku_cal: RTL test and the d_cosim build ----
+# CALIBRATION LOGIC
 CAL_RTL := rtl/revku_cal.sv
 
-.PHONY: test-rtl cosim
 test-rtl: build/tests/rtl/tb_revku_cal.vvp
 	vvp -N $<
 

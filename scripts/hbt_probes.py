@@ -31,8 +31,11 @@ def subcircuits(paths):
             first = words[0].lower()
             if first.startswith(".inc"):
                 name = words[1].strip("'\"")
-                if "$" not in name:
-                    read(path.parent / name)
+                if name.startswith("$PDK_ROOT/"):
+                    continue  # kit netlists hold no HBT of the IP
+                if "$" in name:
+                    raise ProbeError(f"{path}: cannot follow .include {name}")
+                read(path.parent / name)
             elif first == ".subckt":
                 inside = words[1].lower()
                 if inside in found:

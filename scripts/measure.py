@@ -162,9 +162,7 @@ def cal_figures(vectors, vddd):
     vbc_device, vbc_max = largest(time, vbc, [idle, calibrated])
     final = time >= final_start
     supply = vector(vectors, "v(vcc)") * vector(vectors, "i(vcc)") + vector(vectors, "v(vddd)") * vector(vectors, "i(vddd)")
-    core = sum(values for name, values in vectors.items() if re.fullmatch(r"@q\.xdut\.xcore\.xcolpitts\.xqh[pn]\.qnpn13g2\[ic\]", name))
-    if np.isscalar(core):
-        raise MeasureError("the raw file holds no core collector current")
+    core = sum(vector(vectors, f"@q.xdut.xcore.xcolpitts.xqh{side}.qnpn13g2[ic]") for side in "pn")
 
     idle_mask = (time >= idle[0]) & (time <= t_on)
     figures = {

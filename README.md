@@ -47,6 +47,8 @@ Phase noise and the model's frequency error come from the model, which is not bu
 | Phase noise at 1 MHz (phase_noise) | at most -95 dBc/Hz | | | | pending, model |
 | Model frequency error (model_frequency) | at most 1 % | | | | pending, model |
 
+Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the IP (vbe - vbc, and vbc), scanned over the disabled state before enable and the calibrated state after the final code.
+Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the run.
 "stopped" means the transient stops at its first time point at 85 C, because of the kit's varactor model (see the design note on the varactor model above 45 C).
 At the slow corner the search ends on the top code, so the calibrated amplitude there is set by the tail DAC's range, not by the search.
 That CI run took 1551 s on 8 cores, of which the cal runs (tt, slow and five mismatch samples at tt) and the tune runs took about 25 minutes side by side.
