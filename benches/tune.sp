@@ -16,7 +16,7 @@ rtune tune_source vtune 1k
 vref ref_source 0 2.88
 rref ref_source vref 1k
 
-* TAIL CODE 9, the calibrated code at tt
+* TAIL CODE 9
 von on_source 0 {vddd}
 ron on_source on 50
 vc4 c4_source 0 0

@@ -1,5 +1,5 @@
-* Lumped differential coil: 0.6 nH, Q = 12 at 13.5 GHz from series loss
 .subckt coil outp outn vcc
+* Q = 12 at 13.5 GHz from the series loss; no coupling between the halves
 l1 outp tapp 0.3n
 r1 tapp vcc 2.12
 l2 outn tapn 0.3n

@@ -1,4 +1,3 @@
-* Oscillator core: cascode Colpitts pair over its tail DAC
 .subckt core outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd
 xcolpitts outp outn emp emn vb_hi vb_lo vcc gnd colpitts
 xtaildac emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd taildac
