@@ -51,7 +51,7 @@ Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model report
 Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the run.
 "stopped" means the transient stops at its first time point at 85 C, because of the kit's varactor model (see the design note on the varactor model above 45 C).
 At the slow corner the search ends on the top code, so the calibrated amplitude there is set by the tail DAC's range, not by the search.
-That CI run took 1551 s on 8 cores, of which the cal runs (tt, slow and five mismatch samples at tt) and the tune runs took about 25 minutes side by side.
+That CI run took 1368 s on 8 cores, of which the cal runs (tt, slow and five mismatch samples at tt) and the tune runs took about 22 minutes side by side.
 The start-up peaks at the top code, which have no row, were 1.417 V Vce and 0.311 V Vbc at tt, and 1.322 V and 0.601 V at slow.
 
 ## Use
