@@ -48,6 +48,9 @@ iseed 0 bufp pulse(0 1u 5.5n 1p 1p 10p 1)
 .control
 set num_threads=1
 set filetype=binary
+* The kit's varactor well diode has no temperature level, so ngspice drives its junction
+* potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value.
+altermod xdut.xtuning.xcv:dsubw tlevc=1
 tran 2p 106n 0 2p
 write cal.raw
 .endc

@@ -53,7 +53,11 @@ ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 .control
 set num_threads=1
 alterparam tune=0.5
+* The kit's varactor well diode has no temperature level, so ngspice drives its junction
+* potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value;
+* reset undoes it, so it is set again after every reset.
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 let tank = v(outp) - v(outn)
 meas tran fine_first when tank=0 rise=40

@@ -37,6 +37,9 @@ ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 
 .control
 set num_threads=1
+* The kit's varactor well diode has no temperature level, so ngspice drives its junction
+* potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value.
+altermod xtuning.xcv:dsubw tlevc=1
 tran 2p 16n 0 2p
 let line = v(xcore.xtaildac.vblp)
 meas tran line_before avg line from=5n to=6n

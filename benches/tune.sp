@@ -58,21 +58,28 @@ set filetype=binary
 alterparam band1=0
 alterparam band0=0
 alterparam tune=0
+* The kit's varactor well diode has no temperature level, so ngspice drives its junction
+* potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value;
+* reset undoes it, so it is set again after every reset.
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b0_lo.raw
 alterparam tune=1
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b0_hi.raw
 
 alterparam band0=1
 alterparam tune=0
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b1_lo.raw
 alterparam tune=1
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b1_hi.raw
 
@@ -80,20 +87,24 @@ alterparam band1=1
 alterparam band0=0
 alterparam tune=0
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b2_lo.raw
 alterparam tune=1
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b2_hi.raw
 
 alterparam band0=1
 alterparam tune=0
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b3_lo.raw
 alterparam tune=1
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b3_hi.raw
 
@@ -102,10 +113,12 @@ alterparam band1=0
 alterparam tune=0.5
 alterparam push=0.1
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_push_hi.raw
 alterparam push=-0.1
 reset
+altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_push_lo.raw
 .endc
