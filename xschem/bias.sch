@@ -73,12 +73,12 @@ C {lab_pin.sym} 860 690 0 0 {name=l43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 860 720 0 0 {name=l44 sig_type=std_logic lab=vcc}
 T {kicks na while su is low} 890 640 0 0 0.2 0.2 {}
 T {CURRENT OUTPUTS} -40 1060 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M7 l=4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M7 l=8u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l45 sig_type=std_logic lab=vb_dac}
-C {lab_pin.sym} -20 1200 0 0 {name=l46 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -20 1200 0 0 {name=l46 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 1170 0 0 {name=l47 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1200 0 0 {name=l48 sig_type=std_logic lab=vcc}
-T {50 uA} 50 1120 0 0 0.2 0.2 {}
+T {47 uA, 2.5 x the CTAT branch} 50 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=M8 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1230 0 0 {name=l49 sig_type=std_logic lab=ib_det}
 C {lab_pin.sym} 400 1200 0 0 {name=l50 sig_type=std_logic lab=vgp}
@@ -209,3 +209,21 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=ib_cmp}
 C {opin.sym} -400 240 0 0 {name=p7 lab=ib_buf}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=gnd}
+T {TAIL REFERENCE} -40 3000 0 0 0.4 0.4 {}
+T {The tail reference is Vbe over rppd rather than PTAT, because the core needs nearly the same tail current for the trip amplitude at every corner.} -40 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=M19 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l201 sig_type=std_logic lab=pc}
+C {lab_pin.sym} -20 3200 0 0 {name=l202 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 3230 0 0 {name=l203 sig_type=std_logic lab=ec}
+C {lab_pin.sym} 20 3200 0 0 {name=l204 sig_type=std_logic lab=gnd}
+T {copy of M3: ec follows e1, one Vbe} 50 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 3200 0 0 {name=R14 w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 3170 0 0 {name=l205 sig_type=std_logic lab=ec}
+C {lab_pin.sym} 420 3230 0 0 {name=l206 sig_type=std_logic lab=gnd}
+T {40 kohm, 19 uA CTAT} 470 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3200 0 0 {name=M20 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3230 0 0 {name=l207 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 820 3200 0 0 {name=l208 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 860 3170 0 0 {name=l209 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 860 3200 0 0 {name=l210 sig_type=std_logic lab=vcc}
+T {long L for matching with M7} 890 3120 0 0 0.2 0.2 {}

@@ -17,10 +17,10 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=ib_buf}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {1:1 copy} 470 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R1 w=1e-6 l=5.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R1 w=1e-6 l=9.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=vbb}
-T {vbb = vcc - 150 mV: Vbc margin at the top of the window} 890 -80 0 0 0.2 0.2 {}
+T {vbb = vcc - 240 mV at tt, 200 mV at slow: Vbc margin at the top code} 890 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l11 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1260 30 0 0 {name=l12 sig_type=std_logic lab=vbb}

@@ -1,0 +1,51 @@
+Revku tail DAC: fixed segment, top code and reference at the operating point
+.include ../spice/coil.sp
+
+* CODE 0, THEN CODE 31
+.param top=0
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+von on 0 {vddd}
+vc4 code[4] 0 {top * vddd}
+vc3 code[3] 0 {top * vddd}
+vc2 code[2] 0 {top * vddd}
+vc1 code[1] 0 {top * vddd}
+vc0 code[0] 0 {top * vddd}
+
+* BIAS, CORE AND TANK
+xbias vb_hi vb_lo vb_bias vg_var ib_det ib_cmp ib_buf vcc 0 bias
+vref vb_bias vb_dac 0
+xcolpitts outp outn emp_core emn_core vb_hi vb_lo vcc 0 colpitts
+vtailp emp_core emp 0
+vtailn emn_core emn 0
+xtaildac emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 taildac
+xcoil outp outn tap coil
+xtap vcc tap 0 rsil w=50e-6 l=1.7e-6 b=0 m=1
+xloaddet ib_det ib_det 0 0 npn13G2 Nx=1
+xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
+xloadbuf ib_buf ib_buf 0 0 npn13G2 Nx=1
+
+.control
+set num_threads=1
+op
+let fixed_ma = 1000 * i(vtailp)
+let fixed_n_ma = 1000 * i(vtailn)
+let iref_ua = 1e6 * i(vref)
+let vref_mv = 1000 * v(xtaildac.ref2)
+let vline_v = v(xtaildac.vblp)
+let vdegen_mv = 1000 * v(xtaildac.xep0)
+alterparam top=1
+reset
+op
+let top_ma = 1000 * i(vtailp)
+let top_n_ma = 1000 * i(vtailn)
+let lsb_ua = 1000 * (top_ma - op1.fixed_ma) / 31
+let code0_ma = op1.fixed_ma
+let code0_n_ma = op1.fixed_n_ma
+let reference_ua = op1.iref_ua
+let replica_mv = op1.vref_mv
+let line_v = op1.vline_v
+let degeneration_mv = op1.vdegen_mv
+print code0_ma code0_n_ma top_ma top_n_ma lsb_ua reference_ua replica_mv line_v degeneration_mv
+.endc
+.end
