@@ -14,6 +14,10 @@ SETTLE_DELAY_S = 20e-9
 FINAL_WINDOW_S = 10e-9
 PUSH_STEP_V = 0.1
 TUNE_START_S = 3e-9
+START_SHARE = 0.9
+START_LIMIT_S = 20e-9
+START_FINAL_WINDOW_S = 3e-9
+START_FLOOR_V = 0.01
 
 
 class MeasureError(Exception):
@@ -160,6 +164,8 @@ def cal_figures(vectors, vddd):
     startup = (t_on, t_on + 2 * period)
     vce_device, vce_max = largest(time, vce, [idle, calibrated])
     vbc_device, vbc_max = largest(time, vbc, [idle, calibrated])
+    vce_run_device, vce_run = largest(time, vce, [(t_enable, t_end)])
+    vbc_run_device, vbc_run = largest(time, vbc, [(t_enable, t_end)])
     final = time >= final_start
     supply = vector(vectors, "v(vcc)") * vector(vectors, "i(vcc)") + vector(vectors, "v(vddd)") * vector(vectors, "i(vddd)")
     core = sum(vector(vectors, f"@q.xdut.xcore.xcolpitts.xqh{side}.qnpn13g2[ic]") for side in "pn")
@@ -174,13 +180,16 @@ def cal_figures(vectors, vddd):
         "vce_startup_v": largest(time, vce, [startup])[1],
         "vbc_startup_v": largest(time, vbc, [startup])[1],
         "vce_idle_v": largest(time, vce, [idle])[1],
+        "vce_run_v": vce_run,
+        "vbc_run_v": vbc_run,
         "cycles": round((t_done - t_on) / period),
         "settle_pct": 100 * (1 - abs(settle_amplitude - final_amplitude) / final_amplitude),
         "power_mw": -float(np.mean(supply[final])) * 1e3,
         "core_ma": float(np.mean(core[final])) * 1e3,
         "idle_amp_v": float(np.abs(tank[idle_mask]).max()),
     }
-    notes = {"vce_max_device": vce_device, "vbc_max_device": vbc_device}
+    notes = {"vce_max_device": vce_device, "vbc_max_device": vbc_device,
+             "vce_run_device": vce_run_device, "vbc_run_device": vbc_run_device}
     return figures, notes
 
 
@@ -206,14 +215,59 @@ def tune_figures(runs, step_v):
     return figures, {label: value / 1e9 for label, value in found.items()}
 
 
+# CORE BENCH
+
+def envelope(time, values):
+    """(start of each whole period, half its peak-to-peak swing) between rising zero crossings."""
+    edges = crossings(time, values)
+    swings = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time >= begin) & (time <= end)
+        swings.append((values[inside].max() - values[inside].min()) / 2)
+    return edges[:-1], np.array(swings)
+
+
+def start_time(time, tank, on, threshold):
+    """Seconds from on to the first period at START_SHARE of the final swing, or None if it never oscillates."""
+    t_on = first_edge(time, on, threshold)
+    starts, swings = envelope(time, tank)
+    final = starts >= time[-1] - START_FINAL_WINDOW_S
+    if final.sum() < 3 or swings[final].mean() < START_FLOOR_V:
+        return None
+    reached = np.flatnonzero((starts >= t_on) & (swings >= START_SHARE * swings[final].mean()))
+    return float(starts[reached[0]] - t_on)
+
+
+def core_figures(runs, vddd):
+    """runs: {band label: vectors} of the core bench, each with v(outp), v(outn) and v(on)."""
+    figures, notes = {}, {}
+    for label in ("band3", "band0"):
+        if label not in runs:
+            raise MeasureError(f"the core run {label} is missing")
+        vectors = runs[label]
+        time = vector(vectors, "time")
+        tank = vector(vectors, "v(outp)") - vector(vectors, "v(outn)")
+        found = start_time(time, tank, vector(vectors, "v(on)"), vddd / 2)
+        if found is None:
+            notes[f"{label}"] = "no oscillation at the end of the run"
+        else:
+            figures[f"start_{label}_ns"] = found * 1e9
+    started = all(f"start_{label}_ns" in figures for label in ("band3", "band0"))
+    figures["start_ok"] = int(started and max(figures.values()) <= START_LIMIT_S * 1e9)
+    return figures, notes
+
+
 # COMMAND LINE
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("cal", "tune"):
-        raise MeasureError("usage: measure.py cal|tune, with SIGNOFF_DIR set")
+    if len(argv) != 2 or argv[1] not in ("cal", "tune", "core"):
+        raise MeasureError("usage: measure.py cal|tune|core, with SIGNOFF_DIR set")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if argv[1] == "cal":
         figures, notes = cal_figures(read_raw(folder / "cal.raw"), float(os.environ["SIGNOFF_VDDD"]))
+    elif argv[1] == "core":
+        runs = {path.stem[len("core_"):]: read_raw(path) for path in sorted(folder.glob("core_*.raw"))}
+        figures, notes = core_figures(runs, float(os.environ["SIGNOFF_VDDD"]))
     else:
         runs = {}
         for path in sorted(folder.glob("tune_*.raw")):

@@ -243,3 +243,84 @@ def test_tune_figures_missing_run_fails():
     del frequencies["b2_lo"]
     with pytest.raises(MeasureError):
         measure.tune_figures(tune_runs(frequencies), 0.1)
+
+
+# STRESS OVER THE WHOLE RUN
+
+def with_search_spike(vectors, device, peak):
+    """Raise one device's Vce to peak during the search, between on and done."""
+    time = vectors["time"]
+    search = (time > 40e-9) & (time < 41e-9)
+    vectors[f"@{device}[vbe]"] = np.where(search, vectors[f"@{device}[vbc]"] + peak, vectors[f"@{device}[vbe]"])
+    return vectors
+
+
+@pytest.mark.parametrize("device, other", [("q.xdut.xa.q1", "q.xdut.xb.q2"), ("q.xdut.xb.q2", "q.xdut.xa.q1")])
+def test_cal_run_stress_sees_the_search(device, other):
+    vectors = with_search_spike(cal_vectors(vce_peaks=(1.3, 1.3)), device, 1.62)
+    vectors = with_search_spike(vectors, other, 1.55)
+    figures, notes = measure.cal_figures(vectors, 1.2)
+    assert figures["vce_max_v"] == pytest.approx(1.3)
+    assert figures["vce_run_v"] == pytest.approx(1.62)
+    assert notes["vce_run_device"] == device
+
+
+def test_cal_run_stress_forward_junction():
+    vectors = cal_vectors()
+    time = vectors["time"]
+    vectors["@q.xdut.xb.q2[vbc]"] = np.where((time > 12.5e-9) & (time < 13e-9), 0.6, -0.2)
+    figures, notes = measure.cal_figures(vectors, 1.2)
+    assert figures["vbc_run_v"] == pytest.approx(0.6)
+    assert notes["vbc_run_device"] == "q.xdut.xb.q2"
+    assert figures["vbc_max_v"] == pytest.approx(-0.2)
+
+
+# CORE FIGURES
+
+def core_run(start, rise=2e-9, peak=0.5, stop=40e-9, on_at=5e-9):
+    """Tank swing that grows linearly from on + start - rise and is flat from on + start."""
+    time = np.arange(0, stop, STEP)
+    growth = np.clip((time - (on_at + start - rise)) / rise, 0.0, 1.0)
+    tank = peak * growth * np.sin(2 * np.pi * 13.5e9 * time)
+    return {"time": time, "v(outp)": 3.3 + tank / 2, "v(outn)": 3.3 - tank / 2,
+            "v(on)": np.where(time >= on_at, 1.2, 0.0)}
+
+
+def test_core_known_start_times():
+    figures, _ = measure.core_figures({"band3": core_run(12e-9), "band0": core_run(6e-9)}, 1.2)
+    assert figures["start_band3_ns"] == pytest.approx(12 - 0.2, abs=0.2)
+    assert figures["start_band0_ns"] == pytest.approx(6 - 0.2, abs=0.2)
+    assert figures["start_ok"] == 1
+
+
+@pytest.mark.parametrize("slow", ["band3", "band0"])
+def test_core_late_start_in_either_band_fails(slow):
+    runs = {"band3": core_run(8e-9), "band0": core_run(8e-9)}
+    runs[slow] = core_run(25e-9)
+    figures, _ = measure.core_figures(runs, 1.2)
+    assert figures[f"start_{slow}_ns"] == pytest.approx(25 - 0.2, abs=0.2)
+    assert figures["start_ok"] == 0
+
+
+def test_core_start_is_counted_from_on():
+    figures, _ = measure.core_figures({"band3": core_run(10e-9, on_at=9e-9), "band0": core_run(10e-9)}, 1.2)
+    assert figures["start_band3_ns"] == pytest.approx(figures["start_band0_ns"], abs=0.1)
+
+
+def test_core_no_oscillation_is_no_start():
+    quiet = core_run(10e-9, peak=1e-4)
+    figures, notes = measure.core_figures({"band3": quiet, "band0": core_run(10e-9)}, 1.2)
+    assert figures["start_ok"] == 0
+    assert "start_band3_ns" not in figures and "band3" in notes
+
+
+def test_core_missing_run_fails():
+    with pytest.raises(MeasureError):
+        measure.core_figures({"band3": core_run(10e-9)}, 1.2)
+
+
+def test_core_missing_on_fails():
+    run = core_run(10e-9)
+    del run["v(on)"]
+    with pytest.raises(MeasureError):
+        measure.core_figures({"band3": run, "band0": core_run(10e-9)}, 1.2)
