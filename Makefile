@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout
 all: netlists cosim probes
 
 # PROJECT TESTS
@@ -51,3 +51,14 @@ cosim: build/cosim/revku_cal_cosim.vvp
 build/cosim/revku_cal_cosim.vvp: $(CAL_RTL) rtl/revku_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s revku_cal_cosim -o $@ $^
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/colpitts.gds build/layout/taildac.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep -q '^Error\|^Tcl error\|invalid command' build/layout/magic.log && (grep '^Error\|error' build/layout/magic.log | head; exit 1) || true

@@ -44,16 +44,6 @@ C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CBLp model=cap_cmim w=25.8e-6 l=25.
 C {lab_pin.sym} 600 370 0 0 {name=l21 sig_type=std_logic lab=blp}
 C {lab_pin.sym} 600 430 0 0 {name=l22 sig_type=std_logic lab=gnd}
 T {1 pF: lower base at AC ground} 640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 -400 0 0 {name=CWp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 150 -430 0 0 {name=l23 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 150 -370 0 0 {name=l24 sig_type=std_logic lab=gnd}
-T {tank wiring estimate} 190 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 400 0 0 {name=CWEp model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 150 370 0 0 {name=l25 sig_type=std_logic lab=emp}
-C {lab_pin.sym} 150 430 0 0 {name=l26 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 150 600 0 0 {name=CWMp model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 150 570 0 0 {name=l27 sig_type=std_logic lab=midp}
-C {lab_pin.sym} 150 630 0 0 {name=l28 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QHn model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 880 0 0 0 {name=l30 sig_type=std_logic lab=bhn}
@@ -85,15 +75,6 @@ C {lab_pin.sym} 1500 230 0 0 {name=l48 sig_type=std_logic lab=bln}
 C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CBLn model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1500 370 0 0 {name=l49 sig_type=std_logic lab=bln}
 C {lab_pin.sym} 1500 430 0 0 {name=l50 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1050 -400 0 0 {name=CWn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1050 -430 0 0 {name=l51 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1050 -370 0 0 {name=l52 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=CWEn model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1050 370 0 0 {name=l53 sig_type=std_logic lab=emn}
-C {lab_pin.sym} 1050 430 0 0 {name=l54 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=CWMn model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1050 570 0 0 {name=l55 sig_type=std_logic lab=midn}
-C {lab_pin.sym} 1050 630 0 0 {name=l56 sig_type=std_logic lab=gnd}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=outn}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=emp}

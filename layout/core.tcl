@@ -1,0 +1,552 @@
+set out build/layout
+file mkdir $out
+
+# DEVICE SIZES
+# Lengths in um. A new size is a change here and in the schematic.
+set size {
+    q_core      {npn13G2 Nx 8}
+    c_tank      {cmim w 14.1 l 14.1}
+    c_emitter   {cmim w 25.8 l 25.8}
+    c_divtop    {cmim w 5.7 l 5.7}
+    c_divbot    {cmim w 6.8 l 6.8}
+    c_baselo    {cmim w 25.8 l 25.8}
+    r_basehi    {rhigh w 0.5 l 1.8 b 0}
+    r_baselo    {rppd w 1 l 0.5 b 0}
+    q_ref       {npn13G2 Nx 1}
+    r_ref       {rppd w 0.5 l 3.6 b 0}
+    c_ref       {cmim w 25.8 l 25.8}
+    r_collector {rppd w 1 l 5.5 b 0}
+    q_follower  {npn13G2 Nx 10}
+    r_follower  {rppd w 1 l 3.2 b 0}
+    r_bleed     {rhigh w 0.5 l 7.4 b 0}
+    q_fixed     {npn13G2 Nx 8}
+    r_fixed     {rppd w 4 l 3.6 b 0}
+    q_unit      {npn13G2 Nx 1}
+    r_bit0      {rppd w 0.5 l 5.6 b 0}
+    r_bit1      {rppd w 1 l 5.6 b 0}
+    r_bit2      {rppd w 2 l 5.6 b 0}
+    r_bit3      {rppd w 4 l 5.6 b 0}
+    r_bit4      {rppd w 8 l 5.6 b 0}
+    m_p         {pmos w 2 l 0.13 ng 1}
+    m_n         {nmos w 1 l 0.13 ng 1}
+    ptap        {ptap1 w 0.78 l 2}
+    ntap        {ntap1 w 1 l 2}
+}
+
+# Tail unit array, rows from the bottom, inside a ring of dummies.
+# Digits are bits 0 to 4 of the emp side, letters a to e those of emn, x a dummy.
+set array_map {
+    0d2d1d2e4c3b3c3a
+    e4e4e4d4e3e4e4e4
+    4e4e4e3e4d4e4e4e
+    x3c3b3c4e2d1d2dx
+}
+
+# DEVICE CELLS FROM THE KIT'S PCELLS
+# Resistors are turned so that their heads lie left and right.
+set spec [open $out/devices.txt w]
+dict for {name params} $size {
+    puts $spec "$name $params"
+}
+close $spec
+
+set pcells {
+import pya
+
+metal1, metal2, poly, metal5, topmetal1 = (8, 0), (10, 0), (5, 0), (67, 0), (126, 0)
+kinds = {"npn13G2": "npn", "rppd": "res", "rhigh": "res", "nmos": "mos", "pmos": "mos",
+         "cmim": "cap", "ptap1": "tap", "ntap1": "tap"}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+table = open(out + "/devices.tcl", "w")
+
+def boxes(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return [p.bbox().to_dtype(layout.dbu) for p in region.each()]
+
+def text(layer, b):
+    return "{%s %.3f %.3f %.3f %.3f}" % (layer, b.left, b.bottom, b.right, b.top)
+
+for line in open(out + "/devices.txt"):
+    name, pcell, *values = line.split()
+    params = {}
+    for key, value in zip(values[::2], values[1::2]):
+        params[key] = int(value) if key in ("Nx", "ng", "b") else value + "u"
+    kind = kinds[pcell]
+    cell = layout.create_cell(name)
+    device = layout.create_cell(pcell, "SG13_dev", params)
+    turn = pya.Trans.R90 if kind == "res" else pya.Trans.R0
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(turn, 0, 0)))
+    cell.flatten(True)
+    m1 = boxes(cell, metal1)
+    if kind == "npn":
+        pins = {"C": text("m1", max(m1, key=lambda b: b.bottom)),
+                "B": text("m1", min(m1, key=lambda b: b.top)),
+                "E": text("m2", boxes(cell, metal2)[0])}
+    elif kind == "res":
+        m1.sort(key=lambda b: b.left)
+        pins = {"A": text("m1", m1[0]), "B": text("m1", m1[-1])}
+    elif kind == "mos":
+        m1.sort(key=lambda b: b.left)
+        pins = {"S": text("m1", m1[0]), "D": text("m1", m1[-1]),
+                "G": text("poly", boxes(cell, poly)[0])}
+    elif kind == "cap":
+        pins = {"T": text("m6", boxes(cell, topmetal1)[0]),
+                "B": text("m5", boxes(cell, metal5)[0])}
+    else:
+        pins = {"T": text("m1", m1[0])}
+    b = cell.dbbox()
+    table.write("dict set dev %s {kind %s bbox {%.3f %.3f %.3f %.3f} pins {%s}}\n" % (
+        name, kind, b.left, b.bottom, b.right, b.top,
+        " ".join("%s %s" % item for item in pins.items())))
+
+layout.write(out + "/devices.gds")
+table.close()
+}
+set script [open $out/devices.py w]
+puts $script "out = '$out'"
+puts $script $pcells
+close $script
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+exec klayout -zz -r $out/devices.py >@ stdout 2>@ stderr
+
+set dev [dict create]
+source $out/devices.tcl
+gds readonly true
+gds read $out/devices.gds
+
+# DRAWING PRIMITIVES
+set pitch 0.6
+set gap 0.6
+
+proc g {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] \
+        [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    return [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# Pads, then cuts, from a pin's metal to metal4
+proc stack {layer x y} {
+    set order {m1 m2 m3 m4}
+    set cuts {via1 via2 via3}
+    set shapes {}
+    set contacts {}
+    if {$layer eq "m5"} {
+        lappend shapes [square m5 $x $y 0.2] [square m4 $x $y 0.2]
+        lappend contacts [square via4 $x $y 0.1]
+        return [list $shapes $contacts]
+    }
+    for {set i [lsearch $order $layer]} {$i < 4} {incr i} {
+        lappend shapes [square [lindex $order $i] $x $y 0.2]
+        if {$i < 3} { lappend contacts [square [lindex $cuts $i] $x $y 0.1] }
+    }
+    return [list $shapes $contacts]
+}
+
+# Tabs and via stacks that bring one pin to metal4, in the device's own frame
+proc access {type pin} {
+    global dev
+    set kind [dict get $dev $type kind]
+    lassign [dict get $dev $type pins $pin] layer x1 y1 x2 y2
+    set shapes {}
+    set contacts {}
+    switch $kind {
+        npn {
+            set fraction [dict get {C 0.15 B 0.5 E 0.85} $pin]
+            set x [expr {$x1 + $fraction * ($x2 - $x1)}]
+            switch $pin {
+                C { lappend shapes [list m1 [expr {$x - 0.2}] [expr {$y2 - 0.05}] [expr {$x + 0.2}] [expr {$y2 + 0.7}]]
+                    set y [expr {$y2 + 0.5}] }
+                B { lappend shapes [list m1 [expr {$x - 0.2}] [expr {$y1 - 0.7}] [expr {$x + 0.2}] [expr {$y1 + 0.05}]]
+                    set y [expr {$y1 - 0.5}] }
+                E { set y [expr {($y1 + $y2) / 2}] }
+            }
+        }
+        res {
+            set y [expr {($y1 + $y2) / 2}]
+            if {$pin eq "A"} {
+                lappend shapes [list m1 [expr {$x1 - 0.7}] [expr {$y - 0.2}] [expr {$x1 + 0.1}] [expr {$y + 0.2}]]
+                set x [expr {$x1 - 0.45}]
+            } else {
+                lappend shapes [list m1 [expr {$x2 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.7}] [expr {$y + 0.2}]]
+                set x [expr {$x2 + 0.45}]
+            }
+        }
+        mos {
+            set y [expr {($y1 + $y2) / 2}]
+            switch $pin {
+                S { lappend shapes [list m1 [expr {$x1 - 0.7}] [expr {$y - 0.2}] [expr {$x1 + 0.1}] [expr {$y + 0.2}]]
+                    set x [expr {$x1 - 0.45}] }
+                D { lappend shapes [list m1 [expr {$x2 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.7}] [expr {$y + 0.2}]]
+                    set x [expr {$x2 + 0.45}] }
+                G {
+                    set x [expr {($x1 + $x2) / 2}]
+                    set y [expr {$y2 + 0.35}]
+                    lappend shapes [list poly $x1 [expr {$y2 - 0.05}] $x2 $y]
+                    lappend shapes [square poly $x $y 0.18]
+                    lappend contacts [square pc $x $y 0.08]
+                    set layer m1
+                }
+            }
+        }
+        cap {
+            if {$pin eq "B"} {
+                set x [expr {$x1 + 0.25 * ($x2 - $x1)}]
+                lappend shapes [list m5 [expr {$x - 0.3}] [expr {$y1 - 1.0}] [expr {$x + 0.3}] [expr {$y1 + 0.1}]]
+                set y [expr {$y1 - 0.7}]
+            } else {
+                set x [expr {$x1 + 0.75 * ($x2 - $x1)}]
+                set bottom [lindex [dict get $dev $type pins B] 2]
+                set island [expr {$bottom - 1.5}]
+                lappend shapes [list m6 [expr {$x - 0.9}] [expr {$island - 1.2}] [expr {$x + 0.9}] [expr {$y1 + 0.1}]]
+                lappend shapes [list m5 [expr {$x - 0.45}] [expr {$island - 1.6}] [expr {$x + 0.45}] $island]
+                lappend contacts [square via5 $x [expr {$island - 0.45}] 0.31]
+                set y [expr {$island - 1.35}]
+                set layer m5
+            }
+        }
+        tap {
+            set x [expr {($x1 + $x2) / 2}]
+            set y [expr {($y1 + $y2) / 2}]
+        }
+    }
+    set x [g $x]
+    set y [g $y]
+    lassign [stack $layer $x $y] padding cuts
+    return [list [concat $shapes $padding] [concat $contacts $cuts] $x $y]
+}
+
+# Footprint of a device with its pin access, in its own frame
+proc footprint {type pins} {
+    global dev
+    lassign [dict get $dev $type bbox] fx1 fy1 fx2 fy2
+    foreach pin $pins {
+        lassign [access $type $pin] shapes contacts
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            set fx1 [expr {min($fx1, $x1)}]
+            set fy1 [expr {min($fy1, $y1)}]
+            set fx2 [expr {max($fx2, $x2)}]
+            set fy2 [expr {max($fy2, $y2)}]
+        }
+    }
+    return [list [expr {$fx1 - 0.3}] [expr {$fy1 - 0.3}] [expr {$fx2 + 0.3}] [expr {$fy2 + 0.3}]]
+}
+
+# CELL ASSEMBLY
+# A cell is a list of rows from the bottom, each a list of {instance type {pin net ...}}.
+# Every row has a channel below it with one metal3 track per net, and every pin
+# drops to its track on metal4. Nets that reach several channels, and ports, run
+# on metal2 spines at the sides of the cell.
+proc build {cell rows ports mirrored {wells {}}} {
+    global dev pitch gap
+    load $cell
+    set y 0.0
+    set placed {}
+    set tracks {}
+    set drops {}
+    set left 0.0
+    set right 0.0
+    set channel 0
+    foreach row $rows {
+        # place the row above its channel
+        set nets {}
+        foreach entry $row {
+            foreach side {p n} {
+                foreach {pin net} [string map [list % $side] [lindex $entry 2]] {
+                    if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+                }
+            }
+        }
+        set rowbase [expr {$y + 0.8 + [llength $nets] * $pitch}]
+        set cursor [expr {$mirrored ? $gap / 2 : 0.0}]
+        set height 0.0
+        set rowleft 1e9
+        set rowright -1e9
+        set members {}
+        foreach entry $row {
+            lassign $entry name type connections
+            lassign [footprint $type [dict keys $connections]] fx1 fy1 fx2 fy2
+            set height [expr {max($height, $fy2 - $fy1)}]
+            set originy [g [expr {$rowbase - $fy1}]]
+            if {$mirrored} {
+                set originx [g [expr {-$cursor - $fx2}]]
+                lappend members [list $name $type $connections $originx $originy 0]
+                lappend members [list [string map {% n} $name] $type [string map {% n} $connections] [expr {-$originx}] $originy 1]
+                set rowleft [expr {min($rowleft, $originx + $fx1)}]
+                set rowright [expr {max($rowright, -$originx - $fx1)}]
+            } else {
+                set originx [g [expr {$cursor - $fx1}]]
+                lappend members [list $name $type $connections $originx $originy 0]
+                set rowleft [expr {min($rowleft, $originx + $fx1)}]
+                set rowright [expr {max($rowright, $originx + $fx2)}]
+            }
+            set cursor [expr {$cursor + $fx2 - $fx1 + $gap}]
+        }
+        set index 0
+        foreach net $nets {
+            dict set tracks $channel $net [expr {$y + 0.8 + $index * $pitch}]
+            incr index
+        }
+        foreach member $members {
+            lassign $member name type connections originx originy flip
+            set connections [string map {% p} $connections]
+            lappend placed [list $name $type $originx $originy $flip]
+            foreach {pin net} $connections {
+                lassign [access $type $pin] shapes contacts x py
+                set x [expr {$flip ? $originx - $x : $originx + $x}]
+                lappend drops [list $channel $net $x [expr {$originy + $py}] $shapes $contacts $originx $originy $flip]
+            }
+        }
+        set left [expr {min($left, $rowleft)}]
+        set right [expr {max($right, $rowright)}]
+        if {[lsearch $wells $channel] >= 0} {
+            rect nwell $rowleft $rowbase $rowright [expr {$rowbase + $height}]
+        }
+        set y [expr {$rowbase + $height + $gap}]
+        incr channel
+    }
+
+    # devices
+    foreach item $placed {
+        lassign $item name type originx originy flip
+        box $originx $originy $originx $originy
+        if {$flip} {
+            getcell $type h child 0 0 parent [g $originx] [g $originy]
+        } else {
+            getcell $type child 0 0 parent [g $originx] [g $originy]
+        }
+    }
+
+    # tabs and stacks; every cut is painted last so that no later paint covers it
+    set cuts {}
+    foreach drop $drops {
+        lassign $drop channel net x py shapes contacts originx originy flip
+        set sign [expr {$flip ? -1 : 1}]
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            rect $layer [expr {$originx + $sign * $x1}] [expr {$originy + $y1}] [expr {$originx + $sign * $x2}] [expr {$originy + $y2}]
+        }
+        foreach shape $contacts {
+            lassign $shape layer x1 y1 x2 y2
+            lappend cuts [list $layer [expr {$originx + $sign * $x1}] [expr {$originy + $y1}] [expr {$originx + $sign * $x2}] [expr {$originy + $y2}]]
+        }
+    }
+
+    # spines: nets on several tracks, and ports
+    set count [dict create]
+    dict for {channel nets} $tracks {
+        dict for {net ty} $nets { dict incr count $net }
+    }
+    set spines {}
+    set leftindex 0
+    set rightindex 0
+    dict for {net n} $count {
+        if {$n < 2 && [lsearch -exact $ports $net] < 0} { continue }
+        set sides {}
+        foreach drop $drops {
+            if {[lindex $drop 1] ne $net} { continue }
+            if {!$mirrored || [lindex $drop 2] < 0} { dict set sides left 1 } else { dict set sides right 1 }
+        }
+        if {[dict exists $sides left]} {
+            lappend spines [list $net [expr {$left - 1.0 - $leftindex * $pitch}]]
+            incr leftindex
+        }
+        if {[dict exists $sides right]} {
+            lappend spines [list $net [expr {$right + 1.0 + $rightindex * $pitch}]]
+            incr rightindex
+        }
+    }
+
+    # tracks
+    dict for {channel nets} $tracks {
+        dict for {net ty} $nets {
+            set xs {}
+            foreach drop $drops {
+                lassign $drop dc dn x
+                if {$dc == $channel && $dn eq $net} { lappend xs $x }
+            }
+            foreach spine $spines {
+                if {[lindex $spine 0] eq $net} { lappend xs [lindex $spine 1] }
+            }
+            set xs [lsort -real $xs]
+            rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
+        }
+    }
+
+    # drops
+    foreach drop $drops {
+        lassign $drop channel net x py
+        set ty [dict get $tracks $channel $net]
+        rect m4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $py
+        rect m3 {*}[lrange [square m3 $x $ty 0.2] 1 end]
+        rect m4 {*}[lrange [square m4 $x $ty 0.2] 1 end]
+        lappend cuts [square via3 $x $ty 0.1]
+    }
+
+    # spines and port labels
+    foreach spine $spines {
+        lassign $spine net sx
+        set ys {}
+        dict for {channel nets} $tracks {
+            if {[dict exists $nets $net]} {
+                set ty [dict get $nets $net]
+                lappend ys $ty
+                rect m2 {*}[lrange [square m2 $sx $ty 0.2] 1 end]
+                rect m3 {*}[lrange [square m3 $sx $ty 0.2] 1 end]
+                lappend cuts [square via2 $sx $ty 0.1]
+            }
+        }
+        set ys [lsort -real $ys]
+        set top [expr {max([lindex $ys end], [lindex $ys 0] + 2.0)}]
+        rect m2 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$sx + 0.15}] $top
+        if {[lsearch -exact $ports $net] >= 0} {
+            box [g [expr {$sx - 0.15}]] [g [expr {$top - 1.0}]] [g [expr {$sx + 0.15}]] [g $top]
+            label $net c m2
+            port make
+        }
+    }
+    foreach cut $cuts { rect {*}$cut }
+
+    gds write $::out/$cell.gds
+}
+
+# COLPITTS
+# One half, placed from the centre line outward and mirrored; % is p or n.
+set colpitts_rows {
+    {
+        {XC2%  c_emitter {T em% B gnd}}
+        {XCBL% c_baselo  {T bl% B gnd}}
+        {TAP%0 ptap      {T gnd}}
+    }
+    {
+        {XC1%  c_tank    {T out% B em%}}
+        {XCB1% c_divtop  {T out% B bh%}}
+        {XCB2% c_divbot  {T bh% B vcc}}
+    }
+    {
+        {XQL%  q_core    {C mid% B bl% E em%}}
+        {XQH%  q_core    {C out% B bh% E mid%}}
+        {XRBH% r_basehi  {A vb_hi B bh%}}
+        {XRBL% r_baselo  {A vb_lo B bl%}}
+        {TAP%2 ptap      {T gnd}}
+    }
+}
+if {[catch {build colpitts $colpitts_rows {outp outn emp emn vb_hi vb_lo vcc gnd} 1} message]} { puts "BUILD ERROR $::errorInfo" }
+
+# TAILDAC
+set inverters_p {}
+set inverters_n {}
+set switches_p {}
+set switches_n {}
+foreach {index input output} {0 on on_n 1 code[0] code0_n 2 code[1] code1_n 3 code[2] code2_n 4 code[3] code3_n 5 code[4] code4_n} {
+    lappend inverters_p [list XMPI$index m_p [list S vddd G $input D $output]]
+    lappend inverters_n [list XMNI$index m_n [list S gnd G $input D $output]]
+}
+foreach side {p n} {
+    foreach {index gate base} {0 on_n fb 1 code0_n ub0 2 code1_n ub1 3 code2_n ub2 4 code3_n ub3 5 code4_n ub4} {
+        set base [string map [list b b$side] $base]
+        lappend switches_p [list XMP$side$index m_p [list S vbl$side G $gate D $base]]
+        lappend switches_n [list XMN$side$index m_n [list S gnd G $gate D $base]]
+    }
+}
+
+# a substrate or well tie after every four transistors
+proc tied {devices tie} {
+    set row {}
+    set count 0
+    foreach device $devices {
+        if {$count % 4 == 0} { lappend row [list TIE[incr ::ties] {*}$tie] }
+        lappend row $device
+        incr count
+    }
+    return [lappend row [list TIE[incr ::ties] {*}$tie]]
+}
+set taildac_rows [list \
+    [tied [concat $inverters_n $switches_n] {ptap {T gnd}}] \
+    [tied [concat $inverters_p $switches_p] {ntap {T vddd}}]]
+
+set resistors {}
+foreach side {p n} {
+    foreach bit {0 1 2 3 4} {
+        lappend resistors [list XRU$side$bit r_bit$bit [list A ue$side$bit B gnd]]
+    }
+}
+lappend resistors {XRR r_ref {A ref2 B gnd}} {XRBLp r_bleed {A emp B gnd}} {XRBLn r_bleed {A emn B gnd}} {TAP2 ptap {T gnd}}
+lappend taildac_rows $resistors
+
+set resistors {}
+foreach side {p n} {
+    foreach index {0 1 2 3} {
+        lappend resistors [list XRX$side$index r_fixed [list A xe$side$index B gnd]]
+    }
+    lappend resistors [list XRF$side r_follower [list A vbl$side B gnd]]
+    lappend resistors [list XRC$side r_collector [list A vcc B cf$side]]
+}
+lappend resistors {TAP3 ptap {T gnd}}
+lappend taildac_rows $resistors
+
+set fixed {}
+foreach side {p n} {
+    foreach index {0 1 2 3} {
+        lappend fixed [list XQX$side$index q_fixed [list C em$side B fb$side E xe$side$index]]
+    }
+}
+lappend fixed {TAP4 ptap {T gnd}}
+lappend taildac_rows $fixed
+
+set followers {}
+foreach side {p n} {
+    foreach index {1 2} {
+        lappend followers [list XQF$side$index q_follower [list C cf$side B vb_dac E vbl$side]]
+    }
+}
+lappend followers {XQR2 q_ref {C vb_dac B vb_dac E ref1}} {XQR1 q_ref {C ref1 B ref1 E ref2}} \
+    {XCR c_ref {T vb_dac B gnd}} {TAP5 ptap {T gnd}}
+lappend taildac_rows $followers
+
+# unit array with its dummy ring
+set dummy {C gnd B gnd E gnd}
+set ring [list {TAPL ptap {T gnd}}]
+for {set column 0} {$column < 18} {incr column} { lappend ring [list XD0_$column q_unit $dummy] }
+lappend ring {TAPR ptap {T gnd}}
+lappend taildac_rows $ring
+set used [dict create]
+set rowindex 1
+foreach line $array_map {
+    set row [list [list TAPL$rowindex ptap {T gnd}] [list XDL$rowindex q_unit $dummy]]
+    foreach code [split $line ""] {
+        if {$code eq "x"} {
+            lappend row [list XDX[incr dummies] q_unit $dummy]
+            continue
+        }
+        if {[string is digit $code]} {
+            set side p
+            set bit $code
+        } else {
+            set side n
+            set bit [expr {[scan $code %c] - 97}]
+        }
+        dict incr used $side$bit
+        set unit [expr {[dict get $used $side$bit] - 1}]
+        lappend row [list XQU$side${bit}_$unit q_unit [list C em$side B ub$side$bit E ue$side$bit]]
+    }
+    lappend row [list XDR$rowindex q_unit $dummy] [list TAPR$rowindex ptap {T gnd}]
+    lappend taildac_rows $row
+    incr rowindex
+}
+set ring [list {TAPL5 ptap {T gnd}}]
+for {set column 0} {$column < 18} {incr column} { lappend ring [list XD5_$column q_unit $dummy] }
+lappend ring {TAPR5 ptap {T gnd}}
+lappend taildac_rows $ring
+
+if {[catch {build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd} 0 {1}} message]} { puts "BUILD ERROR $::errorInfo" }
+
+quit -noprompt
