@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture
 all: netlists cosim probes
 
 # PROJECT TESTS
@@ -58,7 +58,13 @@ LAYOUT := build/layout/colpitts.gds build/layout/taildac.gds
 
 layout: $(LAYOUT)
 
+picture: doc/layout_core.png
+
 $(LAYOUT) &: layout/core.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
-	@grep -q '^Error\|^Tcl error\|invalid command' build/layout/magic.log && (grep '^Error\|error' build/layout/magic.log | head; exit 1) || true
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log; rm -f $(LAYOUT); exit 1; fi
+
+# LAYOUT PICTURE
+doc/layout_core.png: layout/picture.py $(LAYOUT)
+	klayout -zz -rd out=$@ -rd cells=build/layout/colpitts.gds,build/layout/taildac.gds -r layout/picture.py

@@ -439,7 +439,7 @@ set colpitts_rows {
         {TAP%2 ptap      {T gnd}}
     }
 }
-if {[catch {build colpitts $colpitts_rows {outp outn emp emn vb_hi vb_lo vcc gnd} 1} message]} { puts "BUILD ERROR $::errorInfo" }
+build colpitts $colpitts_rows {outp outn emp emn vb_hi vb_lo vcc gnd} 1
 
 # TAILDAC
 set inverters_p {}
@@ -547,6 +547,6 @@ for {set column 0} {$column < 18} {incr column} { lappend ring [list XD5_$column
 lappend ring {TAPR5 ptap {T gnd}}
 lappend taildac_rows $ring
 
-if {[catch {build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd} 0 {1}} message]} { puts "BUILD ERROR $::errorInfo" }
+build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd} 0 {1}
 
 quit -noprompt
