@@ -256,16 +256,14 @@ proc build {cell rows ports mirrored {wells {}}} {
     set right 0.0
     set channel 0
     foreach row $rows {
-        # place the row above its channel
-        set nets {}
+        # place the row above its channel; mirrored nets (% for p or n) share a track height
+        set keys {}
         foreach entry $row {
-            foreach side {p n} {
-                foreach {pin net} [string map [list % $side] [lindex $entry 2]] {
-                    if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-                }
+            foreach {pin key} [lindex $entry 2] {
+                if {[lsearch -exact $keys $key] < 0} { lappend keys $key }
             }
         }
-        set rowbase [expr {$y + 0.8 + [llength $nets] * $pitch}]
+        set rowbase [expr {$y + 0.8 + [llength $keys] * $pitch}]
         set cursor [expr {$mirrored ? $gap / 2 : 0.0}]
         set height 0.0
         set rowleft 1e9
@@ -278,31 +276,31 @@ proc build {cell rows ports mirrored {wells {}}} {
             set originy [g [expr {$rowbase - $fy1}]]
             if {$mirrored} {
                 set originx [g [expr {-$cursor - $fx2}]]
-                lappend members [list $name $type $connections $originx $originy 0]
-                lappend members [list [string map {% n} $name] $type [string map {% n} $connections] [expr {-$originx}] $originy 1]
+                lappend members [list $type $connections $originx $originy 0 p]
+                lappend members [list $type $connections [expr {-$originx}] $originy 1 n]
                 set rowleft [expr {min($rowleft, $originx + $fx1)}]
                 set rowright [expr {max($rowright, -$originx - $fx1)}]
             } else {
                 set originx [g [expr {$cursor - $fx1}]]
-                lappend members [list $name $type $connections $originx $originy 0]
+                lappend members [list $type $connections $originx $originy 0 p]
                 set rowleft [expr {min($rowleft, $originx + $fx1)}]
                 set rowright [expr {max($rowright, $originx + $fx2)}]
             }
             set cursor [expr {$cursor + $fx2 - $fx1 + $gap}]
         }
         set index 0
-        foreach net $nets {
-            dict set tracks $channel $net [expr {$y + 0.8 + $index * $pitch}]
+        foreach key $keys {
+            dict set tracks $channel $key [expr {$y + 0.8 + $index * $pitch}]
             incr index
         }
         foreach member $members {
-            lassign $member name type connections originx originy flip
-            set connections [string map {% p} $connections]
-            lappend placed [list $name $type $originx $originy $flip]
-            foreach {pin net} $connections {
+            lassign $member type connections originx originy flip side
+            lappend placed [list $type $originx $originy $flip]
+            foreach {pin key} $connections {
                 lassign [access $type $pin] shapes contacts x py
                 set x [expr {$flip ? $originx - $x : $originx + $x}]
-                lappend drops [list $channel $net $x [expr {$originy + $py}] $shapes $contacts $originx $originy $flip]
+                set net [string map [list % $side] $key]
+                lappend drops [list $channel $net $x [expr {$originy + $py}] $shapes $contacts $originx $originy $flip $key]
             }
         }
         set left [expr {min($left, $rowleft)}]
@@ -316,19 +314,25 @@ proc build {cell rows ports mirrored {wells {}}} {
 
     # devices
     foreach item $placed {
-        lassign $item name type originx originy flip
+        lassign $item type originx originy flip
         box $originx $originy $originx $originy
         if {$flip} {
-            getcell $type h child 0 0 parent [g $originx] [g $originy]
+            getcell $type h child 0 0 parent $originx $originy
         } else {
-            getcell $type child 0 0 parent [g $originx] [g $originy]
+            getcell $type child 0 0 parent $originx $originy
         }
     }
 
     # tabs and stacks; every cut is painted last so that no later paint covers it
     set cuts {}
+    set channels {}
+    set keyof {}
+    set sides {}
     foreach drop $drops {
-        lassign $drop channel net x py shapes contacts originx originy flip
+        lassign $drop channel net x py shapes contacts originx originy flip key
+        dict set channels $net $channel 1
+        dict set keyof $net $key
+        dict set sides $net [expr {!$mirrored || $x < 0 ? "left" : "right"}] 1
         set sign [expr {$flip ? -1 : 1}]
         foreach shape $shapes {
             lassign $shape layer x1 y1 x2 y2
@@ -340,54 +344,51 @@ proc build {cell rows ports mirrored {wells {}}} {
         }
     }
 
-    # spines: nets on several tracks, and ports
-    set count [dict create]
-    dict for {channel nets} $tracks {
-        dict for {net ty} $nets { dict incr count $net }
-    }
+    # spines for nets on several channels and for ports, the two nets of a mirrored pair at equal distances
     set spines {}
-    set leftindex 0
-    set rightindex 0
-    dict for {net n} $count {
-        if {$n < 2 && [lsearch -exact $ports $net] < 0} { continue }
-        set sides {}
-        foreach drop $drops {
-            if {[lindex $drop 1] ne $net} { continue }
-            if {!$mirrored || [lindex $drop 2] < 0} { dict set sides left 1 } else { dict set sides right 1 }
+    set index 0
+    foreach key [lsort -unique [dict values $keyof]] {
+        set used 0
+        dict for {net netkey} $keyof {
+            if {$netkey ne $key} { continue }
+            if {[dict size [dict get $channels $net]] < 2 && [lsearch -exact $ports $net] < 0} { continue }
+            set used 1
+            if {[dict exists $sides $net left]} {
+                lappend spines [list $net [expr {$left - 1.0 - $index * $pitch}]]
+            }
+            if {[dict exists $sides $net right]} {
+                lappend spines [list $net [expr {$right + 1.0 + $index * $pitch}]]
+            }
         }
-        if {[dict exists $sides left]} {
-            lappend spines [list $net [expr {$left - 1.0 - $leftindex * $pitch}]]
-            incr leftindex
-        }
-        if {[dict exists $sides right]} {
-            lappend spines [list $net [expr {$right + 1.0 + $rightindex * $pitch}]]
-            incr rightindex
-        }
+        incr index $used
     }
 
-    # tracks
-    dict for {channel nets} $tracks {
-        dict for {net ty} $nets {
+    # tracks, one piece per net
+    dict for {channel keys} $tracks {
+        dict for {key ty} $keys {
             set xs {}
             foreach drop $drops {
-                lassign $drop dc dn x
-                if {$dc == $channel && $dn eq $net} { lappend xs $x }
+                lassign $drop dropchannel net x
+                if {$dropchannel == $channel && [lindex $drop 9] eq $key} { dict lappend xs $net $x }
             }
             foreach spine $spines {
-                if {[lindex $spine 0] eq $net} { lappend xs [lindex $spine 1] }
+                lassign $spine net sx
+                if {[dict exists $xs $net]} { dict lappend xs $net $sx }
             }
-            set xs [lsort -real $xs]
-            rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
+            dict for {net positions} $xs {
+                set positions [lsort -real $positions]
+                rect m3 [expr {[lindex $positions 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $positions end] + 0.2}] [expr {$ty + 0.15}]
+            }
         }
     }
 
     # drops
     foreach drop $drops {
         lassign $drop channel net x py
-        set ty [dict get $tracks $channel $net]
+        set ty [dict get $tracks $channel [lindex $drop 9]]
         rect m4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $py
-        rect m3 {*}[lrange [square m3 $x $ty 0.2] 1 end]
-        rect m4 {*}[lrange [square m4 $x $ty 0.2] 1 end]
+        rect {*}[square m3 $x $ty 0.2]
+        rect {*}[square m4 $x $ty 0.2]
         lappend cuts [square via3 $x $ty 0.1]
     }
 
@@ -395,14 +396,12 @@ proc build {cell rows ports mirrored {wells {}}} {
     foreach spine $spines {
         lassign $spine net sx
         set ys {}
-        dict for {channel nets} $tracks {
-            if {[dict exists $nets $net]} {
-                set ty [dict get $nets $net]
-                lappend ys $ty
-                rect m2 {*}[lrange [square m2 $sx $ty 0.2] 1 end]
-                rect m3 {*}[lrange [square m3 $sx $ty 0.2] 1 end]
-                lappend cuts [square via2 $sx $ty 0.1]
-            }
+        foreach channel [dict keys [dict get $channels $net]] {
+            set ty [dict get $tracks $channel [dict get $keyof $net]]
+            lappend ys $ty
+            rect {*}[square m2 $sx $ty 0.2]
+            rect {*}[square m3 $sx $ty 0.2]
+            lappend cuts [square via2 $sx $ty 0.1]
         }
         set ys [lsort -real $ys]
         set top [expr {max([lindex $ys end], [lindex $ys 0] + 2.0)}]
