@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
 .PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture
-all: netlists cosim probes
+all: netlists cosim probes layout
 
 # PROJECT TESTS
 test: test-py test-rtl

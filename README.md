@@ -54,6 +54,19 @@ At the slow corner the search ends on the top code, so the calibrated amplitude 
 That CI run took 1368 s on 8 cores, of which the cal runs (tt, slow and five mismatch samples at tt) and the tune runs took about 22 minutes side by side.
 The start-up peaks at the top code, which have no row, were 1.417 V Vce and 0.311 V Vbc at tt, and 1.322 V and 0.601 V at slow.
 
+## Core layout
+
+The core's two leaf cells, colpitts and taildac, are drawn by one Magic script, `layout/core.tcl`, which `make layout` runs.
+The script first has KLayout write every device from the kit's PCells into `build/layout/devices.gds`, reads them into Magic unchanged, places them in rows and wires every pin on metal4 down to its own metal3 track in the channel under its row.
+Nets that reach several channels, and the ports, run on metal2 spines at the sides, where the ports are labelled.
+colpitts is drawn as one half placed outward from the centre line and its mirror image.
+The tail units sit in a common-centroid array of 4 by 16 with the emp and emn units interleaved like a chequerboard and a ring of dummies tied to gnd.
+Device sizes are kept in one table at the top of the script.
+`signoff run signoff/revku_core.toml` checks both cells against the kit's KLayout deck and their schematics, and runs the core start-up row on the extracted netlists.
+`make picture` draws `doc/layout_core.png` from the built GDS.
+
+![Core layout](doc/layout_core.png)
+
 ## Use
 
 Set up and run the whole circuit at the typical corner, then the project's tests:
@@ -76,8 +89,9 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 | xschem | leaf cells: colpitts, taildac, bias, tuning, detector, comparator, buffer |
 | spice | core, coil, calibration logic wrapper and the top cell `revku` |
 | rtl | `revku_cal` and its d_cosim wrapper |
-| benches | ngspice testbenches (cal, tune, bias and the block benches) |
+| benches | ngspice testbenches (cal, tune, bias, core and the block benches) |
 | scripts | the measurements of the cal and tune benches, and the probe list writer |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations, the locked limits and the pending list |
+| layout | the Magic script of the core and the picture generator |
 | tests | tests of the measurements and the logic, their cases, and the planted faults |
 | doc | the design review table and the design notes |
