@@ -117,8 +117,12 @@ gds readonly true
 gds read $out/devices.gds
 
 # DRAWING PRIMITIVES
-set pitch 0.6
+set pitch 1.0
 set gap 0.6
+
+# Tank and emitter nets take the tracks nearest the devices, with an empty track on each side,
+# to hold their wiring capacitance down.
+set quiet {out% em% emp emn}
 
 proc g {v} { return [expr {round($v * 200) / 200.0}] }
 
@@ -244,7 +248,7 @@ proc footprint {type pins} {
 # A cell is a list of rows from the bottom, each a list of {instance type {pin net ...}}.
 # Every row has a channel below it with one metal3 track per net, and every pin
 # drops to its track on metal4. Nets that reach several channels, and ports, run
-# on metal2 spines at the sides of the cell.
+# on metal4 spines at the sides of the cell.
 proc build {cell rows ports mirrored {wells {}}} {
     global dev pitch gap
     load $cell
@@ -263,7 +267,20 @@ proc build {cell rows ports mirrored {wells {}}} {
                 if {[lsearch -exact $keys $key] < 0} { lappend keys $key }
             }
         }
-        set rowbase [expr {$y + 0.8 + [llength $keys] * $pitch}]
+        set slots {}
+        set index 0
+        set loud {}
+        set near {}
+        foreach key $keys {
+            if {[lsearch -exact $::quiet $key] >= 0} { lappend near $key } else { lappend loud $key }
+        }
+        foreach key [concat $loud $near] {
+            set quiet [expr {[lsearch -exact $::quiet $key] >= 0}]
+            incr index $quiet
+            dict set slots $key $index
+            incr index [expr {1 + $quiet}]
+        }
+        set rowbase [expr {$y + 0.8 + $index * $pitch}]
         set cursor [expr {$mirrored ? $gap / 2 : 0.0}]
         set height 0.0
         set rowleft 1e9
@@ -288,10 +305,8 @@ proc build {cell rows ports mirrored {wells {}}} {
             }
             set cursor [expr {$cursor + $fx2 - $fx1 + $gap}]
         }
-        set index 0
-        foreach key $keys {
+        dict for {key index} $slots {
             dict set tracks $channel $key [expr {$y + 0.8 + $index * $pitch}]
-            incr index
         }
         foreach member $members {
             lassign $member type connections originx originy flip side
@@ -399,16 +414,16 @@ proc build {cell rows ports mirrored {wells {}}} {
         foreach channel [dict keys [dict get $channels $net]] {
             set ty [dict get $tracks $channel [dict get $keyof $net]]
             lappend ys $ty
-            rect {*}[square m2 $sx $ty 0.2]
             rect {*}[square m3 $sx $ty 0.2]
-            lappend cuts [square via2 $sx $ty 0.1]
+            rect {*}[square m4 $sx $ty 0.2]
+            lappend cuts [square via3 $sx $ty 0.1]
         }
         set ys [lsort -real $ys]
         set top [expr {max([lindex $ys end], [lindex $ys 0] + 2.0)}]
-        rect m2 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$sx + 0.15}] $top
+        rect m4 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$sx + 0.15}] $top
         if {[lsearch -exact $ports $net] >= 0} {
             box [g [expr {$sx - 0.15}]] [g [expr {$top - 1.0}]] [g [expr {$sx + 0.15}]] [g $top]
-            label $net c m2
+            label $net c m4
             port make
         }
     }
@@ -421,20 +436,20 @@ proc build {cell rows ports mirrored {wells {}}} {
 # One half, placed from the centre line outward and mirrored; % is p or n.
 set colpitts_rows {
     {
-        {XC2%  c_emitter {T em% B gnd}}
         {XCBL% c_baselo  {T bl% B gnd}}
+        {XC2%  c_emitter {T em% B gnd}}
         {TAP%0 ptap      {T gnd}}
     }
     {
-        {XC1%  c_tank    {T out% B em%}}
-        {XCB1% c_divtop  {T out% B bh%}}
         {XCB2% c_divbot  {T bh% B vcc}}
+        {XCB1% c_divtop  {T out% B bh%}}
+        {XC1%  c_tank    {T out% B em%}}
     }
     {
+        {XRBL% r_baselo  {A vb_lo B bl%}}
+        {XRBH% r_basehi  {A vb_hi B bh%}}
         {XQL%  q_core    {C mid% B bl% E em%}}
         {XQH%  q_core    {C out% B bh% E mid%}}
-        {XRBH% r_basehi  {A vb_hi B bh%}}
-        {XRBL% r_baselo  {A vb_lo B bl%}}
         {TAP%2 ptap      {T gnd}}
     }
 }
