@@ -58,7 +58,8 @@ The start-up peaks at the top code, which have no row, were 1.417 V Vce and 0.31
 
 The core's two leaf cells, colpitts and taildac, are drawn by one Magic script, `layout/core.tcl`, which `make layout` runs.
 The script first has KLayout write every device from the kit's PCells into `build/layout/devices.gds`, reads them into Magic unchanged, places them in rows and wires every pin on metal4 down to its own metal3 track in the channel under its row.
-Nets that reach several channels, and the ports, run on metal2 spines at the sides, where the ports are labelled.
+Nets that reach several channels, and the ports, run on metal4 spines at the sides, where the ports are labelled.
+The tank and emitter nets take the tracks nearest the devices, with an empty track on each side.
 colpitts is drawn as one half placed outward from the centre line and its mirror image.
 The tail units sit in a common-centroid array of 4 by 16 with the emp and emn units interleaved like a chequerboard and a ring of dummies tied to gnd.
 Device sizes are kept in one table at the top of the script.
