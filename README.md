@@ -68,6 +68,20 @@ Device sizes are kept in one table at the top of the script.
 
 ![Core layout](doc/layout_core.png)
 
+These figures come from `signoff run signoff/revku_core.toml` and from `signoff sim signoff/revku.toml tune --corner tt`, both on the extracted core with the other blocks from their schematics.
+
+| Cell or bench | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| colpitts | DRC, LVS | clean, match | | |
+| colpitts | area, wiring capacitance | 11292 um², 216 fF | | |
+| taildac | DRC, LVS | clean, match | | |
+| taildac | area, wiring capacitance | 68834 um², 2274 fF | | |
+| core | start-up in band 3 at vtune = 0 | 10.8 ns | 16.6 ns | 7.3 ns |
+| core | start-up in band 0 at vtune = vcc | 5.9 ns | 8.1 ns | 4.3 ns |
+| tune | lowest and highest frequency | 12.17 and 14.03 GHz | | |
+
+The schematic tune run at tt gave 12.39 and 14.35 GHz, so the extracted wiring moves the range down by 1.8 to 2.2 %.
+
 ## Use
 
 Set up and run the whole circuit at the typical corner, then the project's tests:
