@@ -6,8 +6,8 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean
-all: netlists cosim probes
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture
+all: netlists cosim probes layout
 
 # PROJECT TESTS
 test: test-py test-rtl
@@ -51,3 +51,20 @@ cosim: build/cosim/revku_cal_cosim.vvp
 build/cosim/revku_cal_cosim.vvp: $(CAL_RTL) rtl/revku_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s revku_cal_cosim -o $@ $^
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/colpitts.gds build/layout/taildac.gds
+
+layout: $(LAYOUT)
+
+picture: doc/layout_core.png
+
+$(LAYOUT) &: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log; rm -f $(LAYOUT); exit 1; fi
+
+# LAYOUT PICTURE
+doc/layout_core.png: layout/picture.py $(LAYOUT)
+	klayout -zz -rd out=$@ -rd cells=build/layout/colpitts.gds,build/layout/taildac.gds -r layout/picture.py
