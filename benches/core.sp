@@ -2,6 +2,10 @@ Revku drawn core: start-up from rest at the top code in the lowest and highest b
 .include ../spice/core.sp
 .include ../spice/coil.sp
 
+* The tuning and bias blocks stay schematic by plan; they load and feed the drawn core here.
+.include ../build/xschem/tuning.spice
+.include ../build/xschem/bias.spice
+
 * CONDITIONS
 * band sets both bank bits, tune is vtune as a share of vcc.
 .param band=1 tune=0
