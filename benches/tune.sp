@@ -1,10 +1,10 @@
-Revku tuning range and supply pushing at a fixed tail code
+Revku tuning range at the ends of the calibrated code range, and supply pushing
 .include ../spice/core.sp
 .include ../spice/coil.sp
 
 * CONDITIONS
-* band1, band0 and tune are switched between runs; push moves vcc for the pushing pair.
-.param band1=0 band0=1 tune=0.5 push=0
+* band1, band0, tune and code are switched between runs; push moves vcc for the pushing pair.
+.param band1=0 band0=1 tune=0.5 push=0 code=9
 vcc vcc 0 {vdd + push}
 vddd vddd 0 {vddd}
 vband1 band1_source 0 {band1 * vddd}
@@ -16,18 +16,18 @@ rtune tune_source vtune 1k
 vref ref_source 0 2.88
 rref ref_source vref 1k
 
-* TAIL CODE 9
+* TAIL CODE
 von on_source 0 {vddd}
 ron on_source on 50
-vc4 c4_source 0 0
+vc4 c4_source 0 {vddd * floor(code / 16)}
 rc4 c4_source code[4] 50
-vc3 c3_source 0 {vddd}
+vc3 c3_source 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
 rc3 c3_source code[3] 50
-vc2 c2_source 0 0
+vc2 c2_source 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
 rc2 c2_source code[2] 50
-vc1 c1_source 0 0
+vc1 c1_source 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
 rc1 c1_source code[1] 50
-vc0 c0_source 0 {vddd}
+vc0 c0_source 0 {vddd * (code - 2 * floor(code / 2))}
 rc0 c0_source code[0] 50
 
 * CORE, TANK AND THE BLOCKS THAT LOAD IT
@@ -37,7 +37,7 @@ xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
 xbuffer outp outn bufp bufn ib_buf vcc 0 buffer
 xdetector outp outn vref vpk vrp ib_det vcc 0 detector
 xcoil outp outn tap coil
-xtap vcc tap 0 rsil w=50e-6 l=1.7e-6 b=0 m=1
+xtap vcc tap 0 rsil w=20e-6 l=22.7e-6 b=0 m=1
 xloadp bufp 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
 xloadn bufn 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
 xloadpk vpk 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
@@ -55,9 +55,12 @@ set num_threads=1
 set filetype=binary
 
 * Band edges: b<band>_lo at vtune = 0, b<band>_hi at vtune = vcc
+* A larger swing raises every edge by about 0.3 %, so each edge is taken at the end of the
+* calibrated code range that makes it worse: code 3 for the upper edges, code 28 for the lower.
 alterparam band1=0
 alterparam band0=0
 alterparam tune=0
+alterparam code=28
 * The kit's varactor well diode has no temperature level, so ngspice drives its junction
 * potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value;
 * reset undoes it, so it is set again after every reset.
@@ -66,6 +69,7 @@ altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b0_lo.raw
 alterparam tune=1
+alterparam code=3
 reset
 altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
@@ -73,11 +77,13 @@ write tune_b0_hi.raw
 
 alterparam band0=1
 alterparam tune=0
+alterparam code=28
 reset
 altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b1_lo.raw
 alterparam tune=1
+alterparam code=3
 reset
 altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
@@ -86,11 +92,13 @@ write tune_b1_hi.raw
 alterparam band1=1
 alterparam band0=0
 alterparam tune=0
+alterparam code=28
 reset
 altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b2_lo.raw
 alterparam tune=1
+alterparam code=3
 reset
 altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
@@ -98,19 +106,22 @@ write tune_b2_hi.raw
 
 alterparam band0=1
 alterparam tune=0
+alterparam code=28
 reset
 altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b3_lo.raw
 alterparam tune=1
+alterparam code=3
 reset
 altermod xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 write tune_b3_hi.raw
 
-* Pushing: band 1, vtune held at the nominal vcc/2, vcc moved by 0.1 V each way
+* Pushing: band 1, code 9, vtune held at the nominal vcc/2, vcc moved by 0.1 V each way
 alterparam band1=0
 alterparam tune=0.5
+alterparam code=9
 alterparam push=0.1
 reset
 altermod xtuning.xcv:dsubw tlevc=1

@@ -15,5 +15,5 @@ xlogic clk rst_n en cmp on code[4] code[3] code[2] code[1] code[0] done vddd gnd
 * The unbypassed 8.4 ohm in the centre tap loads only the in-phase mode, so that
 * mode stays below unity loop gain at the top code and the differential mode wins.
 xcoil outp outn tap coil
-xtap vcc tap gnd rsil w=50e-6 l=1.7e-6 b=0 m=1
+xtap vcc tap gnd rsil w=20e-6 l=22.7e-6 b=0 m=1
 .ends revku

@@ -9,7 +9,7 @@ C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 0 -30 0 0 {name=l2 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 40 0 0 0 {name=l3 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 0 30 0 0 {name=l4 sig_type=std_logic lab=gnd}
-T {Nx=3: 52 to 24 fF differential, 1.6 bank steps} 40 -10 0 0 0.2 0.2 {}
+T {Nx=3: 49 to 22 fF differential at the tank, 1.5 bank steps} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
 C {lab_pin.sym} -200 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -200 30 0 0 {name=l6 sig_type=std_logic lab=gatep}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 600 -170 0 0 {name=l16 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CA0 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1000 30 0 0 {name=l18 sig_type=std_logic lab=xa0}
-T {48 fF: one 18 fF differential step with the switch on} 1040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MS0 model=sg13_hv_nmos w=80e-6 l=0.45e-6 ng=16 m=1 spiceprefix=X}
+T {48 fF: one 19 fF differential step} 1040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MS0 model=sg13_hv_nmos w=40e-6 l=0.45e-6 ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=xa0}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 1220 30 0 0 {name=l21 sig_type=std_logic lab=xb0}
 C {lab_pin.sym} 1220 0 0 0 {name=l22 sig_type=std_logic lab=gnd}
-T {w=80u: switch Q near 27 at 13.5 GHz, 8 fF off} 1240 -10 0 0 0.2 0.2 {}
+T {w=40u: 5 fF off, so band 0 reaches 14 GHz at slow; switch Q near 14 at 13.5 GHz} 1240 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CB0 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l23 sig_type=std_logic lab=xb0}
 C {lab_pin.sym} 1400 30 0 0 {name=l24 sig_type=std_logic lab=outn}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1400 330 0 0 {name=l28 sig_type=std_logic lab=hold0}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CA1 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l29 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1600 30 0 0 {name=l30 sig_type=std_logic lab=xa1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MS1 model=sg13_hv_nmos w=80e-6 l=0.45e-6 ng=16 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MS1 model=sg13_hv_nmos w=40e-6 l=0.45e-6 ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l31 sig_type=std_logic lab=xa1}
 C {lab_pin.sym} 1780 0 0 0 {name=l32 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1820 30 0 0 {name=l33 sig_type=std_logic lab=xb1}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 2000 330 0 0 {name=l40 sig_type=std_logic lab=hold1}
 C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CA2 model=cap_cmim w=5.6e-6 l=5.6e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 2200 -30 0 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2200 30 0 0 {name=l42 sig_type=std_logic lab=xa2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MS2 model=sg13_hv_nmos w=80e-6 l=0.45e-6 ng=16 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MS2 model=sg13_hv_nmos w=40e-6 l=0.45e-6 ng=8 m=1 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l43 sig_type=std_logic lab=xa2}
 C {lab_pin.sym} 2380 0 0 0 {name=l44 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 2420 30 0 0 {name=l45 sig_type=std_logic lab=xb2}

@@ -9,3 +9,84 @@ These runs are made once by hand with `signoff sim signoff/revku.toml BENCH --co
 
 The strobe error of the tail run is 0.17 % of the 0.1 V unit degeneration, far below the quarter LSB that the error budget allows.
 The step run shows why the tune bench keeps a 1 ps step: 2 ps would take a sixth of the 1 % that the model's frequency row allows.
+
+## Tuning range at the corners
+
+The tune bench was run with `signoff sim signoff/revku.toml tune --corner tt,slow,fast` on the schematic, with 40 um bank switches and the 8.4 ohm centre tap. Each upper edge (vtune = vcc) is taken at code 3 and each lower edge (vtune = 0) at code 28. Pushing is taken in band 1 at code 9 and vtune = vcc/2.
+
+| Edge (GHz) | tt | slow | fast |
+|---|---|---|---|
+| band 0, vtune = vcc | 14.668 | 14.062 | 15.337 |
+| band 0, vtune = 0 | 13.807 | 13.319 | 14.358 |
+| band 1, vtune = vcc | 14.050 | 13.454 | 14.715 |
+| band 1, vtune = 0 | 13.306 | 12.815 | 13.863 |
+| band 2, vtune = vcc | 13.514 | 12.929 | 14.170 |
+| band 2, vtune = 0 | 12.865 | 12.373 | 13.423 |
+| band 3, vtune = vcc | 13.044 | 12.470 | 13.689 |
+| band 3, vtune = 0 | 12.475 | 11.983 | 13.031 |
+| smallest overlap (MHz) | 178.5 | 97.0 | 266.0 |
+| pushing (MHz/V) | 20.8 | 19.7 | 23.2 |
+
+Every corner covers 13.068 to 13.938 GHz, 1 % beyond the specification's 13.2 to 13.8 GHz. The narrowest margin is the bottom of band 3 at fast, 0.28 % under 13.068 GHz. The three corners took 11.5 minutes on two cores (16.9 CPU minutes).
+
+The top edge at slow is 0.9 % above 13.938 GHz. Slow transients at code 3 in band 0 at vtune = vcc with extra cparasitic at both tank nodes gave 13.991 GHz with 4 fF and 13.922 GHz with 8 fF, so the top edge reaches 13.938 GHz with 7.1 fF more per tank node than the schematic's wiring estimate.
+
+### Edges against the tail code
+
+Short transients of the tune bench's circuit at tt (12 ns at 1 ps, schematic, with the 40 um switches and the earlier centre tap, which moves the edges by less than 0.1 %) at the two ends of the calibrated code range:
+
+| Edge (GHz) | code 3 | code 28 | shift |
+|---|---|---|---|
+| band 0, vtune = vcc | 14.667 | 14.708 | +0.28 % |
+| band 0, vtune = 0 | 13.757 | 13.803 | +0.34 % |
+| band 1, vtune = vcc | 14.048 | 14.091 | +0.31 % |
+| band 1, vtune = 0 | 13.257 | 13.301 | +0.33 % |
+| band 2, vtune = vcc | 13.512 | 13.554 | +0.32 % |
+| band 2, vtune = 0 | 12.818 | 12.859 | +0.32 % |
+| band 3, vtune = vcc | 13.041 | 13.082 | +0.31 % |
+| band 3, vtune = 0 | 12.429 | 12.467 | +0.31 % |
+
+Every edge moves by more than 0.2 %, so the tune bench takes the upper edges at code 3 and the lower edges at code 28.
+
+## In-phase mode at code 31
+
+The inphase bench was run with `signoff sim signoff/revku.toml inphase --corner tt`, then `--corner slow,fast`, on the schematic with the 8.4 ohm centre tap. Both tails are enabled together at 1 ns with no seed, at vtune = vcc/2. The loop gain is the estimate from the in-phase conductance at the in-phase resonance with the tails on and off. The swings are peak values at 15 to 16 ns.
+
+| Corner | Band | In-phase loop gain | In-phase resonance (GHz) | Common-mode swing early / late (mV) | Differential swing late (mV) |
+|---|---|---|---|---|---|
+| tt | 0 | 0.157 | 13.36 | 14.0 / 45.7 | 1439 |
+| tt | 1 | 0.155 | 13.37 | 14.0 / 43.0 | 1272 |
+| tt | 2 | 0.153 | 13.36 | 14.0 / 39.7 | 1132 |
+| tt | 3 | 0.151 | 13.36 | 14.0 / 35.9 | 1007 |
+| slow | 0 | 0.152 | 12.75 | 5.9 / 25.6 | 926 |
+| slow | 1 | 0.151 | 12.76 | 5.9 / 22.9 | 807 |
+| slow | 2 | 0.149 | 12.75 | 5.9 / 19.9 | 702 |
+| slow | 3 | 0.148 | 12.76 | 5.9 / 4.3 | 289 |
+| fast | 0 | 0.177 | 14.72 | 13.7 / 76.6 | 2128 |
+| fast | 1 | 0.174 | 14.72 | 13.7 / 74.1 | 1906 |
+| fast | 2 | 0.172 | 14.71 | 13.7 / 72.3 | 1729 |
+| fast | 3 | 0.169 | 14.72 | 13.7 / 69.3 | 1574 |
+
+The differential mode wins in every run. The late common-mode swing is 1.5 to 4.4 % of the differential swing and follows it from band to band, as the second harmonic of the differential oscillation would. Its frequency was not measured. In band 3 at slow the differential swing is still growing at 16 ns, and the common-mode swing has fallen below its early value. The tt run took 1.5 minutes and the slow and fast runs 2 minutes on two cores.
+
+The same bench at slow with the centre-tap rsil at its earlier size (w = 50 um, l = 1.7 um, 0.42 ohm) gave in-phase loop gains of 2.04, 1.82, 1.67 and 1.53 in bands 0 to 3, and in band 3 it ended with 215 mV of common-mode swing and 4.5 mV of differential swing.
+
+## Detector and comparator trip point under mismatch
+
+The trip bench drives the detector and the comparator together with a held 13.5 GHz differential amplitude through 100 ohm per side, and finds by bisection (7 transients of 17 ns, 0.94 mV steps) the amplitude at which the comparator's decision at the 15 ns strobe turns high. It was run with a temporary configuration outside signoff/ that holds one row with 30 samples, as `signoff sim CONFIG trip --samples 30` at tt on the schematic (seeds 1 to 30). The figure is the differential peak amplitude at the tank at the trip point.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Trip (V) | 0.9587 | 0.9438 | 0.9541 | 0.9401 | 0.9718 | 0.9475 | 0.9755 | 0.9419 | 0.9699 | 0.9559 |
+
+| Sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Trip (V) | 0.9652 | 0.9755 | 0.9512 | 0.9550 | 0.9680 | 0.9065 | 0.9578 | 0.9877 | 0.9438 | 0.9811 |
+
+| Sample | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Trip (V) | 0.9307 | 0.9625 | 0.9344 | 0.9297 | 0.9354 | 0.9176 | 0.9876 | 0.9755 | 0.9690 | 0.9634 |
+
+The mean is 0.9552 V and the standard deviation 20.1 mV differential at the tank, so 3 sigma is 60 mV differential (30 mV single-ended). The run took 21 minutes on two cores (42 CPU minutes).
+
+The detector bench with the same 30 seeds, whose trip is the crossing of vpk and vrp without the comparator's decision, gave a mean of 0.9599 V and a standard deviation of 9.4 mV. The comparator's share, the difference of the two figures per sample, has a mean of -4.7 mV and a standard deviation of 16.8 mV differential at the tank. Its 3 sigma of 25 mV single-ended at the tank is more than the 10 mV that the calibration error budget of the architecture gives the comparator. The detector's share (14 mV single-ended, 3 sigma) lies between the root-sum-square (12.8 mV) and the plain sum (18 mV) of the budgets for the replica and the divider.
