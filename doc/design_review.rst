@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the specification and the plan.
-A second review of the plan added four cases (R2-1 to R2-4).
+A second review of the plan added four cases (R2-1 to R2-4), and a review of the first whole-circuit landing added six
+(R3-1 to R3-6).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. "Pending" means the part that covers it is not built yet, and the item stands in
 ``signoff/pending``.
@@ -26,10 +27,12 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - Colpitts negative conductance is bounded by Q·Cs/(2·C_tank), so the loop gains and the code range of the plan
        were optimistic.
      - high
-     - C1 250 fF and C2 1 pF per side, Q_lo Nx = 8, fixed segment raised to 1.6 mA so that band 3 starts at code 0
-       at tt (see the note on band 3).
-     - ``cal`` code at every corner. The code-0 and top-code start-up runs in band 3 at slow and fast are pending
-       with the corner work.
+     - C1 250 fF and C2 1 pF per side, Q_lo Nx = 8, fixed segment of 1.68 to 1.90 mA over the corners from a
+       Vbe/rppd reference. Band 3 at code 0 reaches a loop gain of 1.21 at tt, 1.36 at slow and 1.13 at fast, under
+       the planned 1.15 at fast, because the same segment must keep band 1's code-0 amplitude 10 % under the trip
+       (see the note on band 3 start-up at the corners).
+     - ``cal`` code at every corner. The ``startup`` bench (code 0 and code 31 in band 3 at tt, slow and fast),
+       run outside CI and recorded in the notes.
    * - DR-3
      - Band 1 at mid tuning landed at 13.8 to 14.0 GHz because the varactor gates sat at 0 V.
      - high
@@ -45,20 +48,22 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - medium
      - Each side's base line is driven by its own follower of about 26 ohm.
      - ``cal`` with the real bias block, and the ``tail`` run that steps 8 units and records the base line at the
-       strobe (recorded in the notes, outside CI).
+       strobe (recorded with the runs outside CI).
    * - DR-6
      - The search ends below the threshold by up to one LSB, and the divider mismatch was not counted.
      - medium
      - Threshold 0.48 V single-ended at the tank, set by a 0.6 capacitive tap and k = 10/11 in a divider of eleven
        equal rhigh units (w = 3 um), to be drawn common-centroid. The detector bench trips at 0.957 to 0.960 V differential at tt, slow and fast.
-     - ``cal`` amplitude at every corner and the amplitude_mismatch row. The model's calibration Monte Carlo with the
-       comparator offset is pending with the model.
+       The ``trip`` run of 30 mismatch samples at tt puts the comparator's share at 25 mV single-ended (3 sigma),
+       over its 10 mV budget, and the detector's at 14 mV.
+     - ``cal`` amplitude at every corner and the amplitude_mismatch row; the ``trip`` run outside CI. The model's
+       calibration Monte Carlo with the measured offset is pending with the model.
    * - DR-7
      - The top code approached breakdown at the fast corner.
      - medium
-     - Stack at 1.15 V per device, tail units of 35 uA so that the top code gives 2.7 mA per side. The top-code
-       amplitude at fast is not bounded yet, and the fast corner does not run yet (kit varactor model above 45 C).
-     - ``cal`` vce_startup_v and vbc_startup_v, printed at every corner.
+     - Stack at 1.15 V per device. The Vbe/rppd tail reference holds the top code near 2.2 to 2.4 mA per side at
+       every corner, which gives 1.18 V differential at fast in band 1 (``startup`` bench).
+     - ``cal`` vce_startup_v, vbc_startup_v, vce_run_v and vbc_run_v, printed at every corner.
    * - DR-8
      - The core could not be switched off, and en named two nets.
      - medium
@@ -77,9 +82,11 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - Nothing stops the two halves oscillating in phase. With no centre-tap resistance the in-phase mode won at
        code 31 (1.2 V of common-mode swing, no differential output) in a run at tt.
      - high
-     - An unbypassed 8.4 ohm rsil in the coil centre tap loads only the in-phase mode. The cal seed is a 1 uA,
-       10 ps pulse at one buffer output, a few microvolts at the tank.
-     - ``cal`` amplitude: an in-phase start leaves no differential swing and fails the row.
+     - An unbypassed 8.4 ohm rsil in the coil centre tap loads only the in-phase mode (first drawn at 0.42 ohm by
+       mistake, see the note on the centre-tap resistor). The cal seed is a 1 uA, 10 ps pulse at one buffer output,
+       a few microvolts at the tank.
+     - ``cal`` amplitude: an in-phase start leaves no differential swing and fails the row. The ``inphase`` bench
+       at tt, slow and fast in every band at code 31 (in-phase loop gain 0.15 to 0.18), recorded outside CI.
    * - R2-2
      - With the oscillator disabled, the detector and tail HBTs sat at or above breakdown, and no row looked at
        that state.
@@ -91,12 +98,53 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - Tune and cal never use the extracted core, so a 15 fF layout load could take the top frequency below
        13.8 GHz unseen.
      - high
-     - Not built yet: tune and cal will take the extracted core inside the otherwise schematic top once the core is
-       drawn.
-     - Pending (the coverage, amplitude and HBT rows stay pending until then).
+     - The core is drawn, and ``signoff/revku.toml`` gives colpitts and taildac their layouts, so tune and cal
+       simulate the extracted core inside the otherwise schematic top. The extracted core moved the tune range at tt
+       down by about 2 %.
+     - ``tune`` and ``cal`` at every corner in CI, on the extracted core.
    * - R2-4
      - The phase-noise estimate omits noise on the varactor bias, which alone can give -95 dBc/Hz.
      - medium
      - vg_var is filtered by about 0.9 Mohm and 10 pF in the bias. The model's estimate must add K²·Sv/(2·Δf²) from a .noise
        run of the varactor gate-to-well voltage, gate resistors included.
      - Pending with the model.
+   * - R3-1
+     - Nothing ran at the fast corner. The kit's varactor well diode has no temperature level, so ngspice drove
+       its junction potential below zero above about 45 C and every transient stopped at its first time point.
+     - high
+     - Every deck with the varactor sets tlevc = 1 on that diode with ``altermod`` after each reset. The cal and
+       tune figures at tt did not move (code 14, 0.976 V, 13.383 GHz; 12.395 to 14.351 GHz).
+     - ``cal`` and ``tune`` at the fast corner in CI.
+   * - R3-2
+     - The tail DAC's range did not span the corners. The search ended on code 31 at slow (0.817 V) and on code 0 at
+       fast (1.114 V, 1.24 V under mismatch), because the PTAT tail reference fell to 0.76 of nominal at -40 C.
+     - high
+     - Vbe/rppd tail reference, smaller LSB (about 16.4 uA at every corner). Top code at slow 1.158 V, code 0 at
+       fast 0.827 V in band 1, each more than 10 % beyond the 0.96 V trip. Trials settle to 0.03 % by the strobe.
+     - ``cal`` code at every corner (function row), the ``startup`` and ``tail_current`` benches outside CI.
+   * - R3-3
+     - Devices were stressed outside the windows that the locked rows read: the tail follower 0.601 V forward at
+       slow when the tail turned on, a tail unit at 1.622 V during the search at fast, the detector's Q2 0.572 V
+       forward at start-up at fast.
+     - high
+     - rhigh follower sink with a 700 ohm collector resistor, slower unit pull-downs and code inverters
+       (l = 0.5 um), buffer base at vcc - 240 mV, flatter top-code amplitude.
+     - ``cal`` vce_run_v and vbc_run_v, the whole run after enable with the worst device named, at every corner.
+   * - R3-4
+     - The top of band 0 was 13.765 GHz at slow, under 13.8 GHz.
+     - high
+     - 40 um bank switches widen the range. The tune bench takes the upper edges at code 3 and the lower edges at
+       code 28, because every edge moves by about 0.3 % between them.
+     - ``tune`` at every corner in CI, on the extracted core.
+   * - R3-5
+     - Mismatch moved the calibrated code from 9 to 23 over five samples at tt (6.4 codes standard deviation).
+     - high
+     - Larger replica resistor and a mirror at L = 8 um. The base line's two replica diodes and followers still take
+       most of the spread (see the note on the calibrated code under mismatch).
+     - ``cal`` with five samples at tt in CI; five samples at each corner on the schematic (codes 3 to 20, 3.8 to
+       5.9 codes standard deviation), recorded in the notes.
+   * - R3-6
+     - CI would grow with the fast corner and the extracted core.
+     - medium
+     - Each bench run's time is printed by ``.ci/run``; block benches are for designing and have no rows.
+     - ``.ci/run`` total and bench times.
