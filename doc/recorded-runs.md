@@ -90,3 +90,40 @@ The trip bench drives the detector and the comparator together with a held 13.5 
 The mean is 0.9552 V and the standard deviation 20.1 mV differential at the tank, so 3 sigma is 60 mV differential (30 mV single-ended). The run took 21 minutes on two cores (42 CPU minutes).
 
 The detector bench with the same 30 seeds, whose trip is the crossing of vpk and vrp without the comparator's decision, gave a mean of 0.9599 V and a standard deviation of 9.4 mV. The comparator's share, the difference of the two figures per sample, has a mean of -4.7 mV and a standard deviation of 16.8 mV differential at the tank. Its 3 sigma of 25 mV single-ended at the tank is more than the 10 mV that the calibration error budget of the architecture gives the comparator. The detector's share (14 mV single-ended, 3 sigma) lies between the root-sum-square (12.8 mV) and the plain sum (18 mV) of the budgets for the replica and the divider.
+
+## Crossings of the ranges
+
+The tune, bias, buffer, detector, comparator and tail benches were run once on the schematic with a temporary configuration outside signoff/ that defines six crossings, as `signoff sim CONFIG bias buffer comparator detector tail tune`. The cal bench was not run at the crossings. The run took 20 minutes on two cores (40 CPU minutes).
+
+| Crossing | Process, HBT | Resistors and capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| ss_hot | ss, wcs | wcs | 3.135 V | 85 C |
+| ff_cold | ff, bcs | bcs | 3.465 V | -40 C |
+| ss_bcs_cold | ss, wcs | bcs | 3.135 V | -40 C |
+| ss_bcs_hot | ss, wcs | bcs | 3.135 V | 85 C |
+| ff_wcs_cold | ff, bcs | wcs | 3.465 V | -40 C |
+| ff_wcs_hot | ff, bcs | wcs | 3.465 V | 85 C |
+
+| Figure | ss_hot | ff_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| tune f_min (GHz) | 12.009 | 13.009 | 12.988 | 13.004 | 11.997 | 12.023 |
+| tune f_max (GHz) | 14.018 | 15.395 | 15.185 | 15.130 | 14.239 | 14.193 |
+| tune smallest overlap (MHz) | 72.6 | 282.0 | 195.9 | 204.0 | 164.1 | 155.8 |
+| tune pushing (MHz/V) | 14.8 | 22.4 | 25.2 | 20.9 | 17.4 | 15.4 |
+| bias start_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| bias stack vcc - e (V) | 2.312 | 2.276 | 2.309 | 2.323 | 2.268 | 2.278 |
+| detector trip (V differential) | 0.988 | 0.941 | 0.999 | 1.021 | 0.906 | 0.926 |
+| detector Vce max (V) | 0.929 | 1.342 | 1.071 | 0.925 | 1.326 | 1.175 |
+| detector Vbc max (V) | 0.267 | 0.273 | 0.250 | 0.248 | 0.292 | 0.291 |
+| comparator decisions ok | 0 | 1 | 1 | 0 | 1 | 1 |
+| comparator delay (ns) | 0.961 | 0.448 | 0.810 | 0.961 | 0.448 | 0.574 |
+| buffer Vce max (V) | 1.441 | 1.378 | 1.422 | 1.426 | 1.411 | 1.351 |
+| buffer Vbc max (V) | -0.078 | 0.099 | 0.044 | -0.073 | 0.086 | 0.038 |
+| tail kick (mV) | 8.4 | 13.2 | 10.3 | 8.5 | 12.8 | 12.8 |
+| tail error at the strobe (mV) | 0.29 | 0.19 | 0.09 | 0.00 | 0.45 | 0.67 |
+
+Every crossing covers 13.068 to 13.938 GHz on the tune bench. The top edge at ss_hot, 14.018 GHz, is lower than at the slow corner (14.062 GHz), and the bottom edge at ff_cold, 13.009 GHz, is the highest of all runs.
+
+The comparator stops working with ss transistors at 85 C and 3.135 V, with either set of passives. Its first decision is right, but the later ones do not reach the logic levels (the high output falls to 0.71 V and then 0.44 V, and the low output rises to 0.26 V). That case is listed and not mended yet.
+
+The detector trip spreads from 0.906 to 1.021 V differential over the crossings, against 0.957 to 0.960 V at tt, slow and fast.
