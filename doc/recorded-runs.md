@@ -124,6 +124,6 @@ The tune, bias, buffer, detector, comparator and tail benches were run once on t
 
 Every crossing covers 13.068 to 13.938 GHz on the tune bench. The top edge at ss_hot, 14.018 GHz, is lower than at the slow corner (14.062 GHz), and the bottom edge at ff_cold, 13.009 GHz, is the highest of all runs.
 
-The comparator stops working with ss transistors at 85 C and 3.135 V, with either set of passives. Its first decision is right, but the later ones do not reach the logic levels (the high output falls to 0.71 V and then 0.44 V, and the low output rises to 0.26 V). That case is listed and not mended yet.
+The comparator stops working with ss transistors at 85 C and 3.135 V, with either set of passives. Its first two decisions are right, but then the high output reaches only 0.71 V and later 0.44 V, and the low output stays at 0.12 V and later 0.26 V, against logic levels of 0.97 V and 0.11 V. That case is listed and not mended yet.
 
 The detector trip spreads from 0.906 to 1.021 V differential over the crossings, against 0.957 to 0.960 V at tt, slow and fast.
