@@ -32,8 +32,7 @@ rc0 on_source code[0] 50
 xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 core
 xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
-xcoil outp outn tap coil
-xtap vcc tap 0 rsil w=50e-6 l=1.7e-6 b=0 m=1
+xcoil outp outn vcc 0 coil
 xloaddet ib_det ib_det 0 0 npn13G2 Nx=1
 xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
 xloadbuf ib_buf ib_buf 0 0 npn13G2 Nx=10

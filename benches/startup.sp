@@ -34,8 +34,7 @@ xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vc
 xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
 xbuffer outp outn bufp bufn ib_buf vcc 0 buffer
 xdetector outp outn vref vpk vrp ib_det vcc 0 detector
-xcoil outp outn tap coil
-xtap vcc tap 0 rsil w=50e-6 l=1.7e-6 b=0 m=1
+xcoil outp outn vcc 0 coil
 xloadp bufp 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
 xloadn bufn 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
 xloadpk vpk 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1

@@ -19,8 +19,7 @@ xcolpitts outp outn emp_core emn_core vb_hi vb_lo vcc 0 colpitts
 vtailp emp_core emp 0
 vtailn emn_core emn 0
 xtaildac emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 taildac
-xcoil outp outn tap coil
-xtap vcc tap 0 rsil w=50e-6 l=1.7e-6 b=0 m=1
+xcoil outp outn vcc 0 coil
 xloaddet ib_det ib_det 0 0 npn13G2 Nx=1
 xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
 xloadbuf ib_buf ib_buf 0 0 npn13G2 Nx=1

@@ -11,9 +11,6 @@ xdetector outp outn vref vpk vrp ib_det vcc gnd detector
 xcomparator vpk vrp clk cmp ib_cmp vcc vddd gnd comparator
 xlogic clk rst_n en cmp on code[4] code[3] code[2] code[1] code[0] done vddd gnd cal_logic
 
-* COIL AND CENTRE TAP
-* The unbypassed 8.4 ohm in the centre tap loads only the in-phase mode, so that
-* mode stays below unity loop gain at the top code and the differential mode wins.
-xcoil outp outn tap coil
-xtap vcc tap gnd rsil w=20e-6 l=22.7e-6 b=0 m=1
+* COIL
+xcoil outp outn vcc gnd coil
 .ends revku
