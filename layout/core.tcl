@@ -13,22 +13,24 @@ set size {
     r_basehi    {rhigh w 0.5 l 1.8 b 0}
     r_baselo    {rppd w 1 l 0.5 b 0}
     q_ref       {npn13G2 Nx 1}
-    r_ref       {rppd w 0.5 l 3.6 b 0}
+    r_ref       {rppd w 2 l 20 b 0}
     c_ref       {cmim w 25.8 l 25.8}
-    r_collector {rppd w 1 l 5.5 b 0}
+    r_collector {rppd w 2 l 5.4 b 0}
     q_follower  {npn13G2 Nx 10}
-    r_follower  {rppd w 1 l 3.2 b 0}
+    r_follower  {rhigh w 3 l 1 b 0}
     r_bleed     {rhigh w 0.5 l 7.4 b 0}
     q_fixed     {npn13G2 Nx 8}
-    r_fixed     {rppd w 4 l 3.6 b 0}
-    q_unit      {npn13G2 Nx 1}
-    r_bit0      {rppd w 0.5 l 5.6 b 0}
-    r_bit1      {rppd w 1 l 5.6 b 0}
-    r_bit2      {rppd w 2 l 5.6 b 0}
-    r_bit3      {rppd w 4 l 5.6 b 0}
-    r_bit4      {rppd w 8 l 5.6 b 0}
+    r_fixed     {rppd w 4 l 2.82 b 0}
+    q_unit      {npn13G2 Nx 1 flip 1}
+    r_bit0      {rppd w 0.5 l 14.1 b 0}
+    r_bit1      {rppd w 1 l 14.1 b 0}
+    r_bit2      {rppd w 2 l 14.1 b 0}
+    r_bit3      {rppd w 4 l 14.1 b 0}
+    r_bit4      {rppd w 8 l 14.1 b 0}
     m_p         {pmos w 2 l 0.13 ng 1}
     m_n         {nmos w 1 l 0.13 ng 1}
+    m_p_long    {pmos w 2 l 0.5 ng 1}
+    m_n_long    {nmos w 1 l 0.5 ng 1}
     ptap        {ptap1 w 0.78 l 2}
     ntap        {ntap1 w 1 l 2}
 }
@@ -43,7 +45,8 @@ set array_map {
 }
 
 # DEVICE CELLS FROM THE KIT'S PCELLS
-# Resistors are turned so that their heads lie left and right.
+# Resistors are turned so that their heads lie left and right. A flipped transistor has its
+# collector at the bottom, next to the channel, so the collector drop stays short.
 set spec [open $out/devices.txt w]
 dict for {name params} $size {
     puts $spec "$name $params"
@@ -72,17 +75,20 @@ for line in open(out + "/devices.txt"):
     name, pcell, *values = line.split()
     params = {}
     for key, value in zip(values[::2], values[1::2]):
-        params[key] = int(value) if key in ("Nx", "ng", "b") else value + "u"
+        params[key] = int(value) if key in ("Nx", "ng", "b", "flip") else value + "u"
+    flip = params.pop("flip", 0)
     kind = kinds[pcell]
     cell = layout.create_cell(name)
     device = layout.create_cell(pcell, "SG13_dev", params)
-    turn = pya.Trans.R90 if kind == "res" else pya.Trans.R0
+    turn = pya.Trans.R90 if kind == "res" else pya.Trans.M0 if flip else pya.Trans.R0
     cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(turn, 0, 0)))
     cell.flatten(True)
     m1 = boxes(cell, metal1)
     if kind == "npn":
-        pins = {"C": text("m1", max(m1, key=lambda b: b.bottom)),
-                "B": text("m1", min(m1, key=lambda b: b.top)),
+        top, bottom = max(m1, key=lambda b: b.bottom), min(m1, key=lambda b: b.top)
+        if flip:
+            top, bottom = bottom, top
+        pins = {"C": text("m1", top), "B": text("m1", bottom),
                 "E": text("m2", boxes(cell, metal2)[0])}
     elif kind == "res":
         m1.sort(key=lambda b: b.left)
@@ -97,8 +103,8 @@ for line in open(out + "/devices.txt"):
     else:
         pins = {"T": text("m1", m1[0])}
     b = cell.dbbox()
-    table.write("dict set dev %s {kind %s bbox {%.3f %.3f %.3f %.3f} pins {%s}}\n" % (
-        name, kind, b.left, b.bottom, b.right, b.top,
+    table.write("dict set dev %s {kind %s flip %d bbox {%.3f %.3f %.3f %.3f} pins {%s}}\n" % (
+        name, kind, flip, b.left, b.bottom, b.right, b.top,
         " ".join("%s %s" % item for item in pins.items())))
 
 layout.write(out + "/devices.gds")
@@ -120,9 +126,10 @@ gds read $out/devices.gds
 set pitch 1.0
 set gap 0.6
 
-# Tank and emitter nets take the tracks nearest the devices, with an empty track on each side,
-# to hold their wiring capacitance down.
+# Tank and emitter nets take the tracks nearest the devices, each with two empty tracks on the
+# side of the others, to hold their wiring capacitance down.
 set quiet {out% em% emp emn}
+set clear 2
 
 proc g {v} { return [expr {round($v * 200) / 200.0}] }
 
@@ -165,7 +172,9 @@ proc access {type pin} {
         npn {
             set fraction [dict get {C 0.15 B 0.5 E 0.85} $pin]
             set x [expr {$x1 + $fraction * ($x2 - $x1)}]
-            switch $pin {
+            set side $pin
+            if {[dict get $dev $type flip]} { set side [string map {C B B C} $pin] }
+            switch $side {
                 C { lappend shapes [list m1 [expr {$x - 0.2}] [expr {$y2 - 0.05}] [expr {$x + 0.2}] [expr {$y2 + 0.7}]]
                     set y [expr {$y2 + 0.5}] }
                 B { lappend shapes [list m1 [expr {$x - 0.2}] [expr {$y1 - 0.7}] [expr {$x + 0.2}] [expr {$y1 + 0.05}]]
@@ -247,9 +256,21 @@ proc footprint {type pins} {
 # CELL ASSEMBLY
 # A cell is a list of rows from the bottom, each a list of {instance type {pin net ...}}.
 # Every row has a channel below it with one metal3 track per net, and every pin
-# drops to its track on metal4. Nets that reach several channels, and ports, run
-# on metal4 spines at the sides of the cell.
-proc build {cell rows ports mirrored {wells {}}} {
+# drops to its track on metal4. Quiet nets take metal5 tracks, further from the
+# substrate and off the layer of the others. Nets that reach several channels,
+# and ports, run on metal4 spines at the sides of the cell.
+proc climb {x y key} {
+    if {[lsearch -exact $::quiet $key] >= 0} {
+        rect {*}[square m4 $x $y 0.2]
+        rect {*}[square m5 $x $y 0.2]
+        return [square via4 $x $y 0.1]
+    }
+    rect {*}[square m3 $x $y 0.2]
+    rect {*}[square m4 $x $y 0.2]
+    return [square via3 $x $y 0.1]
+}
+
+proc build {cell rows ports mirrored {wells {}} {quietside left}} {
     global dev pitch gap
     load $cell
     set y 0.0
@@ -276,9 +297,9 @@ proc build {cell rows ports mirrored {wells {}}} {
         }
         foreach key [concat $loud $near] {
             set quiet [expr {[lsearch -exact $::quiet $key] >= 0}]
-            incr index $quiet
+            incr index [expr {$quiet * $::clear}]
             dict set slots $key $index
-            incr index [expr {1 + $quiet}]
+            incr index
         }
         set rowbase [expr {$y + 0.8 + $index * $pitch}]
         set cursor [expr {$mirrored ? $gap / 2 : 0.0}]
@@ -347,7 +368,12 @@ proc build {cell rows ports mirrored {wells {}}} {
         lassign $drop channel net x py shapes contacts originx originy flip key
         dict set channels $net $channel 1
         dict set keyof $net $key
-        dict set sides $net [expr {!$mirrored || $x < 0 ? "left" : "right"}] 1
+        if {$mirrored} {
+            set side [expr {$x < 0 ? "left" : "right"}]
+        } else {
+            set side [expr {[lsearch -exact $::quiet $key] >= 0 ? $quietside : "left"}]
+        }
+        dict set sides $net $side 1
         set sign [expr {$flip ? -1 : 1}]
         foreach shape $shapes {
             lassign $shape layer x1 y1 x2 y2
@@ -360,22 +386,34 @@ proc build {cell rows ports mirrored {wells {}}} {
     }
 
     # spines for nets on several channels and for ports, the two nets of a mirrored pair at equal distances
+    # Quiet spines come first, nearest the cell with two empty slots either side, so that no track of
+    # another net crosses them.
     set spines {}
-    set index 0
+    set next {left 0 right 0}
+    set near {}
+    set loud {}
     foreach key [lsort -unique [dict values $keyof]] {
-        set used 0
+        if {[lsearch -exact $::quiet $key] >= 0} { lappend near $key } else { lappend loud $key }
+    }
+    foreach key [concat $near $loud] {
+        set quiet [expr {[lsearch -exact $::quiet $key] >= 0}]
+        set taken {}
         dict for {net netkey} $keyof {
             if {$netkey ne $key} { continue }
             if {[dict size [dict get $channels $net]] < 2 && [lsearch -exact $ports $net] < 0} { continue }
-            set used 1
-            if {[dict exists $sides $net left]} {
-                lappend spines [list $net [expr {$left - 1.0 - $index * $pitch}]]
-            }
-            if {[dict exists $sides $net right]} {
-                lappend spines [list $net [expr {$right + 1.0 + $index * $pitch}]]
+            foreach side {left right} {
+                if {![dict exists $sides $net $side]} { continue }
+                set index [expr {[dict get $next $side] + $quiet * $::clear}]
+                if {[dict exists $taken $side]} { set index [expr {[dict get $taken $side] + 1 + 2 * $quiet * $::clear}] }
+                dict set taken $side $index
+                if {$side eq "left"} {
+                    lappend spines [list $net [expr {$left - 1.0 - $index * $pitch}]]
+                } else {
+                    lappend spines [list $net [expr {$right + 1.0 + $index * $pitch}]]
+                }
             }
         }
-        incr index $used
+        dict for {side index} $taken { dict set next $side [expr {$index + 1 + $quiet * $::clear}] }
     }
 
     # tracks, one piece per net
@@ -392,7 +430,8 @@ proc build {cell rows ports mirrored {wells {}}} {
             }
             dict for {net positions} $xs {
                 set positions [lsort -real $positions]
-                rect m3 [expr {[lindex $positions 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $positions end] + 0.2}] [expr {$ty + 0.15}]
+                set layer [expr {[lsearch -exact $::quiet $key] >= 0 ? "m5" : "m3"}]
+                rect $layer [expr {[lindex $positions 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $positions end] + 0.2}] [expr {$ty + 0.15}]
             }
         }
     }
@@ -402,9 +441,7 @@ proc build {cell rows ports mirrored {wells {}}} {
         lassign $drop channel net x py
         set ty [dict get $tracks $channel [lindex $drop 9]]
         rect m4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $py
-        rect {*}[square m3 $x $ty 0.2]
-        rect {*}[square m4 $x $ty 0.2]
-        lappend cuts [square via3 $x $ty 0.1]
+        lappend cuts [climb $x $ty [lindex $drop 9]]
     }
 
     # spines and port labels
@@ -414,9 +451,7 @@ proc build {cell rows ports mirrored {wells {}}} {
         foreach channel [dict keys [dict get $channels $net]] {
             set ty [dict get $tracks $channel [dict get $keyof $net]]
             lappend ys $ty
-            rect {*}[square m3 $sx $ty 0.2]
-            rect {*}[square m4 $sx $ty 0.2]
-            lappend cuts [square via3 $sx $ty 0.1]
+            lappend cuts [climb $sx $ty [dict get $keyof $net]]
         }
         set ys [lsort -real $ys]
         set top [expr {max([lindex $ys end], [lindex $ys 0] + 2.0)}]
@@ -461,14 +496,16 @@ set inverters_n {}
 set switches_p {}
 set switches_n {}
 foreach {index input output} {0 on on_n 1 code[0] code0_n 2 code[1] code1_n 3 code[2] code2_n 4 code[3] code3_n 5 code[4] code4_n} {
-    lappend inverters_p [list XMPI$index m_p [list S vddd G $input D $output]]
-    lappend inverters_n [list XMNI$index m_n [list S gnd G $input D $output]]
+    set long [expr {$index > 0 ? "_long" : ""}]
+    lappend inverters_p [list XMPI$index m_p$long [list S vddd G $input D $output]]
+    lappend inverters_n [list XMNI$index m_n$long [list S gnd G $input D $output]]
 }
 foreach side {p n} {
     foreach {index gate base} {0 on_n fb 1 code0_n ub0 2 code1_n ub1 3 code2_n ub2 4 code3_n ub3 5 code4_n ub4} {
         set base [string map [list b b$side] $base]
         lappend switches_p [list XMP$side$index m_p [list S vbl$side G $gate D $base]]
-        lappend switches_n [list XMN$side$index m_n [list S gnd G $gate D $base]]
+        set long [expr {$index > 0 ? "_long" : ""}]
+        lappend switches_n [list XMN$side$index m_n$long [list S gnd G $gate D $base]]
     }
 }
 
@@ -493,7 +530,7 @@ foreach side {p n} {
         lappend resistors [list XRU$side$bit r_bit$bit [list A ue$side$bit B gnd]]
     }
 }
-lappend resistors {XRR r_ref {A ref2 B gnd}} {XRBLp r_bleed {A emp B gnd}} {XRBLn r_bleed {A emn B gnd}} {TAP2 ptap {T gnd}}
+lappend resistors {XRR r_ref {A ref2 B gnd}} {TAP2 ptap {T gnd}}
 lappend taildac_rows $resistors
 
 set resistors {}
@@ -513,7 +550,7 @@ foreach side {p n} {
         lappend fixed [list XQX$side$index q_fixed [list C em$side B fb$side E xe$side$index]]
     }
 }
-lappend fixed {TAP4 ptap {T gnd}}
+lappend fixed {XRBLp r_bleed {A emp B gnd}} {XRBLn r_bleed {A emn B gnd}} {TAP4 ptap {T gnd}}
 lappend taildac_rows $fixed
 
 set followers {}
@@ -561,6 +598,6 @@ for {set column 0} {$column < 18} {incr column} { lappend ring [list XD5_$column
 lappend ring {TAPR5 ptap {T gnd}}
 lappend taildac_rows $ring
 
-build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd} 0 {1}
+build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd} 0 {1} right
 
 quit -noprompt
