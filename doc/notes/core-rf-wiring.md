@@ -20,9 +20,10 @@ The tune bench at tt on the extracted core (bias, tuning, buffer and detector fr
 
 About half of what is left on emp and emn in taildac goes to ground, and another 20 fF is coupling between emp and emn where their metal5 tracks run side by side through the unit array. The base nets of bits 3 and 4 add 13 to 22 fF, most of it within the unit transistors and their drops.
 
-## Start-up in band 3 still missed
+## Start-up in band 3 and the centre tap
 
-The core bench on the extracted core gave 23.1 ns in band 3 at tt and 26.1 ns at slow, against 20 ns (17.6 ns at fast). With the new tail DAC the schematic itself gave 17.6 ns at tt and 28.3 ns at slow, so the slow corner is missed before any wiring is added and the tt corner loses about 5 ns to the layout.
+The core bench on this layout first gave 23.1 ns in band 3 at tt and 26.1 ns at slow, against 20 ns (17.6 ns at fast), and the schematic gave 17.6 ns at tt and 28.3 ns at slow.
+That bench still carried its own copy of the centre-tap rsil at the old size of 0.42 ohm (see the note on the centre-tap resistor), so the in-phase mode grew beside the differential one and slowed its start.
 
-- The slow miss needs more loop gain at the top code from the tail DAC, not a layout change.
-- At tt the emitter wiring in taildac is the largest term left. Shorter emitter tracks would need the unit array placed so that units of one side share rows, which gives up part of the common centroid, or the array split into two halves beside the two emitter spines.
+- The centre tap now lives inside the coil's subcircuit, so every bench takes the same 8.4 ohm resistor.
+- The core bench on the extracted core then gave 15.3 ns at tt, 10.0 ns at slow and 17.6 ns at fast in band 3, and 6.0, 5.3 and 6.2 ns in band 0 (`signoff sim signoff/revku_core.toml core`), so start_ok is 1 at every corner. Band 3 at fast keeps the least margin.
