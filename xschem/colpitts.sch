@@ -16,14 +16,14 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=blp}
 C {lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {Nx=8: low re, so gm sets the Colpitts optimum near 2.8 mA} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1p model=cap_cmim w=14.1e-6 l=14.1e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1p model=cap_cmim w=13.75e-6 l=13.75e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 30 0 0 {name=l10 sig_type=std_logic lab=emp}
-T {300 fF: C1, ke = 0.23, Cs 230 fF centres band 1} 340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2p model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
+T {285 fF: C1, ke = 0.23, Cs 219 fF lets the extracted tank reach 13.94 GHz at slow} 340 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2p model=cap_cmim w=25.15e-6 l=25.15e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l11 sig_type=std_logic lab=emp}
 C {lab_pin.sym} 300 230 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {1 pF: C2, CT = 1.3 pF per side} 340 190 0 0 0.2 0.2 {}
+T {950 fF: C2, CT = 1.24 pF per side} 340 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CB1p model=cap_cmim w=5.7e-6 l=5.7e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 -170 0 0 {name=l14 sig_type=std_logic lab=bhp}
@@ -54,10 +54,10 @@ C {lab_pin.sym} 920 170 0 0 {name=l33 sig_type=std_logic lab=midn}
 C {lab_pin.sym} 880 200 0 0 {name=l34 sig_type=std_logic lab=bln}
 C {lab_pin.sym} 920 230 0 0 {name=l35 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 920 200 0 0 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1n model=cap_cmim w=14.1e-6 l=14.1e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1n model=cap_cmim w=13.75e-6 l=13.75e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 30 0 0 {name=l38 sig_type=std_logic lab=emn}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2n model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2n model=cap_cmim w=25.15e-6 l=25.15e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l39 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 1200 230 0 0 {name=l40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=CB1n model=cap_cmim w=5.7e-6 l=5.7e-6 spiceprefix=X m=1}
