@@ -29,3 +29,23 @@ C1 and C2 were each made 5 % smaller in area, which keeps ke and the loop gain i
 |---|---|---|
 | band 0, vtune = vcc | 14.000 | 15.136 |
 | band 0, vtune = 0 | 13.239 | 14.157 |
+| band 1, vtune = vcc | 13.393 | 14.528 |
+| band 1, vtune = 0 | 12.735 | 13.668 |
+| band 2, vtune = vcc | 12.868 | 13.996 |
+| band 2, vtune = 0 | 12.292 | 13.233 |
+| band 3, vtune = vcc | 12.409 | 13.527 |
+| band 3, vtune = 0 | 11.900 | 12.845 |
+| smallest overlap (MHz) | 117.4 | 294.0 |
+| pushing (MHz/V) | 21.0 | 27.6 |
+
+Both corners cover 13.068 to 13.938 GHz. The top at slow is 0.44 % above 13.938 GHz, and the bottom at fast 1.7 % under 13.068 GHz. A redrawn core with less wiring capacitance raises both ends, which widens the top margin and narrows the bottom one. The tt corner was not run with these sizes.
+
+The startup bench, written out by signoff for the extracted core and run with the same four capacitors resized, gave these swings at 16 ns:
+
+| Run | Band 3, code 0 | Band 3, code 31 | Band 1, code 31 | Band 1, code 0 |
+|---|---|---|---|---|
+| fast, C1 and C2 unchanged | 0.02 mV | 1.113 V | 1.573 V | 0.713 V |
+| fast, C1 and C2 5 % smaller | 0.02 mV | 1.123 V | 1.601 V | 0.731 V |
+| slow, C1 and C2 5 % smaller | 0.02 mV | 0.838 V | 1.174 V | 0.570 V |
+
+Band 3 starts at the top code at slow. At fast it does not start at code 0 on today's extracted core with either size of C1 and C2, so the smaller capacitors are not the cause. The taildac layout still follows the earlier tail DAC, and its extracted tail current at code 0 has not been checked. The inphase bench was not rerun.
