@@ -18,13 +18,13 @@ C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {20 uA preamp tail} 360 50 0 0 0.2 0.2 {}
 T {PREAMP} -60 350 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M3 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M3 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l9 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 500 0 0 {name=l10 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 20 530 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 500 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {20 um2 for offset, W/L of 20 for gm} -60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 500 0 0 {name=M4 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {20 um2 for offset, W/L of 80 for a gain of 10 at 4 fF more on vpk} -60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 500 0 0 {name=M4 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 470 0 0 {name=l13 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 400 500 0 0 {name=l14 sig_type=std_logic lab=vrp}
 C {lab_pin.sym} 440 530 0 0 {name=l15 sig_type=std_logic lab=tail}
@@ -122,86 +122,86 @@ C {lab_pin.sym} 1680 1570 0 0 {name=l73 sig_type=std_logic lab=clke}
 C {lab_pin.sym} 1680 1630 0 0 {name=l74 sig_type=std_logic lab=gnd}
 T {strobe wire} 1620 1650 0 0 0.2 0.2 {}
 T {LATCH} -60 1950 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=M17 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=M17 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l75 sig_type=std_logic lab=lt}
 C {lab_pin.sym} -20 2100 0 0 {name=l76 sig_type=std_logic lab=clke}
 C {lab_pin.sym} 20 2130 0 0 {name=l77 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 2100 0 0 {name=l78 sig_type=std_logic lab=gnd}
 T {tail switch, as wide as M18} -60 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2100 0 0 {name=M18 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2100 0 0 {name=M18 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2070 0 0 {name=l79 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 400 2100 0 0 {name=l80 sig_type=std_logic lab=pap}
 C {lab_pin.sym} 440 2130 0 0 {name=l81 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 440 2100 0 0 {name=l82 sig_type=std_logic lab=gnd}
-T {4u/0.45u, its offset divided by 8} 360 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2100 0 0 {name=M19 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8u/0.45u, its offset divided by 10} 360 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2100 0 0 {name=M19 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2070 0 0 {name=l83 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 820 2100 0 0 {name=l84 sig_type=std_logic lab=pan}
 C {lab_pin.sym} 860 2130 0 0 {name=l85 sig_type=std_logic lab=lt}
 C {lab_pin.sym} 860 2100 0 0 {name=l86 sig_type=std_logic lab=gnd}
 T {as M18} 780 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2100 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2100 0 0 {name=M20 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2070 0 0 {name=l87 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1240 2100 0 0 {name=l88 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1280 2130 0 0 {name=l89 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1280 2100 0 0 {name=l90 sig_type=std_logic lab=gnd}
-T {small, fast regeneration} 1200 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2100 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4u against the inverter and precharge load} 1200 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2100 0 0 {name=M21 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2070 0 0 {name=l91 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1660 2100 0 0 {name=l92 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1700 2130 0 0 {name=l93 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1700 2100 0 0 {name=l94 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2100 0 0 {name=M22 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2100 0 0 {name=M22 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2130 0 0 {name=l95 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2080 2100 0 0 {name=l96 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2120 2070 0 0 {name=l97 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2120 2100 0 0 {name=l98 sig_type=std_logic lab=vcc}
-T {small, fast regeneration} 2040 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=M23 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2u, regenerates before set and rst glitch} 2040 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=M23 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l99 sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 2400 0 0 {name=l100 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 2370 0 0 {name=l101 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 2400 0 0 {name=l102 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2400 0 0 {name=M24 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2400 0 0 {name=M24 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2430 0 0 {name=l103 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 400 2400 0 0 {name=l104 sig_type=std_logic lab=clke}
 C {lab_pin.sym} 440 2370 0 0 {name=l105 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 440 2400 0 0 {name=l106 sig_type=std_logic lab=vcc}
-T {precharge, 5 ns to reset} 360 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2400 0 0 {name=M25 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {precharge, 5 ns to reset the wider latch} 360 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2400 0 0 {name=M25 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2430 0 0 {name=l107 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 820 2400 0 0 {name=l108 sig_type=std_logic lab=clke}
 C {lab_pin.sym} 860 2370 0 0 {name=l109 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 860 2400 0 0 {name=l110 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2400 0 0 {name=M26 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2400 0 0 {name=M26 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2430 0 0 {name=l111 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1240 2400 0 0 {name=l112 sig_type=std_logic lab=clke}
 C {lab_pin.sym} 1280 2370 0 0 {name=l113 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1280 2400 0 0 {name=l114 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2400 0 0 {name=M27 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2400 0 0 {name=M27 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 2430 0 0 {name=l115 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1660 2400 0 0 {name=l116 sig_type=std_logic lab=clke}
 C {lab_pin.sym} 1700 2370 0 0 {name=l117 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1700 2400 0 0 {name=l118 sig_type=std_logic lab=vcc}
 T {SET AND RESET} -60 2750 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=M28 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=M28 l=0.45u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2870 0 0 {name=l119 sig_type=std_logic lab=set}
 C {lab_pin.sym} -20 2900 0 0 {name=l120 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 2930 0 0 {name=l121 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 2900 0 0 {name=l122 sig_type=std_logic lab=gnd}
-T {low threshold, no glitch while both fall} -60 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2900 0 0 {name=M29 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.6u/3u, threshold kept, set rises in 0.1 ns} -60 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2900 0 0 {name=M29 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2930 0 0 {name=l123 sig_type=std_logic lab=set}
 C {lab_pin.sym} 400 2900 0 0 {name=l124 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 440 2870 0 0 {name=l125 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 440 2900 0 0 {name=l126 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2900 0 0 {name=M30 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2900 0 0 {name=M30 l=0.45u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2870 0 0 {name=l127 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 820 2900 0 0 {name=l128 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 860 2930 0 0 {name=l129 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 860 2900 0 0 {name=l130 sig_type=std_logic lab=gnd}
 T {as M28} 780 2950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2900 0 0 {name=M31 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2900 0 0 {name=M31 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2930 0 0 {name=l131 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1240 2900 0 0 {name=l132 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1280 2870 0 0 {name=l133 sig_type=std_logic lab=vcc}
@@ -242,6 +242,18 @@ C {lab_pin.sym} 2120 3430 0 0 {name=l155 sig_type=std_logic lab=cmpb}
 C {lab_pin.sym} 2080 3400 0 0 {name=l156 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 2120 3370 0 0 {name=l157 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 2120 3400 0 0 {name=l158 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3700 0 0 {name=M38 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 3670 0 0 {name=l159 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 820 3700 0 0 {name=l160 sig_type=std_logic lab=set}
+C {lab_pin.sym} 860 3730 0 0 {name=l161 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 860 3700 0 0 {name=l162 sig_type=std_logic lab=gnd}
+T {raises cmp directly, no wait for cmpb} 780 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3700 0 0 {name=M39 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3670 0 0 {name=l163 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 1240 3700 0 0 {name=l164 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1280 3730 0 0 {name=l165 sig_type=std_logic lab=cmpb}
+C {lab_pin.sym} 1280 3700 0 0 {name=l166 sig_type=std_logic lab=gnd}
+T {as M38} 1200 3750 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=vpk}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=vrp}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=clk}
