@@ -91,6 +91,25 @@ The mean is 0.9552 V and the standard deviation 20.1 mV differential at the tank
 
 The detector bench with the same 30 seeds, whose trip is the crossing of vpk and vrp without the comparator's decision, gave a mean of 0.9599 V and a standard deviation of 9.4 mV. The comparator's share, the difference of the two figures per sample, has a mean of -4.7 mV and a standard deviation of 16.8 mV differential at the tank. Its 3 sigma of 25 mV single-ended at the tank is more than the 10 mV that the calibration error budget of the architecture gives the comparator. The detector's share (14 mV single-ended, 3 sigma) lies between the root-sum-square (12.8 mV) and the plain sum (18 mV) of the budgets for the replica and the divider.
 
+### After the latch change
+
+The same run was repeated with the wider latch, the 40 um by 0.5 um input pair and the direct cmp pull-ups (seeds 1 to 30, tt, schematic). The detector is unchanged.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Trip (V) | 0.9335 | 0.9494 | 0.9634 | 0.9466 | 0.9484 | 0.9447 | 0.9774 | 0.9400 | 0.9736 | 0.9578 |
+
+| Sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Trip (V) | 0.9821 | 0.9690 | 0.9671 | 0.9690 | 0.9615 | 0.9233 | 0.9616 | 0.9755 | 0.9438 | 0.9708 |
+
+| Sample | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Trip (V) | 0.9279 | 0.9372 | 0.9700 | 0.9437 | 0.9438 | 0.9326 | 0.9661 | 0.9821 | 0.9643 | 0.9559 |
+
+The mean is 0.9561 V and the standard deviation 16.6 mV differential at the tank (20.1 mV before). The run took 24 minutes on two cores.
+The detector bench was not rerun for these samples, so the comparator's share is taken from the variances, as the root of 16.6 squared less 9.4 squared. That gives 13.7 mV differential, or 20.5 mV single-ended 3 sigma at the tank, still twice the 10 mV of the calibration error budget. The attempts are listed in the design note on the comparator offset.
+
 ## Crossings of the ranges
 
 The tune, bias, buffer, detector, comparator and tail benches were run once on the schematic with a temporary configuration outside signoff/ that defines six crossings, as `signoff sim CONFIG bias buffer comparator detector tail tune`. The cal bench was not run at the crossings. The run took 20 minutes on two cores (40 CPU minutes).
@@ -124,6 +143,24 @@ The tune, bias, buffer, detector, comparator and tail benches were run once on t
 
 Every crossing covers 13.068 to 13.938 GHz on the tune bench. The top edge at ss_hot, 14.018 GHz, is lower than at the slow corner (14.062 GHz), and the bottom edge at ff_cold, 13.009 GHz, is the highest of all runs.
 
-The comparator stops working with ss transistors at 85 C and 3.135 V, with either set of passives. Its first two decisions are right, but then the high output reaches only 0.71 V and later 0.44 V, and the low output stays at 0.12 V and later 0.26 V, against logic levels of 0.97 V and 0.11 V. That case is listed and not mended yet.
+The comparator failed with ss transistors at 85 C and 3.135 V, with either set of passives. Its first two decisions were right, but then the high output read only 0.71 V and later 0.44 V, and the low output 0.12 V and later 0.26 V, against logic levels of 0.97 V and 0.11 V. The decisions were right but late, so the bench's window, which opens 1 ns after the strobe, caught the edge.
+
+### Comparator at the crossings after the latch change
+
+The comparator bench was rerun on the schematic with direct cmp pull-ups and a wider latch, at the three corners with `signoff sim -j 2 signoff/revku.toml comparator --corner tt,slow,fast` (30 s) and at the six crossings with the same temporary configuration holding only the comparator bench and an `ok` row (43 s). To rerun the hot case alone, give `--corner ss_hot` or `--corner ss_bcs_hot`.
+
+| Run | Decisions ok | Delay (ns) | Rising (ns) | Falling (ns) | icc (uA) | iddd (uA) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.564 | 0.564 | 0.535 | 99.5 | 12.8 |
+| slow | 1 | 0.714 | 0.714 | 0.691 | 87.5 | 10.2 |
+| fast | 1 | 0.504 | 0.504 | 0.468 | 114.9 | 18.0 |
+| ss_hot | 1 | 0.846 | 0.846 | 0.810 | 91.3 | 10.8 |
+| ff_cold | 1 | 0.390 | 0.390 | 0.367 | 109.6 | 15.9 |
+| ss_bcs_cold | 1 | 0.713 | 0.713 | 0.690 | 88.0 | 10.1 |
+| ss_bcs_hot | 1 | 0.846 | 0.846 | 0.806 | 91.8 | 10.6 |
+| ff_wcs_cold | 1 | 0.390 | 0.390 | 0.368 | 109.0 | 15.8 |
+| ff_wcs_hot | 1 | 0.503 | 0.503 | 0.471 | 114.3 | 18.0 |
+
+Before the change the delay was 0.645, 0.811 and 0.575 ns at tt, slow and fast, and 0.961 ns at both hot ss crossings.
 
 The detector trip spreads from 0.906 to 1.021 V differential over the crossings, against 0.957 to 0.960 V at tt, slow and fast.
