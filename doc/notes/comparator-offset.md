@@ -14,7 +14,7 @@ We measured the comparator alone with a short deck that holds vpk and vrp, strob
 | Pair 40 um by 0.5 um, gain 10.4, latch pair 8 um, cross-coupled 4 um and 2 um | 46.5 fF | 5.2 mV (10 samples) | 16.6 mV | 20.5 mV (from the variances) |
 | As the second, with a second resistor-loaded stage (4 um by 1 um pair, 60 kohm rppd, 20 uA) ahead of the latch | not measured | not measured | not run | not kept |
 
-The second attempt is the one built. With mismatch drawn on the input pair alone it gives 2.16 mV (8 samples), and on the latch pair, tail, cross-coupled and precharge devices alone 1.17 mV (6 samples). Together these make about 2.5 mV, against 5.2 mV with every device drawn. We have not found the rest. Loads, cascodes, the tail mirror, the set and reset stages and the hold latch each gave under 0.5 mV in one or two samples of the first design, and the clock level shifter was not tried. Turning off the mismatch of some devices can change the draws of the others, so these splits are samples of each group, not parts of one sample.
+The second attempt is the one built. With mismatch drawn on the input pair alone it gives 2.16 mV (8 samples), and on the latch pair, tail, cross-coupled and precharge devices alone 1.07 mV (8 samples, all of them negative, mean -1.36 mV). Together these make about 2.4 mV, against 5.2 mV with every device drawn. We have not found the rest. Loads, cascodes, the tail mirror, the set and reset stages and the hold latch each gave under 0.5 mV in one or two samples of the first design, and the clock level shifter was not tried. Turning off the mismatch of some devices can change the draws of the others, so these splits are samples of each group, not parts of one sample.
 
 The third attempt decided right with held inputs at tt but made wrong decisions in the comparator bench at slow and at ss_hot, from the +1 mV step onward. It was not analysed further.
 
