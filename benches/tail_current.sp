@@ -1,4 +1,5 @@
 Revku tail DAC: fixed segment, top code and reference at the operating point
+* Inner nets of taildac are probed by their schematic names, so this bench runs with --schematic.
 .include ../spice/coil.sp
 
 * CODE 0, THEN CODE 31

@@ -54,8 +54,8 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - medium
      - Threshold 0.48 V single-ended at the tank, set by a 0.6 capacitive tap and k = 10/11 in a divider of eleven
        equal rhigh units (w = 3 um), to be drawn common-centroid. The detector bench trips at 0.957 to 0.960 V differential at tt, slow and fast.
-       The ``trip`` run of 30 mismatch samples at tt puts the comparator's share at 25 mV single-ended (3 sigma),
-       over its 10 mV budget, and the detector's at 14 mV.
+       The ``trip`` run of 30 mismatch samples at tt puts the comparator's share at 20.5 mV single-ended at the
+       tank (3 sigma), over its 10 mV budget, and the detector's at 14 mV (see the note on the comparator offset).
      - ``cal`` amplitude at every corner and the amplitude_mismatch row; the ``trip`` run outside CI. The model's
        calibration Monte Carlo with the measured offset is pending with the model.
    * - DR-7

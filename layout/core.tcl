@@ -5,8 +5,8 @@ file mkdir $out
 # Lengths in um. A new size is a change here and in the schematic.
 set size {
     q_core      {npn13G2 Nx 8}
-    c_tank      {cmim w 14.1 l 14.1}
-    c_emitter   {cmim w 25.8 l 25.8}
+    c_tank      {cmim w 13.75 l 13.75}
+    c_emitter   {cmim w 25.15 l 25.15}
     c_divtop    {cmim w 5.7 l 5.7}
     c_divbot    {cmim w 6.8 l 6.8}
     c_baselo    {cmim w 25.8 l 25.8}
@@ -20,13 +20,13 @@ set size {
     r_follower  {rhigh w 3 l 1 b 0}
     r_bleed     {rhigh w 0.5 l 7.4 b 0}
     q_fixed     {npn13G2 Nx 8}
-    r_fixed     {rppd w 4 l 2.82 b 0}
+    r_fixed     {rppd w 4 l 3.07 b 0}
     q_unit      {npn13G2 Nx 1 flip 1}
-    r_bit0      {rppd w 0.5 l 14.1 b 0}
-    r_bit1      {rppd w 1 l 14.1 b 0}
-    r_bit2      {rppd w 2 l 14.1 b 0}
-    r_bit3      {rppd w 4 l 14.1 b 0}
-    r_bit4      {rppd w 8 l 14.1 b 0}
+    r_bit0      {rppd w 0.5 l 11.1 b 0}
+    r_bit1      {rppd w 1 l 11.1 b 0}
+    r_bit2      {rppd w 2 l 11.1 b 0}
+    r_bit3      {rppd w 4 l 11.1 b 0}
+    r_bit4      {rppd w 8 l 11.1 b 0}
     m_p         {pmos w 2 l 0.13 ng 1}
     m_n         {nmos w 1 l 0.13 ng 1}
     m_p_long    {pmos w 2 l 0.5 ng 1}
