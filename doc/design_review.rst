@@ -27,12 +27,12 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - Colpitts negative conductance is bounded by Q·Cs/(2·C_tank), so the loop gains and the code range of the plan
        were optimistic.
      - high
-     - C1 250 fF and C2 1 pF per side, Q_lo Nx = 8, fixed segment of 1.68 to 1.90 mA over the corners from a
-       Vbe/rppd reference. Band 3 at code 0 reaches a loop gain of 1.21 at tt, 1.36 at slow and 1.13 at fast, under
-       the planned 1.15 at fast, because the same segment must keep band 1's code-0 amplitude 10 % under the trip
-       (see the note on band 3 start-up at the corners).
-     - ``cal`` code at every corner. The ``startup`` bench (code 0 and code 31 in band 3 at tt, slow and fast),
-       run outside CI and recorded in the notes.
+     - C1 and C2 near 285 fF and 950 fF per side, Q_lo Nx = 8, fixed segment of 1.60 to 1.79 mA over the corners
+       from a Vbe/rppd reference. On the schematic band 3 at code 0 reached a loop gain of 1.21 at tt, 1.36 at slow
+       and 1.13 at fast. On the extracted core, after the tail DAC was recentred, band 3 at code 0 does not start at
+       fast (see the note on the calibrated code on the extracted core). Not fixed yet, and listed as pending.
+     - ``cal`` code at every corner, the ``core`` bench (code 31 in band 3 and band 0) at every corner in CI, and
+       the ``startup`` bench (code 0 and code 31 in band 3) outside CI, recorded with the runs outside CI.
    * - DR-3
      - Band 1 at mid tuning landed at 13.8 to 14.0 GHz because the varactor gates sat at 0 V.
      - high
@@ -119,8 +119,10 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - The tail DAC's range did not span the corners. The search ended on code 31 at slow (0.817 V) and on code 0 at
        fast (1.114 V, 1.24 V under mismatch), because the PTAT tail reference fell to 0.76 of nominal at -40 C.
      - high
-     - Vbe/rppd tail reference, smaller LSB (about 16.4 uA at every corner). Top code at slow 1.158 V, code 0 at
-       fast 0.827 V in band 1, each more than 10 % beyond the 0.96 V trip. Trials settle to 0.03 % by the strobe.
+     - Vbe/rppd tail reference, about 20 uA LSB at every corner. On the extracted core the top code gives 1.274 V at
+       slow and code 0 gives 0.783 V at fast in band 1, each more than 10 % beyond the 0.96 V trip, and the search
+       ends on codes 12, 6 and 10 at tt, slow and fast. Trials settled to 0.03 % by the strobe in the schematic cal
+       runs.
      - ``cal`` code at every corner (function row), the ``startup`` and ``tail_current`` benches outside CI.
    * - R3-3
      - Devices were stressed outside the windows that the locked rows read: the tail follower 0.601 V forward at
@@ -133,16 +135,19 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
    * - R3-4
      - The top of band 0 was 13.765 GHz at slow, under 13.8 GHz.
      - high
-     - 40 um bank switches widen the range. The tune bench takes the upper edges at code 3 and the lower edges at
-       code 28, because every edge moves by about 0.3 % between them.
+     - 40 um bank switches widen the range, and C1 and C2 are five percent smaller to make up for the extracted
+       wiring. The tune bench takes the upper edges at code 3 and the lower edges at code 28, because every edge
+       moves by about 0.3 % between them. On the extracted core the top is 14.087 GHz at slow and the bottom
+       12.892 GHz at fast.
      - ``tune`` at every corner in CI, on the extracted core.
    * - R3-5
      - Mismatch moved the calibrated code from 9 to 23 over five samples at tt (6.4 codes standard deviation).
      - high
      - Larger replica resistor and a mirror at L = 8 um. The base line's two replica diodes and followers still take
        most of the spread (see the note on the calibrated code under mismatch).
-     - ``cal`` with five samples at tt in CI; five samples at each corner on the schematic (codes 3 to 20, 3.8 to
-       5.9 codes standard deviation), recorded in the notes.
+     - ``cal`` with five samples at tt in CI; five samples at each corner on the schematic before the extracted core
+       (codes 3 to 20, 3.8 to 5.9 codes standard deviation), recorded in the notes. Not rerun on the extracted core
+       at slow and fast, and listed as pending.
    * - R3-6
      - CI would grow with the fast corner and the extracted core.
      - medium

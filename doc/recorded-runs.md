@@ -164,3 +164,17 @@ The comparator bench was rerun on the schematic with direct cmp pull-ups and a w
 Before the change the delay was 0.645, 0.811 and 0.575 ns at tt, slow and fast, and 0.961 ns at both hot ss crossings.
 
 The detector trip spreads from 0.906 to 1.021 V differential over the crossings, against 0.957 to 0.960 V at tt, slow and fast.
+
+## Start-up and range ends on the extracted core
+
+The startup bench was run with `signoff sim signoff/revku.toml startup --corner slow,fast` on the extracted core, after the tail DAC was recentred (fixed segment 3.07 um, units 11.1 um). At fast the growth measure found no growth at code 0 in band 3, so the remaining figures there come from the same deck run by hand with that measure taken out. Amplitudes are differential peaks at 14.5 to 16 ns.
+
+| Figure | slow | fast |
+|---|---|---|
+| band 3, code 0 loop gain | 1.23 | below 1 (90 uV at 16 ns from an 8 mV kick) |
+| band 3, code 0 amplitude | 0.600 V | 0.09 mV |
+| band 3, code 31 amplitude | 0.931 V | 0.839 V |
+| band 1, code 31 amplitude | 1.274 V | 1.282 V |
+| band 1, code 0 amplitude | 0.898 V | 0.783 V |
+
+The core bench (`signoff sim signoff/revku_core.toml core`, extracted core) gave start-up times of 15.2 ns in band 3 and 5.8 ns in band 0 at tt, and 17.3 ns and 5.9 ns at fast. The slow figures were 10.1 ns and 5.2 ns before the tail DAC was recentred, whose top code is unchanged.
