@@ -131,14 +131,15 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
      - high
      - rhigh follower sink with a 700 ohm collector resistor, slower unit pull-downs and code inverters
        (l = 0.5 um), buffer base at vcc - 240 mV, flatter top-code amplitude.
-     - ``cal`` vce_run_v and vbc_run_v, the whole run after enable with the worst device named, at every corner.
+     - ``cal`` vce_run_v and vbc_run_v, the whole run after enable with the worst device named, at every corner
+       (at most 1.441 V and 0.272 V in CI on the extracted core).
    * - R3-4
      - The top of band 0 was 13.765 GHz at slow, under 13.8 GHz.
      - high
      - 40 um bank switches widen the range, and C1 and C2 are five percent smaller to make up for the extracted
        wiring. The tune bench takes the upper edges at code 3 and the lower edges at code 28, because every edge
-       moves by about 0.3 % between them. On the extracted core the top is 14.087 GHz at slow and the bottom
-       12.892 GHz at fast.
+       moves by about 0.3 % between them. On the extracted core the top is 14.085 GHz at slow and the bottom
+       12.892 GHz at fast (CI).
      - ``tune`` at every corner in CI, on the extracted core.
    * - R3-5
      - Mismatch moved the calibrated code from 9 to 23 over five samples at tt (6.4 codes standard deviation).
@@ -151,5 +152,6 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
    * - R3-6
      - CI would grow with the fast corner and the extracted core.
      - medium
-     - Each bench run's time is printed by ``.ci/run``; block benches are for designing and have no rows.
-     - ``.ci/run`` total and bench times.
+     - Each bench run's time is printed by ``.ci/run``. Block benches are for designing, have no rows and do not
+       run in CI.
+     - ``.ci/run`` total and bench times: 1189 s on 8 cores with the fast corner and the extracted core.

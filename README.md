@@ -24,42 +24,51 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every figure below is from the transistor-level schematic (no layout is extracted yet) and comes from the CI run of `signoff run signoff/revku.toml` on 2026-12-21.
+Every transistor figure below comes from the clean-clone CI run (`.ci/run`, 1189 s on 8 cores) of `signoff run signoff/revku.toml` and `signoff run signoff/revku_core.toml` on commit 1e65fe4, 2026-12-22.
+The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics, as the plan keeps them.
 Phase noise and the model's frequency error come from the model, which is not built yet.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.38 | | | met |
-| Calibrated code (function) | 1 to 30 | 14 | 31 | stopped | pending |
-| Lowest frequency (cover_low) | at most 13.2 GHz | 12.39 | 11.92 | stopped | pending |
-| Highest frequency (cover_high) | at least 13.8 GHz | 14.35 | 13.77 | stopped | pending |
-| Smallest band overlap (cover_overlap) | at least 0 MHz | 283 | 192 | stopped | pending |
-| Supply pushing (pushing) | at most 150 MHz/V | 28.4 | 26.6 | stopped | pending |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.976 | 0.817 | stopped | pending |
-| Amplitude, 5 mismatch samples (amplitude_mismatch) | 0.8 to 1.1 V | 0.960 to 1.007 | | | met |
-| Highest HBT Vce (vce_peak) | at most 1.5 V | 1.357 | 1.317 | stopped | pending |
-| Highest HBT Vbc forward (vbc_forward) | at most 0.3 V | 0.210 | 0.193 | stopped | pending |
-| Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | stopped | pending |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.998 | 99.9996 | stopped | pending |
-| Power (power) | at most 80 mW | 53.7 | | | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.997 | 3.67 | stopped | printed |
-| Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | met |
-| Phase noise at 1 MHz (phase_noise) | at most -95 dBc/Hz | | | | pending, model |
-| Model frequency error (model_frequency) | at most 1 % | | | | pending, model |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.516 | | | extracted core | met |
+| Calibrated code (function) | 1 to 30 | 12 | 6 | 10 | extracted core | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.393 | 11.948 | 12.892 | extracted core | met |
+| Highest frequency (cover_high) | at least 13.8 GHz | 14.628 | 14.085 | 15.224 | extracted core | met |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | 212 | 124 | 306 | extracted core | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.1 | 23.0 | 26.9 | extracted core | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.981 | 0.969 | 0.955 | extracted core | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.923 to 0.988 | | | extracted core | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.331 | 1.349 | 1.340 | extracted core | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.099 | 0.212 | 0.070 | extracted core | met |
+| Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | extracted core | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 99.97 | 99.98 | extracted core | met |
+| Power (power) | at most 80 mW | 56.5 | | | extracted core | met |
+| Core current (core_current, stretch) | at most 4 mA | 3.90 | 3.92 | 3.74 | extracted core | printed |
+| Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | schematic | met |
+| Drawn core start-up (core_startup) | 1 | 1 | 1 | 1 | extracted core | met |
+| Phase noise at 1 MHz (phase_noise) | at most -95 dBc/Hz | | | | model | pending |
+| Model frequency error (model_frequency) | at most 1 % | | | | model | pending |
 
 Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the IP (vbe - vbc, and vbc), scanned over the disabled state before enable and the calibrated state after the final code.
-Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the run.
-"stopped" means the transient stops at its first time point at 85 C, because of the kit's varactor model (see the design note on the varactor model above 45 C).
-At the slow corner the search ends on the top code, so the calibrated amplitude there is set by the tail DAC's range, not by the search.
-That CI run took 1368 s on 8 cores, of which the cal runs (tt, slow and five mismatch samples at tt) and the tune runs took about 22 minutes side by side.
-The start-up peaks at the top code, which have no row, were 1.417 V Vce and 0.311 V Vbc at tt, and 1.322 V and 0.601 V at slow.
+The same scan over the whole run after enable, which has no row of its own but must meet the same limits, gave these figures.
+
+| Whole run after enable | tt | slow | fast |
+|---|---|---|---|
+| Highest Vce (vce_run_v) | 1.408 V, buffer | 1.441 V, core upper device | 1.410 V, tail unit of bit 0 |
+| Highest Vbc forward (vbc_run_v) | 0.242 V, detector | 0.272 V, detector | 0.248 V, detector |
+
+Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
+The five mismatch samples at tt ended on codes 10, 4, 4, 12 and 16.
+The core bench started band 3 at vtune = 0 in 15.2, 10.6 and 17.3 ns and band 0 at vtune = vcc in 5.8, 5.5 and 5.9 ns at tt, slow and fast, against 20 ns.
+In that CI run each cal run took 8 to 10 minutes, each tune run 8.5 to 9 minutes and each core run 2 to 2.5 minutes, side by side on 8 cores.
+Designing runs outside CI, and the crossings of the ranges, are recorded in `doc/recorded-runs.md`.
 
 ## Core layout
 
 The core's two leaf cells, colpitts and taildac, are drawn by one Magic script, `layout/core.tcl`, which `make layout` runs.
-The script first has KLayout write every device from the kit's PCells into `build/layout/devices.gds`, reads them into Magic unchanged, places them in rows and wires every pin on metal4 down to its own metal3 track in the channel under its row.
-Nets that reach several channels, and the ports, run on metal4 spines at the sides, where the ports are labelled.
-The tank and emitter nets take the tracks nearest the devices, with an empty track on each side.
+The script first has KLayout write every device from the kit's PCells into `build/layout/devices.gds`, reads them into Magic unchanged, places them in rows and wires every pin down to its own track in the channel under its row.
+The tank and emitter nets run on metal5 tracks next to the devices, two empty tracks away from every other net, and their spines sit at the side where no other track crosses them.
+The other nets run on metal3 tracks, and nets that reach several channels, and the ports, run on metal4 spines at the sides, where the ports are labelled.
 colpitts is drawn as one half placed outward from the centre line and its mirror image.
 The tail units sit in a common-centroid array of 4 by 16 with the emp and emn units interleaved like a chequerboard and a ring of dummies tied to gnd.
 Device sizes are kept in one table at the top of the script.
@@ -68,19 +77,15 @@ Device sizes are kept in one table at the top of the script.
 
 ![Core layout](doc/layout_core.png)
 
-These figures come from `signoff run signoff/revku_core.toml` and from `signoff sim signoff/revku.toml tune --corner tt`, both on the extracted core with the other blocks from their schematics.
+These figures come from the same CI run of `signoff run signoff/revku_core.toml`.
 
-| Cell or bench | Figure | tt | slow | fast |
+| Cell | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|
-| colpitts | DRC, LVS | clean, match | | |
-| colpitts | area, wiring capacitance | 11292 um², 216 fF | | |
-| taildac | DRC, LVS | clean, match | | |
-| taildac | area, wiring capacitance | 68834 um², 2274 fF | | |
-| core | start-up in band 3 at vtune = 0 | 10.8 ns | 16.6 ns | 7.3 ns |
-| core | start-up in band 0 at vtune = vcc | 5.9 ns | 8.1 ns | 4.3 ns |
-| tune | lowest and highest frequency | 12.17 and 14.03 GHz | | |
+| colpitts | clean | match | 12492 um² | 216 fF |
+| taildac | clean | match | 76098 um² | 2278 fF |
 
-The schematic tune run at tt gave 12.39 and 14.35 GHz, so the extracted wiring moves the range down by 1.8 to 2.2 %.
+The core bench holds the drawn core with the coil, the tuning block and the bias block, and the last two come from their schematics.
+The planted layout fault (one tail unit's degeneration left unjoined) is caught by LVS.
 
 ## Use
 
@@ -91,9 +96,9 @@ make sim
 make test
 ```
 
-`make` builds every netlist, the calibration logic for ngspice's d_cosim and the probe list of the whole-circuit bench.
-The sign-off of the project is `signoff run signoff/revku.toml`, which `.ci/run` calls on every landing after `make`.
-The project needs the `signoff` command installed on the machine, next to ngspice 45 with its Icarus adapter, Icarus Verilog, xschem, and the IHP SG13G2 kit under `PDK_ROOT`.
+`make` builds every netlist, the core layout, the calibration logic for ngspice's d_cosim and the probe list of the whole-circuit bench.
+The sign-off of the project is `signoff run` on each configuration in `signoff/` (`revku.toml` for the whole circuit, `revku_core.toml` for the drawn core), which `.ci/run` calls on every landing after `make`.
+The project needs the `signoff` command installed on the machine, next to ngspice 45 with its Icarus adapter, Icarus Verilog, xschem, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
@@ -105,7 +110,7 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 | spice | core, coil, calibration logic wrapper and the top cell `revku` |
 | rtl | `revku_cal` and its d_cosim wrapper |
 | benches | ngspice testbenches (cal, tune, bias, core and the block benches) |
-| scripts | the measurements of the cal and tune benches, and the probe list writer |
+| scripts | the measurements of the cal, tune and core benches, and the probe list writer |
 | signoff | the configurations, the locked limits and the pending list |
 | layout | the Magic script of the core and the picture generator |
 | tests | tests of the measurements and the logic, their cases, and the planted faults |
