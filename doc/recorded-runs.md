@@ -1,6 +1,6 @@
 # Runs outside CI
 
-These runs are made once by hand with `signoff sim signoff/revku.toml BENCH --corner tt` on the schematic, and are not part of CI. Each is rerun when its blocks change.
+These runs are made once outside CI with `signoff sim signoff/revku.toml BENCH --corner tt`, on the schematic unless a section says otherwise. Each is rerun when its blocks change.
 
 | Bench | Purpose | Figures at tt | CPU time |
 |---|---|---|---|
@@ -167,7 +167,7 @@ The detector trip spreads from 0.906 to 1.021 V differential over the crossings,
 
 ## Start-up and range ends on the extracted core
 
-The startup bench was run with `signoff sim signoff/revku.toml startup --corner slow,fast` on the extracted core, after the tail DAC was recentred (fixed segment 3.07 um, units 11.1 um). At fast the growth measure found no growth at code 0 in band 3, so the remaining figures there come from the same deck run by hand with that measure taken out. Amplitudes are differential peaks at 14.5 to 16 ns.
+The startup bench was run with `signoff sim signoff/revku.toml startup --corner slow,fast` on the extracted core, after the tail DAC was recentred (fixed segment 3.07 um, units 11.1 um). At fast the growth measure found no growth at code 0 in band 3, so the remaining figures there come from a copy of the same deck, with that measure taken out, run directly in ngspice. Amplitudes are differential peaks at 14.5 to 16 ns.
 
 | Figure | slow | fast |
 |---|---|---|

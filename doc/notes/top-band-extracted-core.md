@@ -23,7 +23,7 @@ We kept the 40 um switches.
 
 ## Smaller C1 and C2
 
-C1 and C2 were each made 5 % smaller in area, which keeps ke and the loop gain in every band (AC at slow) and moves both ends up by 1.1 to 1.5 %. C1 is now 13.75 um square (about 285 fF) and C2 25.15 um square (about 950 fF). The layout must follow before the tune bench can run these sizes from the extracted core, so the figures below come from the tune deck as signoff writes it, with the four capacitors of the extracted colpitts netlist resized by hand.
+C1 and C2 were each made 5 % smaller in area, which keeps ke and the loop gain in every band (AC at slow) and moves both ends up by 1.1 to 1.5 %. C1 is now 13.75 um square (about 285 fF) and C2 25.15 um square (about 950 fF). The layout must follow before the tune bench can run these sizes from the extracted core, so the figures below come from the tune deck as signoff writes it, with the four capacitors of the extracted colpitts netlist resized in a copy.
 
 | Edge (GHz) | slow | fast |
 |---|---|---|
@@ -49,3 +49,5 @@ The startup bench, written out by signoff for the extracted core and run with th
 | slow, C1 and C2 5 % smaller | 0.02 mV | 0.838 V | 1.174 V | 0.570 V |
 
 Band 3 starts at the top code at slow. At fast it does not start at code 0 on today's extracted core with either size of C1 and C2, so the smaller capacitors are not the cause. The taildac layout still follows the earlier tail DAC, and its extracted tail current at code 0 has not been checked. The inphase bench was not rerun.
+
+The layout now follows these sizes. The CI run on the redrawn core gave 14.085 GHz at the top at slow and 12.892 GHz at the bottom at fast.
