@@ -48,6 +48,6 @@ The startup bench, written out by signoff for the extracted core and run with th
 | fast, C1 and C2 5 % smaller | 0.02 mV | 1.123 V | 1.601 V | 0.731 V |
 | slow, C1 and C2 5 % smaller | 0.02 mV | 0.838 V | 1.174 V | 0.570 V |
 
-Band 3 starts at the top code at slow. At fast it does not start at code 0 on today's extracted core with either size of C1 and C2, so the smaller capacitors are not the cause. The taildac layout still follows the earlier tail DAC, and its extracted tail current at code 0 has not been checked. The inphase bench was not rerun.
+Band 3 starts at the top code at slow. At fast it does not start at code 0 on that extracted core with either size of C1 and C2. These start-up runs still had the startup bench's earlier 0.42 ohm centre tap (see the note on the centre-tap resistor), so they do not separate the causes. The taildac layout still follows the earlier tail DAC, and its extracted tail current at code 0 has not been checked. The inphase bench was not rerun.
 
 The layout now follows these sizes. The CI run on the redrawn core gave 14.085 GHz at the top at slow and 12.892 GHz at the bottom at fast.
