@@ -1,0 +1,160 @@
+// Timed real-number model of the Revku oscillator, detector and comparator.
+`timescale 1ns / 1ps
+
+module revku_model #(
+    // TANK
+    parameter real L_TANK      = 0.6e-9,    // H, differential
+    parameter real C_REST      = 150e-15,   // F, core, buffer, detector and wiring
+    parameter real C_BIT0      = 22e-15,    // F, band[0] bank step
+    parameter real C_BIT1      = 44e-15,    // F, band[1] bank step
+    parameter real R_P         = 460.0,     // ohm, differential parallel loss
+    parameter real Q_LOADED    = 9.0,
+
+    // VARACTOR, tuning block's differential capacitance against gate-to-well voltage
+    parameter real C_TUNE_MIN  = 30e-15,    // F
+    parameter real C_TUNE_SPAN = 40e-15,    // F
+    parameter real V_MID       = 0.0,       // V
+    parameter real V_WIDTH     = 0.8,       // V
+    parameter real VG_VAR      = 1.5,       // V, gate bias
+    parameter real SWING_RATIO = 0.95,      // gate swing over tank swing, per side
+
+    // TAIL AND AMPLITUDE
+    parameter real I_FIXED     = 2.6e-3,    // A, both sides, code 0
+    parameter real I_LSB       = 40e-6,     // A, both sides
+    parameter real K_FUND      = 1.0,       // tank fundamental current per tail current
+    parameter real I_KNEE      = 0.6e-3,    // A, tail current at zero amplitude
+
+    // NOISE
+    parameter real NOISE_FACTOR = 10.0,     // F, linear
+    parameter real SV_BIAS      = 1e-16,    // V^2/Hz, varactor gate-to-well noise at 1 MHz
+    parameter real TEMP_C       = 27.0,
+
+    // DETECTOR AND COMPARATOR
+    parameter real K_DIV        = 0.833,    // signal follower bias over vref
+    parameter real DROOP_V_NS   = 0.1       // V/ns, hold capacitor discharge
+) (
+    input  real        vtune,
+    input  logic [1:0] band,
+    input  logic       on,
+    input  logic [4:0] code,
+    input  real        vref,
+    input  logic       clk,
+    output real        amp_v,               // differential peak
+    output real        freq_hz,
+    output real        pn_dbc_hz,           // at 1 MHz offset
+    output logic       cmp
+);
+  localparam real PI = 3.14159265358979;
+  localparam real K_BOLTZMANN = 1.380649e-23;
+  localparam real STEP_NS = 0.02;
+  localparam real OFFSET_HZ = 1e6;
+
+  // Mismatch draws for the calibration Monte Carlo, zero by default
+  real unit_error[31];
+  real fixed_error = 0.0;
+  real offset_v = 0.0;                      // comparator, single-ended at the tank
+
+  initial foreach (unit_error[u]) unit_error[u] = 0.0;
+
+  // TUNING
+  function automatic real c_tune(input real v);
+    return C_TUNE_MIN + C_TUNE_SPAN * (1.0 + $tanh((v - V_MID) / V_WIDTH)) / 2.0;
+  endfunction
+
+  // First-harmonic capacitance under a swing a: (2/pi) * integral of C(v + a cos t) sin^2 t dt over 0..pi
+  function automatic real c_tune_swing(input real v, input real a);
+    real sum = 0.0;
+    real theta;
+    for (int k = 0; k < 32; k++) begin
+      theta = (k + 0.5) * PI / 32.0;
+      sum += c_tune(v + a * $cos(theta)) * $sin(theta) ** 2;
+    end
+    return 2.0 * sum / 32.0;
+  endfunction
+
+  function automatic real frequency(input real tune, input logic [1:0] bits, input real amplitude);
+    real c_total;
+    c_total = C_REST + bits[0] * C_BIT0 + bits[1] * C_BIT1
+            + c_tune_swing(VG_VAR - tune, SWING_RATIO * amplitude / 2.0);
+    return 1.0 / (2.0 * PI * $sqrt(L_TANK * c_total));
+  endfunction
+
+  // TAIL DAC
+  // Bit b switches units 2^b - 1 to 2^(b+1) - 2.
+  function automatic real tail_current(input logic [4:0] value);
+    real current;
+    current = I_FIXED * (1.0 + fixed_error);
+    for (int u = 0; u < 31; u++)
+      if (value[$clog2(u + 2) - 1]) current += I_LSB * (1.0 + unit_error[u]);
+    return current;
+  endfunction
+
+  // Describing-function amplitude, linear in the tail current above the knee
+  function automatic real amplitude_target(input logic enabled, input logic [4:0] value);
+    real amplitude;
+    amplitude = K_FUND * R_P * (tail_current(value) - I_KNEE);
+    return (enabled && amplitude > 0.0) ? amplitude : 0.0;
+  endfunction
+
+  // LEESON ESTIMATE
+  // L = 10 log[(2FkT/Ps)(f0/(2 Q df))^2 + K^2 Sv/(2 df^2)], Ps = A^2/(2 R_P)
+  function automatic real phase_noise(input real f0, input real amplitude, input real gain_hz_v,
+                                      input real offset);
+    real power, tank, bias;
+    if (amplitude <= 0.0) return 0.0;
+    power = amplitude ** 2 / (2.0 * R_P);
+    tank = 2.0 * NOISE_FACTOR * K_BOLTZMANN * (TEMP_C + 273.15) / power
+         * (f0 / (2.0 * Q_LOADED * offset)) ** 2;
+    bias = gain_hz_v ** 2 * SV_BIAS / (2.0 * offset ** 2);
+    return 10.0 * $log10(tank + bias);
+  endfunction
+
+  function automatic real tuning_gain(input real tune, input logic [1:0] bits, input real amplitude);
+    return (frequency(tune + 0.01, bits, amplitude) - frequency(tune - 0.01, bits, amplitude)) / 0.02;
+  endfunction
+
+  // ENVELOPE AND DETECTOR
+  // First-order settling with the tank's envelope time constant 2Q/w0. Growth from rest is
+  // not modelled: an enabled core reaches its amplitude within a few time constants.
+  // The hold capacitor follows the single-ended peak upward at once and droops at DROOP_V_NS.
+  real target, tau_ns;
+  real peak_v = 0.0;
+  real amp_seen = -1.0, tune_seen = -1.0;
+  logic [1:0] band_seen = 2'bxx;
+
+  initial begin
+    amp_v = 0.0;
+    freq_hz = frequency(vtune, band, 0.0);
+    pn_dbc_hz = 0.0;
+    target = 0.0;
+    forever begin
+      target = amplitude_target(on, code);
+
+      // Sleep while nothing moves, to keep the event bench fast
+      if ($abs(target - amp_v) < 1e-6 && peak_v == amp_v / 2.0) @(on or code or vtune or band);
+      else begin
+        #(STEP_NS);
+        tau_ns = 2.0 * Q_LOADED / (2.0 * PI * freq_hz) * 1e9;
+        amp_v += (target - amp_v) * (1.0 - $exp(-STEP_NS / tau_ns));
+
+        if (amp_v / 2.0 > peak_v) peak_v = amp_v / 2.0;
+        else if (peak_v - DROOP_V_NS * STEP_NS > amp_v / 2.0) peak_v -= DROOP_V_NS * STEP_NS;
+        else peak_v = amp_v / 2.0;
+      end
+
+      if ($abs(amp_v - amp_seen) > 1e-4 || vtune != tune_seen || band !== band_seen) begin
+        amp_seen = amp_v;
+        tune_seen = vtune;
+        band_seen = band;
+        freq_hz = frequency(vtune, band, amp_v);
+        pn_dbc_hz = phase_noise(freq_hz, amp_v, tuning_gain(vtune, band, amp_v), OFFSET_HZ);
+      end
+    end
+  end
+
+  // COMPARATOR
+  // Strobed at the falling edge; 1 when the peak exceeds (1 - K_DIV) vref.
+  initial cmp = 1'b0;
+
+  always @(negedge clk) cmp <= peak_v + offset_v > (1.0 - K_DIV) * vref;
+endmodule
