@@ -11,10 +11,13 @@ module revku_model #(
     parameter real Q_LOADED    = 9.0,
 
     // VARACTOR, tuning block's differential capacitance against gate-to-well voltage
-    parameter real C_TUNE_MIN  = 30e-15,    // F
-    parameter real C_TUNE_SPAN = 40e-15,    // F
-    parameter real V_MID       = 0.0,       // V
-    parameter real V_WIDTH     = 0.8,       // V
+    parameter real C_TUNE_MIN  = 41e-15,    // F
+    parameter real C_SHARP     = 7e-15,     // F, sharp step
+    parameter real V_SHARP     = -0.22,     // V
+    parameter real W_SHARP     = 0.27,      // V
+    parameter real C_WIDE      = 22.6e-15,  // F, wide step
+    parameter real V_WIDE      = -0.33,     // V
+    parameter real W_WIDE      = 0.95,      // V
     parameter real VG_VAR      = 1.5,       // V, gate bias
     parameter real SWING_RATIO = 0.95,      // gate swing over tank swing, per side
 
@@ -58,7 +61,8 @@ module revku_model #(
 
   // TUNING
   function automatic real c_tune(input real v);
-    return C_TUNE_MIN + C_TUNE_SPAN * (1.0 + $tanh((v - V_MID) / V_WIDTH)) / 2.0;
+    return C_TUNE_MIN + C_SHARP * (1.0 + $tanh((v - V_SHARP) / W_SHARP)) / 2.0
+         + C_WIDE * (1.0 + $tanh((v - V_WIDE) / W_WIDE)) / 2.0;
   endfunction
 
   // First-harmonic capacitance under a swing a: (2/pi) * integral of C(v + a cos t) sin^2 t dt over 0..pi

@@ -1,0 +1,44 @@
+Revku model: tail current against code
+.include header.spice
+.include cells.spice
+.include spice/coil.sp
+.param code=0
+
+vcc vcc 0 {vdd}
+vddd vddd 0 {vddd}
+von on_source 0 {vddd}
+ron on_source on 50
+vc4 c4_source 0 {vddd * floor(code / 16)}
+rc4 c4_source code[4] 50
+vc3 c3_source 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
+rc3 c3_source code[3] 50
+vc2 c2_source 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
+rc2 c2_source code[2] 50
+vc1 c1_source 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
+rc1 c1_source code[1] 50
+vc0 c0_source 0 {vddd * (code - 2 * floor(code / 2))}
+rc0 c0_source code[0] 50
+
+* The core's two cells with a 0 V probe in each emitter line
+xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
+xcolpitts outp outn emp emn vb_hi vb_lo vcc 0 colpitts
+vprobep emp tailp 0
+vproben emn tailn 0
+xtaildac tailp tailn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 taildac
+xcoil outp outn vcc 0 coil
+xloaddet ib_det ib_det 0 0 npn13G2 Nx=1
+xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
+xloadbuf ib_buf ib_buf 0 0 npn13G2 Nx=10
+
+.control
+set num_threads=1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code
+  reset
+  op
+  let current = i(vprobep) + i(vproben)
+  echo "tail $code $&current"
+  destroy all
+end
+.endc
+.end
