@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -51,6 +51,25 @@ cosim: build/cosim/revku_cal_cosim.vvp
 build/cosim/revku_cal_cosim.vvp: $(CAL_RTL) rtl/revku_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s revku_cal_cosim -o $@ $^
+
+# LOGIC BENCHES AROUND THE MODEL
+MODEL_RTL := rtl/revku_model.sv
+MODEL_PARAMS ?=
+DRAWS ?= 1000
+
+rtl-bench:
+	@mkdir -p build/rtl
+	bash benches/rtl/run.sh > build/rtl/figures.txt || { cat build/rtl/figures.txt; exit 1; }
+	@cat build/rtl/figures.txt
+	@awk '/^(failures|unknown_outputs) = / && $$3 != 0 { bad = 1 } END { exit bad }' build/rtl/figures.txt
+
+# MODEL_PARAMS names a file of defparam lines on u_model, such as one corner's parameters.
+mc:
+	@mkdir -p build/mc
+	iverilog -g2012 -Wall -s tb_mc $(if $(MODEL_PARAMS),-DMODEL_PARAMS='"$(abspath $(MODEL_PARAMS))"') \
+	  -o build/mc/tb_mc.vvp benches/rtl/tb_mc.sv $(CAL_RTL) $(MODEL_RTL)
+	vvp -N build/mc/tb_mc.vvp +draws=$(DRAWS) > build/mc/mc.log || { cat build/mc/mc.log; exit 1; }
+	@cat build/mc/mc.log
 
 # CORE LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
