@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture flow
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -51,6 +51,10 @@ cosim: build/cosim/revku_cal_cosim.vvp
 build/cosim/revku_cal_cosim.vvp: $(CAL_RTL) rtl/revku_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s revku_cal_cosim -o $@ $^
+
+# LOGIC FLOW
+flow:
+	bash flow/run.sh
 
 # CORE LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
