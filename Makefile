@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -70,6 +70,10 @@ mc:
 	  -o build/mc/tb_mc.vvp benches/rtl/tb_mc.sv $(CAL_RTL) $(MODEL_RTL)
 	vvp -N build/mc/tb_mc.vvp +draws=$(DRAWS) > build/mc/mc.log || { cat build/mc/mc.log; exit 1; }
 	@cat build/mc/mc.log
+
+# LOGIC FLOW
+flow:
+	bash flow/run.sh
 
 # CORE LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
