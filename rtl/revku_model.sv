@@ -3,33 +3,34 @@
 
 module revku_model #(
     // TANK
-    parameter real L_TANK      = 0.6e-9,    // H, differential
-    parameter real C_REST      = 150e-15,   // F, core, buffer, detector and wiring
-    parameter real C_BIT0      = 22e-15,    // F, band[0] bank step
-    parameter real C_BIT1      = 44e-15,    // F, band[1] bank step
-    parameter real R_P         = 460.0,     // ohm, differential parallel loss
-    parameter real Q_LOADED    = 9.0,
+    // Defaults are the typical corner of the model bench on the extracted core.
+    parameter real L_TANK      = 6.042e-10, // H, differential
+    parameter real C_REST      = 1.522e-13, // F, core, buffer, detector and wiring
+    parameter real C_BIT0      = 1.846e-14, // F, band[0] bank step
+    parameter real C_BIT1      = 3.692e-14, // F, band[1] bank step
+    parameter real R_P         = 467.1,     // ohm, differential parallel loss
+    parameter real Q_LOADED    = 9.072,
 
     // VARACTOR, tuning block's differential capacitance against gate-to-well voltage
-    parameter real C_TUNE_MIN  = 41e-15,    // F
-    parameter real C_SHARP     = 7e-15,     // F, sharp step
-    parameter real V_SHARP     = -0.22,     // V
-    parameter real W_SHARP     = 0.27,      // V
-    parameter real C_WIDE      = 22.6e-15,  // F, wide step
-    parameter real V_WIDE      = -0.33,     // V
-    parameter real W_WIDE      = 0.95,      // V
+    parameter real C_TUNE_MIN  = 4.101e-14, // F
+    parameter real C_SHARP     = 6.949e-15, // F, sharp step
+    parameter real V_SHARP     = -0.2235,   // V
+    parameter real W_SHARP     = 0.2736,    // V
+    parameter real C_WIDE      = 2.258e-14, // F, wide step
+    parameter real V_WIDE      = -0.327,    // V
+    parameter real W_WIDE      = 0.9545,    // V
     parameter real VG_VAR      = 1.5,       // V, gate bias
-    parameter real SWING_RATIO = 0.95,      // gate swing over tank swing, per side
+    parameter real SWING_RATIO = 0.8561,    // gate swing over tank swing, per side
 
     // TAIL AND AMPLITUDE
-    parameter real I_FIXED     = 2.6e-3,    // A, both sides, code 0
-    parameter real I_LSB       = 40e-6,     // A, both sides
-    parameter real K_FUND      = 1.0,       // tank fundamental current per tail current
-    parameter real I_KNEE      = 0.6e-3,    // A, tail current at zero amplitude
+    parameter real I_FIXED     = 0.003308,  // A, both sides, code 0
+    parameter real I_LSB       = 3.929e-05, // A, both sides
+    parameter real K_FUND      = 0.7575,    // tank fundamental current per tail current
+    parameter real I_KNEE      = 0.001014,  // A, tail current at zero amplitude
 
     // NOISE
-    parameter real NOISE_FACTOR = 10.0,     // F, linear
-    parameter real SV_BIAS      = 1e-16,    // V^2/Hz, varactor gate-to-well noise at 1 MHz
+    parameter real NOISE_FACTOR = 12.18,    // F, linear
+    parameter real SV_BIAS      = 1.603e-16, // V^2/Hz, varactor gate-to-well noise at 1 MHz
     parameter real TEMP_C       = 27.0,
 
     // DETECTOR AND COMPARATOR

@@ -81,13 +81,14 @@ def fit_varactor(v, c):
             step[j] = 1e-6 * max(1.0, abs(p[j]))
             jacobian[:, j] = (residual(p + step) - residual(p - step)) / (2 * step[j])
         if not np.all(np.isfinite(jacobian)):
-            damping *= 10
-            continue
+            raise MeasureError("the varactor fit ran out of range")
         normal = jacobian.T @ jacobian
         move = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -jacobian.T @ r)
         trial = p + move
         if np.sum(residual(trial) ** 2) < np.sum(r ** 2):
             p, damping = trial, damping * 0.3
+        elif damping > 1e8:
+            break
         else:
             damping *= 10
     if p[3] < 0 or p[6] < 0:
