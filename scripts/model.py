@@ -18,6 +18,7 @@ BOLTZMANN = 1.380649e-23
 TRAN_START_S = 3e-9
 RESISTOR_NOISE_TOLERANCE = 0.05
 REFERENCE_V = 2.88
+MIN_SWING_V = 0.2
 
 # Tuning points: (band, vtune as a share of vcc, code)
 # The two calibration transients fix the rest capacitance and the amplitude law; the three check
@@ -187,7 +188,10 @@ class Bench:
         vectors = read_raw(folder / "tran.raw")
         time = vector(vectors, "time")
         tank = vector(vectors, "v(outp)") - vector(vectors, "v(outn)")
-        return frequency(time, tank, TRAN_START_S, time[-1]), amplitude(time, tank, time[-1] - 2e-9, time[-1])
+        swing = amplitude(time, tank, time[-1] - 2e-9, time[-1])
+        if swing < MIN_SWING_V:
+            raise MeasureError(f"the core does not oscillate at {point}: {swing:.3g} V at the end of the run")
+        return frequency(time, tank, TRAN_START_S, time[-1]), swing
 
     def icarus(self, parameters, vdd, points):
         folder = self.folder / "icarus"
