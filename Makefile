@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow
+.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow model-data curves
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -74,6 +74,20 @@ mc:
 # LOGIC FLOW
 flow:
 	bash flow/run.sh
+
+# DATASHEET CURVES
+# model-data records the model bench at the three corners (about 5 minutes of 3 cores);
+# curves draws the model with those parameters and needs matplotlib.
+model-data: all
+	signoff sim -j 3 signoff/revku.toml model --corner tt,slow,fast --out build/model-data
+	@mkdir -p doc/data
+	for corner in tt slow fast; do \
+	  cp build/model-data/spec/model/$$corner/icarus/params.svh doc/data/model-$$corner.svh; \
+	  cp build/model-data/spec/model/$$corner/points.csv doc/data/model-$$corner-points.csv; \
+	done
+
+curves: scripts/curves.py doc/data/model-tt.svh
+	python3 scripts/curves.py
 
 # CORE LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

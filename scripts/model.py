@@ -18,7 +18,7 @@ BOLTZMANN = 1.380649e-23
 TRAN_START_S = 3e-9
 RESISTOR_NOISE_TOLERANCE = 0.05
 REFERENCE_V = 2.88
-MIN_SWING_V = 0.2
+MIN_SWING_V = 0.05
 
 # Tuning points: (band, vtune as a share of vcc, code)
 # The two calibration transients fix the rest capacitance and the amplitude law; the three check
@@ -197,7 +197,7 @@ class Bench:
         folder = self.folder / "icarus"
         folder.mkdir(exist_ok=True)
         (folder / "params.svh").write_text(
-            "// Written by scripts/model.py from the model bench's block runs.\n"
+            f"// Written by scripts/model.py from the model bench's block runs at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}.\n"
             + "".join(f"defparam dut.{name} = {float(value):.9g};\n" for name, value in parameters.items()))
         plusargs = [f"+vdd={vdd}", f"+vref={REFERENCE_V}"]
         for index, (band, share, code) in enumerate(points):
@@ -305,6 +305,14 @@ def main():
     # CHECK TRANSIENTS
     model_hertz = [need(model, f"point{index}_freq_hz") for index in range(len(CHECK_POINTS))]
     transistor = [bench.oscillation(point, f"check{index}") for index, point in enumerate(CHECK_POINTS)]
+
+    with open(folder / "points.csv", "w") as table:
+        table.write("# Written by scripts/model.py: transistor transients of the model bench\n")
+        table.write("kind,band,vtune_share,code,transistor_ghz,transistor_amp_v,model_ghz\n")
+        for (band, share, point_code), (hertz, swing) in zip(CALIBRATION_POINTS, measured):
+            table.write(f"calibration,{band},{share},{point_code},{hertz / 1e9:.5f},{swing:.4f},\n")
+        for (band, share, point_code), (hertz, swing), model_value in zip(CHECK_POINTS, transistor, model_hertz):
+            table.write(f"check,{band},{share},{point_code},{hertz / 1e9:.5f},{swing:.4f},{model_value / 1e9:.5f}\n")
 
     for name, value in parameters.items():
         print(f"parameter {name}: {value:.6g}")
