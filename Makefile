@@ -63,7 +63,7 @@ rtl-bench:
 	@cat build/rtl/figures.txt
 	@awk '/^(failures|unknown_outputs) = / && $$3 != 0 { bad = 1 } END { exit bad }' build/rtl/figures.txt
 
-# MODEL_PARAMS names a file of defparam lines on u_model, such as one corner's parameters.
+# MODEL_PARAMS names a file of defparam lines on dut, such as doc/data/model-slow.svh.
 mc:
 	@mkdir -p build/mc
 	iverilog -g2012 -Wall -s tb_mc $(if $(MODEL_PARAMS),-DMODEL_PARAMS='"$(abspath $(MODEL_PARAMS))"') \

@@ -25,8 +25,8 @@ module revku_model #(
     // TAIL AND AMPLITUDE
     parameter real I_FIXED     = 0.003308,  // A, both sides, code 0
     parameter real I_LSB       = 3.929e-05, // A, both sides
-    parameter real K_FUND      = 0.7575,    // tank fundamental current per tail current
-    parameter real I_KNEE      = 0.001014,  // A, tail current at zero amplitude
+    parameter real K_FUND      = 0.7578,    // tank fundamental current per tail current
+    parameter real I_KNEE      = 0.001015,  // A, tail current at zero amplitude
 
     // NOISE
     parameter real NOISE_FACTOR = 12.18,    // F, linear

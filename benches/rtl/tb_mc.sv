@@ -32,7 +32,7 @@ module tb_mc;
       .done (done)
   );
 
-  revku_model u_model (
+  revku_model dut (
       .vtune    (vtune),
       .band     (band),
       .on       (on),
@@ -45,7 +45,7 @@ module tb_mc;
       .cmp      (cmp)
   );
 
-  // Parameters of one corner, as defparam lines on u_model
+  // Parameters of one corner, as defparam lines on dut
 `ifdef MODEL_PARAMS
   `include `MODEL_PARAMS
 `endif
@@ -91,7 +91,7 @@ module tb_mc;
     @(negedge clk) rst_n = 1'b1;
 
     // NOMINAL
-    threshold_v = (1.0 - u_model.K_DIV) * VREF;
+    threshold_v = (1.0 - dut.K_DIV) * VREF;
     trip_v = 2.0 * threshold_v;
     calibrate(nominal_code, nominal_amp);
     $display("nominal: code %0d, amplitude %0.4f V, nominal trip amplitude %0.4f V", nominal_code,
@@ -104,11 +104,11 @@ module tb_mc;
     //   sigma_e = 4.6 I_LSB / (I_FIXED + n0 I_LSB).
     // Independent unit errors move the code by the sum of the errors of the n0 units switched on, so
     //   sigma_unit = 0.02 / sqrt(n0).
-    i_nominal = u_model.I_FIXED + nominal_code * u_model.I_LSB;
-    common_sigma = CODE_SIGMA_COMMON * u_model.I_LSB / i_nominal;
+    i_nominal = dut.I_FIXED + nominal_code * dut.I_LSB;
+    common_sigma = CODE_SIGMA_COMMON * dut.I_LSB / i_nominal;
     unit_sigma = CODE_SIGMA_UNITS / $sqrt(nominal_code > 0 ? nominal_code : 1);
     $display("common DAC error: 4.6 x %0.2f uA / (%0.4f mA + %0d x %0.2f uA) = %0.3f %%",
-             u_model.I_LSB * 1e6, u_model.I_FIXED * 1e3, nominal_code, u_model.I_LSB * 1e6,
+             dut.I_LSB * 1e6, dut.I_FIXED * 1e3, nominal_code, dut.I_LSB * 1e6,
              100.0 * common_sigma);
     $display("unit error: 0.02 / sqrt(%0d) = %0.4f %%", nominal_code > 0 ? nominal_code : 1,
              100.0 * unit_sigma);
@@ -125,9 +125,9 @@ module tb_mc;
     // DRAWS
     for (int d = 0; d < draws; d++) begin
       common = common_sigma * normal();
-      u_model.fixed_error = common;
-      for (int u = 0; u < 31; u++) u_model.unit_error[u] = common + unit_sigma * normal();
-      u_model.offset_v = offset_mean + offset_sigma * normal();
+      dut.fixed_error = common;
+      for (int u = 0; u < 31; u++) dut.unit_error[u] = common + unit_sigma * normal();
+      dut.offset_v = offset_mean + offset_sigma * normal();
 
       calibrate(final_code, amp);
       if (final_code < 0) begin
