@@ -5,8 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 A second review of the plan added four cases (R2-1 to R2-4), and a review of the first whole-circuit landing added six
 (R3-1 to R3-6).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. "Pending" means the part that covers it is not built yet, and the item stands in
-``signoff/pending``.
+that covers it. Where a run is still missing or a case is still unmet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +56,8 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
        The ``trip`` run of 30 mismatch samples at tt puts the comparator's share at 20.5 mV single-ended at the
        tank (3 sigma), over its 10 mV budget, and the detector's at 14 mV (see the note on the comparator offset).
      - ``cal`` amplitude at every corner and the amplitude_mismatch row; the ``trip`` run outside CI. The model's
-       calibration Monte Carlo with the measured offset is pending with the model.
+       calibration Monte Carlo (``make mc``, 1,000 draws at each corner with the measured offset) keeps every
+       draw within 0.897 to 1.060 V, recorded in the datasheet.
    * - DR-7
      - The top code approached breakdown at the fast corner.
      - medium
@@ -105,9 +105,10 @@ that covers it. "Pending" means the part that covers it is not built yet, and th
    * - R2-4
      - The phase-noise estimate omits noise on the varactor bias, which alone can give -95 dBc/Hz.
      - medium
-     - vg_var is filtered by about 0.9 Mohm and 10 pF in the bias. The model's estimate must add K²·Sv/(2·Δf²) from a .noise
-       run of the varactor gate-to-well voltage, gate resistors included.
-     - Pending with the model.
+     - vg_var is filtered by about 0.9 Mohm and 10 pF in the bias. The model's estimate adds K²·Sv/(2·Δf²) from a .noise
+       run of the mean gate-to-well voltage of the two varactor halves, gate resistors and filter included
+       (12.7 nV/√Hz at 1 MHz at tt, about 30 % of the estimate).
+     - ``model`` bench at every corner in CI (phase_noise row).
    * - R3-1
      - Nothing ran at the fast corner. The kit's varactor well diode has no temperature level, so ngspice drove
        its junction potential below zero above about 45 C and every transient stopped at its first time point.

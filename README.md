@@ -26,7 +26,8 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 Every transistor figure below comes from the clean-clone CI run (`.ci/run`, 1189 s on 8 cores) of `signoff run signoff/revku.toml` and `signoff run signoff/revku_core.toml` on commit 1e65fe4, 2026-12-22.
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics, as the plan keeps them.
-Phase noise and the model's frequency error come from the model, which is not built yet.
+Phase noise and the model's frequency error come from the model bench, the logic rows from the rtl and flow benches, all in the same CI run.
+The datasheet, `doc/datasheet.md`, gives every row with its source and run, the phase-noise estimate, the model, the calibration Monte Carlo and the main curves.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -46,8 +47,13 @@ Phase noise and the model's frequency error come from the model, which is not bu
 | Core current (core_current, stretch) | at most 4 mA | 3.90 | 3.92 | 3.74 | extracted core | printed |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | schematic | met |
 | Drawn core start-up (core_startup) | 1 | 1 | 1 | 1 | extracted core | met |
-| Phase noise at 1 MHz (phase_noise) | at most -95 dBc/Hz | | | | model | pending |
-| Model frequency error (model_frequency) | at most 1 % | | | | model | pending |
+| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.7 | -101.4 | -98.6 | model | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.7 | -101.4 | -98.6 | model | printed, missed at fast |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.480 | 0.480 | 0.464 | model | met |
+| Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | model | met |
+| Reset test, unknown outputs (logic_reset) | 0 | 0 | | | RTL | met |
+| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | routed logic | met |
+| Routing violations (flow_violations) | 0 | 0 | | | routed logic | met |
 
 Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the IP (vbe - vbc, and vbc), scanned over the disabled state before enable and the calibrated state after the final code.
 The same scan over the whole run after enable, which has no row of its own but must meet the same limits, gave these figures.
@@ -87,6 +93,26 @@ These figures come from the same CI run of `signoff run signoff/revku_core.toml`
 The core bench holds the drawn core with the coil, the tuning block and the bias block, and the last two come from their schematics.
 The planted layout fault (one tail unit's degeneration left unjoined) is caught by LVS.
 
+## Model
+
+`revku_model` (`rtl/revku_model.sv`) is a timed real-number SystemVerilog model of the tank, detector and comparator, driven by the IP's own ports.
+The model bench (`scripts/model.py` with the decks in `benches/model/`) sets its parameters at each corner from block runs on the same netlists that CI signs off: the coil, an AC sweep of the tuning block, the loaded tank's AC loss, the tail current against code, a .noise run of the core into an AC-shorted tank, a .noise run of the varactor bias, and two transistor transients in band 1.
+It then calibrates the model with the real `revku_cal` in Icarus, prints the Leeson estimate of the phase noise at 1 MHz, and compares the model's frequency with transistor transients at three tuning points in bands 0, 2 and 3 that no parameter came from.
+The estimate ignores cyclostationary noise and flicker upconversion.
+The planted circuit fault for the model (`tests/faults/core_c1_c2_exchanged.patch`, C1 and C2 exchanged in the core's size table) drops the amplitude at the top code to about 0.35 V, and the model bench's estimate then misses the phase-noise row at fast (-94.3 dBc/Hz in a run outside CI, while tt and slow stay under -95 dBc/Hz).
+
+## Logic benches and flow
+
+The `rtl` bench (`benches/rtl/run.sh`) runs two Icarus testbenches.
+`tb_revku.sv` closes the loop from `revku_cal` through the model and checks every trip point (final codes 0 to 31), a search in each band, and en dropped or rst_n asserted after each of edges 0 to 8, with the 12-cycle and settling rows on every search.
+`tb_reset.sv` holds `revku_cal` in reset with en and cmp at 0, 1 and x, releases it with en low, and counts every sample with an unknown output.
+The planted logic fault (`tests/faults/cal_trial_kept.patch`, the LSB trial kept whatever the comparator says) is caught by the bench's final-code checks.
+
+The `flow` bench (`flow/run.sh`, `make flow`) takes `revku_cal` through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/revku_cal.sdc`) at a 10 ns clock, with repair at the slow and fast corners together, clock-tree clusters of at most 8 sinks and the routing tracks on the cells' grid.
+It then reads the routed block with the flow's own parasitics once with the slow and once with the fast library, each with a 5 % derate early and late, and prints the worst slack over both, the derate and the count of routing, antenna and open-net violations.
+The platform has one set of extraction rules, so both corners take the same parasitics.
+The flow's `6_final.gds` is not checked by the kit's DRC deck or by LVS, and the flow's own `make lvs` fails as installed and is not used.
+
 ## Use
 
 Set up and run the whole circuit at the typical corner, then the project's tests:
@@ -98,9 +124,20 @@ make test
 
 `make` builds every netlist, the core layout, the calibration logic for ngspice's d_cosim and the probe list of the whole-circuit bench.
 The sign-off of the project is `signoff run` on each configuration in `signoff/` (`revku.toml` for the whole circuit, `revku_core.toml` for the drawn core), which `.ci/run` calls on every landing after `make`.
-The project needs the `signoff` command installed on the machine, next to ngspice 45 with its Icarus adapter, Icarus Verilog, xschem, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs the `signoff` command installed on the machine, next to ngspice 45 with its Icarus adapter, Icarus Verilog, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off.
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
+
+Other targets, outside CI, whose results are recorded in the datasheet and in `doc/recorded-runs.md`:
+
+| Target | Does |
+|---|---|
+| `make rtl-bench` | the logic benches around the model |
+| `make flow` | the OpenROAD flow of `revku_cal` and its timing |
+| `make mc` | 1,000 calibrations of the model under tail DAC mismatch and comparator offset (`MODEL_PARAMS=doc/data/model-slow.svh` for another corner) |
+| `make model-data` | the model bench at the three corners, recording its parameters and transistor points in `doc/data/` |
+| `make curves` | the datasheet's plots from `doc/data/`, with matplotlib |
+| `make picture` | the picture of the core layout |
 
 ## Layout of the repository
 
@@ -108,10 +145,11 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 |---|---|
 | xschem | leaf cells: colpitts, taildac, bias, tuning, detector, comparator, buffer |
 | spice | core, coil, calibration logic wrapper and the top cell `revku` |
-| rtl | `revku_cal` and its d_cosim wrapper |
-| benches | ngspice testbenches (cal, tune, bias, core and the block benches) |
-| scripts | the measurements of the cal, tune and core benches, and the probe list writer |
+| rtl | `revku_cal`, its d_cosim wrapper and the model `revku_model` |
+| benches | ngspice testbenches (cal, tune, bias, core and the block benches), the model bench's decks and Icarus bench (`model/`), and the logic benches and Monte Carlo (`rtl/`) |
+| flow | the OpenROAD flow script, its configuration, constraints and timing scripts |
+| scripts | the measurements of the cal, tune, core and model benches, the probe list writer and the curve plotter |
 | signoff | the configurations, the locked limits and the pending list |
 | layout | the Magic script of the core and the picture generator |
 | tests | tests of the measurements and the logic, their cases, and the planted faults |
-| doc | the design review table and the design notes |
+| doc | the datasheet, its plots and recorded model data, the design review table and the design notes |

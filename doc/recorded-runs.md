@@ -178,3 +178,36 @@ The startup bench was run with `signoff sim signoff/revku.toml startup --corner 
 | band 1, code 0 amplitude | 0.898 V | 0.783 V |
 
 The core bench (`signoff sim signoff/revku_core.toml core`, extracted core) gave start-up times of 15.2 ns in band 3 and 5.8 ns in band 0 at tt, and 17.3 ns and 5.9 ns at fast. The slow figures were 10.1 ns and 5.2 ns before the tail DAC was recentred, whose top code is unchanged.
+
+## Model bench at the three corners
+
+`make model-data` ran `signoff sim -j 3 signoff/revku.toml model --corner tt,slow,fast --out build/model-data` on the extracted core (colpitts and taildac from their layouts, the other blocks schematic) and copied each corner's parameters and transistor points into `doc/data/`. The three runs took about 6 minutes side by side on three cores.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Loaded Q, R_p | 9.07, 467 ohm | 9.00, 445 ohm | 9.28, 500 ohm |
+| Noise factor | 10.85 dB | 11.92 dB | 12.32 dB |
+| Varactor bias noise at 1 MHz | 12.66 nV/rtHz | 13.21 nV/rtHz | 11.69 nV/rtHz |
+| Model's calibrated code, amplitude | 10, 0.951 V | 5, 0.956 V | 10, 0.951 V |
+| pn_dbc_hz | -100.7 | -101.4 | -98.61 |
+| f_err_pct | 0.480 | 0.480 | 0.464 |
+
+The resistor check found each of rhigh, rppd and rsil within 0.1 % of 4kTR in .noise at every corner.
+
+## Calibration Monte Carlo on the model
+
+`make mc` (tt, the model's defaults) and the same bench with `MODEL_PARAMS=doc/data/model-slow.svh` and `doc/data/model-fast.svh` each ran 1,000 draws with seed 20261, about 3 minutes each on one core. Every search finished, and no draw fell outside 0.8 to 1.1 V. The figures are in the datasheet.
+
+## Planted fault for the model rows
+
+A circuit slip must move a figure of the model far enough to fail one of its rows. We ran the model bench at tt on copies of the project with five candidate slips in the core's size table or wiring (`layout/core.tcl`, rebuilt with `make layout`):
+
+| Slip | pn_dbc_hz | f_err_pct | Outcome |
+|---|---|---|---|
+| tail degeneration ten times too small (fixed segment and units) | -105.2 | 0.898 | both rows met: the tail current rises to 8.6 mA at code 0, and the larger amplitude lowers the estimate |
+| lower base bypass ten times smaller in area | -97.75 | 0.332 | both rows met |
+| lower base bypass shorted (both plates on the base) | | | the core does not oscillate and the bench stops, which is no catch |
+| lower base bypass a hundred times smaller in area | | | as above; this run led to the bench's check that every transient oscillates |
+| C1 and C2 exchanged | -97.42 | 0.299 | met at tt; -98.38 and 0.299 % at slow, -94.32 dBc/Hz and 0.280 % at fast |
+
+The estimate is insensitive to most slips, because S_i is close to the collector shot noise of the core and the Leeson expression then falls to S_i·X²/A², which depends on the core current and the calibrated amplitude. The exchange of C1 and C2 is kept as the planted fault (`tests/faults/core_c1_c2_exchanged.patch`). It leaves the core at 0.33 to 0.36 V at the top code, and the phase-noise row fails at fast by 0.7 dB. The margin is small, so the catch must be checked again after any change to the core or the model bench.

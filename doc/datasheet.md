@@ -1,0 +1,189 @@
+# Revku datasheet
+
+Revku is a 13.5 GHz differential voltage-controlled oscillator for the transmit and receive synthesizers of a Ku-band point-to-point radio, in IHP SG13G2.
+Its core is a cascode Colpitts stage of two stacked npn13G2 devices on each side, which share the tank swing so that the tank can swing hard at 3.3 V.
+A 0.6 nH coil with a Q of 12, an sg13_hv MOS varactor and a 2-bit cap_cmim bank form the tank.
+At enable, a successive-approximation search in the 1.2 V logic sets a 5-bit tail DAC so that a peak detector and a latched comparator find the amplitude that vref asks for.
+An emitter-follower buffer drives 100 fF per side.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout.
+"Extracted core" means that the core (colpitts and taildac) is simulated from its drawn and extracted layout, with the coil, tuning, bias, detector, comparator and buffer blocks from their schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vcc, gnd | supply | 3.135 to 3.465 V | analog supply and substrate |
+| vddd | supply | 1.08 to 1.32 V | logic supply |
+| bufp, bufn | output | RF | buffered outputs, 100 fF load each |
+| vtune | input | 0 to vcc | varactor control, higher vtune gives a higher frequency |
+| band[1:0] | input | 1.2 V CMOS | bank select, code 3 is the lowest band |
+| vref | input | 2.88 V | calibration reference, the amplitude trips at 2·(1 − 0.833)·vref differential |
+| clk | input | 1.2 V CMOS | 100 MHz calibration clock |
+| rst_n, en | input | 1.2 V CMOS | asynchronous reset, enable |
+| code[4:0], done | output | 1.2 V CMOS | tail code and end of calibration |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Analog supply vcc | 3.135 to 3.465 V, 3.3 V typical |
+| Logic supply vddd | 1.08 to 1.32 V, 1.2 V typical |
+| Temperature | −40 to 85 C |
+| Corners | tt (3.3 V, 27 C), slow (ss, worst-case passives and HBTs, 3.135 V, −40 C), fast (ff, best-case passives and HBTs, 3.465 V, 85 C) |
+| Calibration clock | 100 MHz |
+| Output load | 100 fF per side |
+
+## Calibration sequence
+
+While en is low or rst_n is asserted, on and code are 0, so the tail and its fixed segment are off and the core is at rest.
+At the first rising clock edge with en high (edge 0) the logic sets on and code 31, and the core starts from its loop gain at the top code.
+The MSB trial is applied at edge 2, after 20 ns of start-up, and trials run at edges 2 to 6.
+Each trial is applied at a rising edge, the comparator is strobed at the falling edge, and the logic reads cmp at the next rising edge.
+A trial bit is kept when the amplitude reads below the threshold, so the search ends on the largest code below it.
+The final code and done are set at edge 7.
+
+## Characteristics
+
+The transistor figures come from the clean-clone CI run of `signoff run signoff/revku.toml` on commit 1e65fe4.
+The model, logic and flow figures come from the runs named in the last column, on the current design.
+
+| Row | Limit | tt | slow | fast | Source | Run |
+|---|---|---|---|---|---|---|
+| Frequency after calibration, band 1, vtune = vcc/2 | 13.2 to 13.8 GHz | 13.516 | | | extracted core | CI, cal |
+| Calibrated code | 1 to 30 | 12 | 6 | 10 | extracted core | CI, cal |
+| Lowest frequency | at most 13.2 GHz | 12.393 | 11.948 | 12.892 | extracted core | CI, tune |
+| Highest frequency | at least 13.8 GHz | 14.628 | 14.085 | 15.224 | extracted core | CI, tune |
+| Smallest overlap of adjacent bands | at least 0 MHz | 212 | 124 | 306 | extracted core | CI, tune |
+| Supply pushing | at most 150 MHz/V | 26.1 | 23.0 | 26.9 | extracted core | CI, tune |
+| Differential amplitude after calibration | 0.8 to 1.1 V | 0.981 | 0.969 | 0.955 | extracted core | CI, cal |
+| Amplitude, 5 fixed-seed mismatch samples | 0.8 to 1.1 V | 0.923 to 0.988 | | | extracted core | CI, cal |
+| Highest HBT Vce after calibration | at most 1.5 V | 1.331 | 1.349 | 1.340 | extracted core | CI, cal |
+| Highest HBT Vbc forward after calibration | at most 0.3 V | 0.099 | 0.212 | 0.070 | extracted core | CI, cal |
+| Cycles from enable to the final code | at most 12 | 7 | 7 | 7 | extracted core | CI, cal |
+| Amplitude 20 ns after the final code | at least 90 % | 99.97 | 99.97 | 99.98 | extracted core | CI, cal |
+| Power, both supplies | at most 80 mW | 56.5 | | | extracted core | CI, cal |
+| Core current (stretch) | at most 4 mA | 3.90 | 3.92 | 3.74 | extracted core | CI, cal |
+| Phase noise at 1 MHz offset, estimate | at most −95 dBc/Hz | −100.7 | −101.4 | −98.6 | model | model bench |
+| Phase noise at 1 MHz offset (stretch) | at most −100 dBc/Hz | −100.7 | −101.4 | −98.6 (missed) | model | model bench |
+| Model frequency error at three tuning points | at most 1 % | 0.480 | 0.480 | 0.464 | model against extracted core | model bench |
+| Bias start-up from fast and slow supply ramps | 1 | 1 | 1 | 1 | schematic | CI, bias |
+| Drawn core start-up, lowest and highest band | 1 | 1 | 1 | 1 | extracted core | CI, core |
+| Logic bench around the model: failures, checks | 0, at least 1 | 0, 648 | | | model | rtl bench |
+| Reset test: unknown outputs | 0 | 0 | | | RTL | rtl bench |
+| Logic setup and hold slack, slow and fast libraries, 5 % derate | at least 0 ns | 2.810, 0.118 | | | routed logic | flow bench |
+| Logic routing, antenna and open-net violations | 0 | 0 | | | routed logic | flow bench |
+
+Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the IP.
+The model bench, rtl bench and flow bench figures come from `signoff sim signoff/revku.toml model --corner tt,slow,fast` (as `make model-data` runs it), `signoff sim signoff/revku.toml rtl` and `signoff sim signoff/revku.toml flow`.
+The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
+
+## Phase noise estimate
+
+The phase noise is an estimate from .noise and the tank's loss, not a simulation of the oscillator's noise.
+ngspice has no periodic noise analysis, so the estimate ignores cyclostationary noise and flicker upconversion, and it holds only in the 1/f² region around 1 MHz.
+We use Leeson's expression with the noise of the varactor bias added:
+
+L(Δf) = 10·log[(2·F·k·T/Ps)·(f0/(2·Q·Δf))² + K²·Sv/(2·Δf²)], with Ps = A²/(2·R_p).
+
+- Q and R_p come from an AC run of the tank with every block that loads it (coil, tuning, buffer, detector, bias and the core with its tail off) in band 1 at vtune = vcc/2.
+- F = 1 + S_i/(4kT/R_p), where S_i is the noise current that .noise finds at 13.5 GHz flowing from the biased core, tail and loading blocks into an AC-shorted tank, at the calibrated code.
+  The loading blocks' own thermal noise is counted in S_i and again in R_p, so the estimate errs high by a little.
+- Sv is the .noise density at 1 MHz of the mean gate-to-well voltage of the two varactor halves, with the gate resistors and the bias filter, and K is the model's tuning gain at the calibrated point.
+- A and f0 are the model's amplitude and frequency after its own calibration at band 1, vtune = vcc/2, vref = 2.88 V.
+- The bench checks that the kit's rhigh, rppd and rsil resistors make their thermal noise in .noise (within 5 % of 4kTR).
+
+| Figure (model bench) | tt | slow | fast |
+|---|---|---|---|
+| Loaded Q | 9.07 | 9.00 | 9.28 |
+| R_p, differential | 467 Ω | 445 Ω | 500 Ω |
+| Noise factor F | 10.9 dB | 11.9 dB | 12.3 dB |
+| Varactor bias noise √Sv at 1 MHz | 12.7 nV/√Hz | 13.2 nV/√Hz | 11.7 nV/√Hz |
+| Tuning gain K | 573 MHz/V | 495 MHz/V | 659 MHz/V |
+| Calibrated code and amplitude (model) | 10, 0.951 V | 5, 0.956 V | 10, 0.951 V |
+| Tank term at 1 MHz | −102.3 dBc/Hz | −102.9 dBc/Hz | −99.7 dBc/Hz |
+| Varactor term at 1 MHz | −105.8 dBc/Hz | −106.7 dBc/Hz | −105.3 dBc/Hz |
+| Estimate at 1 MHz | −100.7 dBc/Hz | −101.4 dBc/Hz | −98.6 dBc/Hz |
+
+A per-device listing of one .noise run at tt (code 12, outside the bench) puts most of S_i in the colpitts devices (88 % of the listed contributions), with 5 % in the varactor and 4 % in the tail DAC.
+
+![Phase noise estimate against offset](phase_noise.png)
+
+## Model
+
+`revku_model` (`rtl/revku_model.sv`) is a timed real-number SystemVerilog model of the tank, detector and comparator, driven by the IP's ports (vtune as a real, band, on, code, vref and clk).
+It gives the tank's differential amplitude and frequency, the phase-noise estimate above and the comparator output, so that the real `revku_cal` can calibrate it.
+
+- Frequency: f = 1/(2π·√(L·C)), with C the sum of a fixed part, the bank bits and the varactor's capacitance under the swing.
+  The varactor's capacitance against gate-to-well voltage is a floor and two tanh steps fitted to an AC sweep of the tuning block, and its first-harmonic value under a swing a is (2/π)∫C(v + a·cos θ)·sin²θ dθ.
+- Amplitude: A = K_FUND·R_p·(I_tail − I_KNEE), with I_tail from a DC run of the core against code and K_FUND and I_KNEE from two transistor transients.
+  After a code change the amplitude settles with the envelope time constant 2Q/ω0. Growth from rest is not modelled.
+- Detector and comparator: the hold capacitor follows the peak at once and droops at 0.1 V/ns, and the comparator is strobed at the falling clock edge against (1 − 0.833)·vref single-ended.
+
+The model bench (`scripts/model.py`, one command bench at each corner) sets every parameter from its own block runs at that corner: the coil's inductance, the tuning block's capacitance against bias and bank, the loaded tank's Q and R_p, the tail current against code, the noise runs, and two transistor transients in band 1 at vtune = vcc/2 and codes 4 and 20 that fix the fixed capacitance and the amplitude law.
+It then compares the model's frequency with transistor transients at three tuning points that no parameter came from (band 0 at 0.8·vcc, band 2 at 0.3·vcc and band 3 at 0.6·vcc, code 12).
+The transients use a 1 ps trapezoidal step and average about 100 periods or more.
+
+| Check point (model bench) | tt model / transistors (GHz) | slow | fast |
+|---|---|---|---|
+| band 0, vtune = 0.8·vcc | 14.591 / 14.523 | 14.043 / 13.978 | 15.213 / 15.146 |
+| band 2, vtune = 0.3·vcc | 12.796 / 12.842 | 12.340 / 12.382 | 13.315 / 13.364 |
+| band 3, vtune = 0.6·vcc | 12.707 / 12.768 | 12.181 / 12.240 | 13.309 / 13.371 |
+| Largest error | 0.48 % | 0.48 % | 0.46 % |
+
+The model's amplitude law is fitted in band 1 and carries no band dependence.
+At code 12 the transistors give 1.27 to 1.32 V in band 0 and 0.73 to 0.86 V in band 3, against the model's 0.98 V at tt, so the model's amplitude is only meant for band 1.
+The recorded parameters of each corner are in `doc/data/model-CORNER.svh`, written by the model bench, and the transistor points beside them.
+
+![Frequency against vtune for the four bands at the calibrated code; lines are the model, circles the transistor transients of the model bench](frequency_vtune.png)
+
+![Amplitude against tail code in band 1, model](amplitude_code.png)
+
+`make model-data` reruns the model bench at the three corners and records its parameters and points, and `make curves` draws these plots from them (it needs matplotlib).
+
+## Amplitude after calibration under mismatch
+
+`make mc` runs 1,000 calibrations of the model with `revku_cal` (fixed seed 20261) at band 1, vtune = 1.65 V and vref = 2.88 V, and `make mc MODEL_PARAMS=doc/data/model-CORNER.svh` does the same with another corner's parameters.
+Each draw sets a common error of the whole tail DAC, with a sigma that gives the 4.6-code spread of the recorded operating-point mismatch run of the tail current, an independent error of each unit, and a comparator offset drawn from the 30-sample trip run at tt (trip amplitude 0.9561 V mean, 16.6 mV standard deviation, differential at the tank).
+The amplitude error is the final amplitude less the nominal trip amplitude of 0.9619 V.
+
+| Monte Carlo on the model | tt | slow | fast |
+|---|---|---|---|
+| Nominal code | 10 | 5 | 10 |
+| Calibrated code, mean and standard deviation | 10.1, 4.8 | 5.1, 4.3 | 10.1, 4.7 |
+| Amplitude error, mean | −12.3 mV | −6.9 mV | −13.3 mV |
+| Amplitude error, 3 sigma | 52.5 mV | 61.8 mV | 52.9 mV |
+| Smallest and largest amplitude | 0.897, 1.011 V | 0.899, 1.060 V | 0.898, 1.003 V |
+| Draws outside 0.8 to 1.1 V | 0 of 1000 | 0 of 1000 | 0 of 1000 |
+
+The comparator's own offset (20.5 mV single-ended 3 sigma at the tank) is twice the 10 mV that the plan's error budget gave it, but with it included the calibrated amplitude stays inside the 0.8 to 1.1 V row in every draw at every corner.
+The draws at slow and fast reuse the tt spreads of the tail DAC and the comparator, which were measured at tt only.
+
+## Logic
+
+`revku_cal` is 77 cells (16 flip-flops) after synthesis and 96 after placement and repair, in a core of 4226 um².
+It goes through the kit's stock OpenROAD flow by `flow/run.sh` at a 10 ns clock, and the routed block is timed at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries with a 5 % derate early and late.
+Both corners use the platform's single set of extraction rules.
+
+| Flow bench | slow | fast |
+|---|---|---|
+| Worst setup slack | 2.810 ns | 3.103 ns |
+| Worst hold slack | 0.127 ns | 0.118 ns |
+
+## Core layout
+
+The core's two cells are drawn by `layout/core.tcl`, with the tail DAC as a 4 by 16 common-centroid array inside a ring of dummies and the Colpitts halves mirrored.
+Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`.
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| colpitts | 12492 um² | 216 fF |
+| taildac | 76098 um² | 2278 fF |
+
+![Core layout](layout_core.png)
+
+## Known limits
+
+- Band 3 at code 0 does not start at the fast corner on the extracted core, against the plan's loop gain of 1.15 at code 0 in every band. Code 31 starts it in 17.3 ns, and the calibration rows are measured in band 1.
+- The phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
+- The model's amplitude is fitted in band 1 only.
