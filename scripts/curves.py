@@ -1,5 +1,4 @@
-"""Datasheet curves: the model with each corner's recorded parameters, and the transistor points
-of the same model bench runs."""
+"""Datasheet curves of the model with each corner's recorded parameters and transistor points."""
 
 import csv
 import subprocess

@@ -1,5 +1,4 @@
-"""Model bench: block runs at one corner set the parameters of revku_model, which is then checked
-against transistor transients at three tuning points that no parameter came from."""
+"""Model bench: block runs set the parameters of revku_model, which is then checked against transistors."""
 
 import math
 import os
