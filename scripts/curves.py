@@ -24,10 +24,10 @@ def model_curves(corner, vdd):
     if not params.is_file():
         raise SystemExit(f"curves: no recorded parameters {params}")
     (folder / "params.svh").write_text(params.read_text())
-    sources = [ROOT / "rtl/revku_cal.sv", ROOT / "rtl/revku_model.sv", ROOT / "benches/model/tb_curves.sv"]
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "tb_curves", "-o", str(folder / "tb.vvp")]
+    sources = [ROOT / "rtl/revku_cal.sv", ROOT / "rtl/revku_model.sv", ROOT / "benches/model/tb_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "tb_model", "-o", str(folder / "tb.vvp")]
                    + [str(source) for source in sources], check=True)
-    out = subprocess.run(["vvp", "-N", str(folder / "tb.vvp"), f"+vdd={vdd}"], check=True, capture_output=True,
+    out = subprocess.run(["vvp", "-N", str(folder / "tb.vvp"), f"+vdd={vdd}", "+vref=2.88", "+curves"], check=True, capture_output=True,
                          text=True).stdout
     curves = {"noise": [], "amplitude": [], "frequency": []}
     for line in out.splitlines():
