@@ -520,6 +520,15 @@ proc tied {devices tie} {
     }
     return [lappend row [list TIE[incr ::ties] {*}$tie]]
 }
+# band 3 select and base switches
+lappend inverters_p {XMPB1 m_p {S vddd G band[1] D band3_n}} {XMPB2 m_p {S vddd G band[0] D band3_n}} \
+    {XMPB3 m_p {S vddd G on D band3_n}}
+lappend inverters_n {XMNB1 m_n {S nb1 G band[1] D band3_n}} {XMNB2 m_n {S nb2 G band[0] D nb1}} \
+    {XMNB3 m_n {S gnd G on D nb2}}
+foreach side {p n} {
+    lappend switches_p [list XMP${side}B m_p [list S vbl$side G band3_n D bb$side]]
+    lappend switches_n [list XMN${side}B m_n [list S gnd G band3_n D bb$side]]
+}
 set taildac_rows [list \
     [tied [concat $inverters_n $switches_n] {ptap {T gnd}}] \
     [tied [concat $inverters_p $switches_p] {ntap {T vddd}}]]
@@ -538,6 +547,7 @@ foreach side {p n} {
     foreach index {0 1 2 3} {
         lappend resistors [list XRX$side$index r_fixed [list A xe$side$index B gnd]]
     }
+    lappend resistors [list XRB$side r_fixed [list A xb$side B gnd]]
     lappend resistors [list XRF$side r_follower [list A vbl$side B gnd]]
     lappend resistors [list XRC$side r_collector [list A vcc B cf$side]]
 }
@@ -549,6 +559,7 @@ foreach side {p n} {
     foreach index {0 1 2 3} {
         lappend fixed [list XQX$side$index q_fixed [list C em$side B fb$side E xe$side$index]]
     }
+    lappend fixed [list XQB$side q_fixed [list C em$side B bb$side E xb$side]]
 }
 lappend fixed {XRBLp r_bleed {A emp B gnd}} {XRBLn r_bleed {A emn B gnd}} {TAP4 ptap {T gnd}}
 lappend taildac_rows $fixed
@@ -598,6 +609,6 @@ for {set column 0} {$column < 18} {incr column} { lappend ring [list XD5_$column
 lappend ring {TAPR5 ptap {T gnd}}
 lappend taildac_rows $ring
 
-build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd} 0 {1} right
+build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd band[1] band[0]} 0 {1} right
 
 quit -noprompt

@@ -24,7 +24,8 @@ xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xcolpitts outp outn emp emn vb_hi vb_lo vcc 0 colpitts
 vprobep emp tailp 0
 vproben emn tailn 0
-xtaildac tailp tailn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 taildac
+* Bank bits low, so the band 3 segment stays off.
+xtaildac tailp tailn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 0 0 taildac
 xcoil outp outn vcc 0 coil
 xloaddet ib_det ib_det 0 0 npn13G2 Nx=1
 xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1

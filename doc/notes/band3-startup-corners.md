@@ -12,3 +12,5 @@ The startup bench (core, tank and loading blocks, schematic) reads the loop gain
 Band 3 starts at code 0 in every corner and at the top code at slow.
 At fast the loop gain is 1.13, under the planned 1.15. The same fixed segment gives band 1 its code-0 amplitude at fast (0.827 V), which must stay 10 % under the 0.96 V trip. Short runs put the two bounds within about 3 % of tail current of each other at fast: 1.15 needs about 1.72 mA, and 0.864 V in band 1 is reached near 1.73 mA.
 We kept the fixed segment at 1.68 mA at fast, which keeps the amplitude margin and leaves the loop gain 0.02 short of the plan.
+
+On the extracted core band 3 at code 0 did not start at tt or fast with this fixed segment. Band 3 now has a segment of its own (see the note on band 3 not starting at code 0 on the extracted core).
