@@ -25,6 +25,7 @@ module revku_model #(
     // TAIL AND AMPLITUDE
     parameter real I_FIXED     = 0.003308,  // A, both sides, code 0
     parameter real I_LSB       = 3.929e-05, // A, both sides
+    parameter real I_BAND3     = 0.4e-3,    // A, both sides, segment on in band 3 only
     parameter real K_FUND      = 0.7578,    // tank fundamental current per tail current
     parameter real I_KNEE      = 0.001015,  // A, tail current at zero amplitude
 
@@ -86,18 +87,18 @@ module revku_model #(
 
   // TAIL DAC
   // Bit b switches units 2^b - 1 to 2^(b+1) - 2.
-  function automatic real tail_current(input logic [4:0] value);
+  function automatic real tail_current(input logic [4:0] value, input logic [1:0] bits);
     real current;
-    current = I_FIXED * (1.0 + fixed_error);
+    current = I_FIXED * (1.0 + fixed_error) + (bits == 2'd3 ? I_BAND3 : 0.0);
     for (int u = 0; u < 31; u++)
       if (value[$clog2(u + 2) - 1]) current += I_LSB * (1.0 + unit_error[u]);
     return current;
   endfunction
 
   // Describing-function amplitude, linear in the tail current above the knee
-  function automatic real amplitude_target(input logic enabled, input logic [4:0] value);
+  function automatic real amplitude_target(input logic enabled, input logic [4:0] value, input logic [1:0] bits);
     real amplitude;
-    amplitude = K_FUND * R_P * (tail_current(value) - I_KNEE);
+    amplitude = K_FUND * R_P * (tail_current(value, bits) - I_KNEE);
     return (enabled && amplitude > 0.0) ? amplitude : 0.0;
   endfunction
 
@@ -133,7 +134,7 @@ module revku_model #(
     pn_dbc_hz = 0.0;
     target = 0.0;
     forever begin
-      target = amplitude_target(on, code);
+      target = amplitude_target(on, code, band);
 
       // Sleep while nothing moves, to keep the event bench fast
       if ($abs(target - amp_v) < 1e-6 && peak_v == amp_v / 2.0) @(on or code or vtune or band);

@@ -61,7 +61,7 @@ module tb_revku;
 
   // TRIP POINTS
   function automatic real amplitude(input int value);
-    return u_model.amplitude_target(1'b1, 5'(value));
+    return u_model.amplitude_target(1'b1, 5'(value), band);
   endfunction
 
   // Puts the comparator threshold halfway between the amplitudes of value and value + 1.
@@ -169,11 +169,12 @@ module tb_revku;
   real tunes[5] = '{0.0, 0.825, 1.65, 2.475, 3.3};
   real freq[4][5];
 
-  task automatic sweep_bands(input int want);
+  // The band 3 tail segment raises the amplitude, so each band has its own expected code.
+  task automatic sweep_bands();
     for (int b = 0; b < 4; b++) begin
       band = 2'(b);
       vtune = 1.65;
-      search(want, $sformatf("band %0d", b));
+      search(expected_code(vref), $sformatf("band %0d", b));
       foreach (tunes[i]) begin
         vtune = tunes[i];
         #2 freq[b][i] = freq_hz;
@@ -211,7 +212,7 @@ module tb_revku;
 
     nominal = expected_code(2.88);
     vref = trip_vref(nominal);
-    sweep_bands(nominal);
+    sweep_bands();
 
     for (int k = 0; k < 9; k++) begin
       vref = trip_vref((7 * k + 3) % 32);
