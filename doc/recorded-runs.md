@@ -110,9 +110,43 @@ The same run was repeated with the wider latch, the 40 um by 0.5 um input pair a
 The mean is 0.9561 V and the standard deviation 16.6 mV differential at the tank (20.1 mV before). The run took 24 minutes on two cores.
 The detector bench was not rerun for these samples, so the comparator's share is taken from the variances, as the root of 16.6 squared less 9.4 squared. That gives 13.7 mV differential, or 20.5 mV single-ended 3 sigma at the tank, still twice the 10 mV of the calibration error budget. The attempts are listed in the design note on the comparator offset.
 
+## Mismatch at slow and fast on the extracted core
+
+The cal bench was run outside CI with `signoff sim -j 3 signoff/revku.toml cal --corner slow,fast --samples 5` on the extracted core (colpitts and taildac from their layouts, the other blocks from their schematics), with the current tail DAC and C1 and C2. This gives the nominal run and five fixed-seed mismatch samples (seeds 1 to 5) at each corner, twelve runs in all. It replaces the five-sample code spreads at slow and fast that the note on the calibrated code under mismatch gives for the schematic.
+
+| Run | Code | amp_diff_v (V) | vce_max_v (V) | vbc_max_v (V) | vce_run_v (V) | vbc_run_v (V) |
+|---|---|---|---|---|---|---|
+| slow, nominal | 6 | 0.969 | 1.349 | 0.212 | 1.441 | 0.272 |
+| slow, sample 1 | 4 | 0.948 | 1.338 | 0.220 | 1.438 | **0.337** |
+| slow, sample 2 | **0** | 0.948 | 1.362 | 0.237 | 1.482 | **0.304** |
+| slow, sample 3 | **0** | 0.926 | 1.327 | 0.199 | 1.444 | **0.304** |
+| slow, sample 4 | 8 | 0.990 | 1.378 | 0.262 | 1.464 | 0.296 |
+| slow, sample 5 | 12 | 1.004 | 1.327 | 0.196 | 1.405 | 0.273 |
+| fast, nominal | 10 | 0.955 | 1.340 | 0.070 | 1.410 | 0.248 |
+| fast, sample 1 | 8 | 0.953 | 1.371 | 0.152 | 1.449 | 0.268 |
+| fast, sample 2 | 4 | 0.973 | 1.360 | 0.058 | 1.446 | **0.306** |
+| fast, sample 3 | 4 | 0.935 | 1.361 | 0.052 | 1.449 | **0.301** |
+| fast, sample 4 | 12 | 1.005 | 1.376 | 0.074 | 1.418 | 0.251 |
+| fast, sample 5 | 16 | 0.996 | 1.449 | 0.129 | **1.514** | 0.234 |
+
+Figures in bold miss a limit.
+
+| Row or limit | Limit | slow samples | fast samples | Result |
+|---|---|---|---|---|
+| Calibrated code (function) | 1 to 30 | 0 to 12 | 4 to 16 | missed in slow samples 2 and 3 |
+| Amplitude (amplitude_mismatch) | 0.8 to 1.1 V | 0.926 to 1.004 | 0.935 to 1.005 | met |
+| Vce in the idle and calibrated windows (vce_peak) | at most 1.5 V | 1.378 | 1.449 | met |
+| Vbc forward in the same windows (vbc_forward) | at most 0.3 V | 0.262 | 0.152 | met |
+| Vce over the whole run (vce_run_v) | at most 1.5 V | 1.482 | 1.514 | missed in fast sample 5 |
+| Vbc forward over the whole run (vbc_run_v) | at most 0.3 V | 0.337 | 0.306 | missed in five samples |
+
+The codes spread with a standard deviation of 5.2 codes at both corners (3.8 and 5.9 codes on the schematic). Every vbc_run_v miss falls at the top code during start-up, on the buffer follower QP (slow sample 1) or the detector pair. The vce_run_v miss is on the bit-0 tail unit QUP0_0 at 25.9 ns, while the search tried code 16. The notes on the calibrated code at the bottom rail, on base-collector forward bias at start-up and on the tail unit collector-emitter voltage hold these cases.
+
+The signoff run judged only the nominal runs for the function row and ended with exit status 1, because the function_tt row, which holds at tt alone, was applied to slow and fast by `--corner`. The run took 44.4 minutes (126 CPU minutes), each run 8.6 to 12.6 minutes beside the runs of other work on the same machine.
+
 ## Crossings of the ranges
 
-The tune, bias, buffer, detector, comparator and tail benches were run once on the schematic with a temporary configuration outside signoff/ that defines six crossings, as `signoff sim CONFIG bias buffer comparator detector tail tune`. The cal bench was not run at the crossings. The run took 20 minutes on two cores (40 CPU minutes).
+The crossings are defined in a temporary configuration outside signoff/, a copy of the project configuration with six more corners. The logic supply vddd follows vcc, at 1.08 V with 3.135 V and 1.32 V with 3.465 V. The bias, buffer, detector and comparator benches were run once on the schematic, as `signoff sim CONFIG bias buffer comparator detector tail tune`, which took 20 minutes on two cores (40 CPU minutes). The tune and tail figures of that run are replaced by the rerun on the extracted core below. The cal bench was not run at the crossings.
 
 | Crossing | Process, HBT | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -125,10 +159,6 @@ The tune, bias, buffer, detector, comparator and tail benches were run once on t
 
 | Figure | ss_hot | ff_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| tune f_min (GHz) | 12.009 | 13.009 | 12.988 | 13.004 | 11.997 | 12.023 |
-| tune f_max (GHz) | 14.018 | 15.395 | 15.185 | 15.130 | 14.239 | 14.193 |
-| tune smallest overlap (MHz) | 72.6 | 282.0 | 195.9 | 204.0 | 164.1 | 155.8 |
-| tune pushing (MHz/V) | 14.8 | 22.4 | 25.2 | 20.9 | 17.4 | 15.4 |
 | bias start_ok | 1 | 1 | 1 | 1 | 1 | 1 |
 | bias stack vcc - e (V) | 2.312 | 2.276 | 2.309 | 2.323 | 2.268 | 2.278 |
 | detector trip (V differential) | 0.988 | 0.941 | 0.999 | 1.021 | 0.906 | 0.926 |
@@ -138,12 +168,38 @@ The tune, bias, buffer, detector, comparator and tail benches were run once on t
 | comparator delay (ns) | 0.961 | 0.448 | 0.810 | 0.961 | 0.448 | 0.574 |
 | buffer Vce max (V) | 1.441 | 1.378 | 1.422 | 1.426 | 1.411 | 1.351 |
 | buffer Vbc max (V) | -0.078 | 0.099 | 0.044 | -0.073 | 0.086 | 0.038 |
-| tail kick (mV) | 8.4 | 13.2 | 10.3 | 8.5 | 12.8 | 12.8 |
-| tail error at the strobe (mV) | 0.29 | 0.19 | 0.09 | 0.00 | 0.45 | 0.67 |
-
-Every crossing covers 13.068 to 13.938 GHz on the tune bench. The top edge at ss_hot, 14.018 GHz, is lower than at the slow corner (14.062 GHz), and the bottom edge at ff_cold, 13.009 GHz, is the highest of all runs.
 
 The comparator failed with ss transistors at 85 C and 3.135 V, with either set of passives. Its first two decisions were right, but then the high output read only 0.71 V and later 0.44 V, and the low output 0.12 V and later 0.26 V, against logic levels of 0.97 V and 0.11 V. The decisions were right but late, so the bench's window, which opens 1 ns after the strobe, caught the edge.
+
+### Tune and tail at the crossings on the extracted core
+
+The tune and tail benches were rerun outside CI at the six crossings on the extracted core, with the current tail DAC and C1 and C2. The configuration was rebuilt in /tmp from the project configuration, with its layout entries for colpitts and taildac, and the six corners of the table above. The command was `signoff sim -j 3 CONFIG tune tail --corner ss_hot,ff_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot`. As on the corners, each upper edge is taken at code 3 and each lower edge at code 28, and pushing in band 1 at code 9 and vtune = vcc/2.
+
+| Edge (GHz) | ss_hot | ff_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| band 0, vtune = vcc | 13.999 | 15.323 | 15.119 | 15.008 | 14.262 | 14.181 |
+| band 0, vtune = 0 | 13.241 | 14.277 | 14.213 | 14.129 | 13.359 | 13.315 |
+| band 1, vtune = vcc | 13.392 | 14.688 | 14.516 | 14.416 | 13.615 | 13.554 |
+| band 1, vtune = 0 | 12.736 | 13.770 | 13.721 | 13.647 | 12.835 | 12.804 |
+| band 2, vtune = vcc | 12.853 | 14.130 | 13.986 | 13.885 | 13.056 | 13.015 |
+| band 2, vtune = 0 | 12.274 | 13.319 | 13.282 | 13.199 | 12.374 | 12.358 |
+| band 3, vtune = vcc | 12.394 | 13.636 | 13.515 | 13.411 | 12.566 | 12.546 |
+| band 3, vtune = 0 | 11.857 | 12.913 | 12.888 | 12.790 | 11.966 | 11.965 |
+| smallest overlap (MHz) | 117.2 | 317.3 | 233.7 | 212.7 | 191.6 | 187.8 |
+| pushing (MHz/V) | 42.7 | 23.3 | 26.4 | 36.9 | 24.0 | 37.3 |
+| Covers 13.2 to 13.8 GHz with overlap | yes | yes | yes | yes | yes | yes |
+
+| Tail figure (mV) | ss_hot | ff_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| kick | 2.90 | 8.96 | 6.66 | 2.25 | 10.35 | 5.96 |
+| error at the strobe | 0.24 | 0.45 | 0.51 | 0.30 | 0.45 | 0.16 |
+| final shift | 0.08 | 0.06 | 0.14 | 0.13 | 0.09 | -0.05 |
+
+Every crossing covers 13.2 to 13.8 GHz with a positive overlap, and also 13.068 to 13.938 GHz. The narrowest ends are the top of band 0 at ss_hot, 13.999 GHz (1.4 % above 13.8 GHz), and the bottom of band 3 at ff_cold, 12.913 GHz (2.2 % under 13.2 GHz). The smallest overlap, 117.2 MHz, is at ss_hot. Pushing reaches 42.7 MHz/V at ss_hot, against 14.8 MHz/V there on the schematic and the 150 MHz/V limit. Every hot crossing pushes more (36.9 to 42.7 MHz/V) than every cold one (23.3 to 26.4 MHz/V).
+
+The tail kick is lower than on the schematic at every crossing (8.4 to 13.2 mV there), and lowest at the hot ss crossings, where the base line sits near 0.76 to 0.77 V against 0.95 V cold. The largest error at the strobe, 0.51 mV at ss_bcs_cold, is 0.6 % of the 86 mV unit degeneration.
+
+The run took 19.7 minutes on three cores (57 CPU minutes), each tune run 7.4 to 11.3 minutes beside the runs of other work on the same machine, and each tail run under a minute.
 
 ### Comparator at the crossings after the latch change
 
