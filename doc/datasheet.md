@@ -4,6 +4,7 @@ Revku is a 13.5 GHz differential voltage-controlled oscillator for the transmit 
 Its core is a cascode Colpitts stage of two stacked npn13G2 devices on each side, which share the tank swing so that the tank can swing hard at 3.3 V.
 A 0.6 nH coil with a Q of 12, an sg13_hv MOS varactor and a 2-bit cap_cmim bank form the tank.
 At enable, a successive-approximation search in the 1.2 V logic sets a 5-bit tail DAC so that a peak detector and a latched comparator find the amplitude that vref asks for.
+The tail has a fixed segment, 31 units and a second fixed segment that is on only in band 3, where the tank needs the most current to start.
 An emitter-follower buffer drives 100 fF per side.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout.
@@ -184,6 +185,5 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`.
 
 ## Known limits
 
-- Band 3 at code 0 does not start at the fast corner on the extracted core, against the plan's loop gain of 1.15 at code 0 in every band. Code 31 starts it in 17.3 ns, and the calibration rows are measured in band 1.
 - The phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
 - The model's amplitude is fitted in band 1 only.
