@@ -59,7 +59,7 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        tank (3 sigma), over its 10 mV budget, and the detector's at 14 mV (see the note on the comparator offset).
      - ``cal`` amplitude at every corner and the amplitude_mismatch row; the ``trip`` run outside CI. The model's
        calibration Monte Carlo (``make mc``, 1,000 draws at each corner with the measured offset) keeps every
-       draw within 0.897 to 1.060 V, recorded in the datasheet.
+       draw within 0.896 to 1.062 V, recorded in the datasheet.
    * - DR-7
      - The top code approached breakdown at the fast corner.
      - medium

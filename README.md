@@ -49,7 +49,7 @@ The datasheet, `doc/datasheet.md`, gives every row with its source and run, the 
 | Drawn core start-up (core_startup) | 1 | 1 | 1 | 1 | extracted core | met |
 | Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.7 | -101.4 | -98.6 | model | met |
 | Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.7 | -101.4 | -98.6 | model | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.480 | 0.480 | 0.464 | model | met |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.561 | 0.560 | 0.544 | model | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | model | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | RTL | met |
 | Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | routed logic | met |

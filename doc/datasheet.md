@@ -67,7 +67,7 @@ The model, logic and flow figures come from the runs named in the last column, o
 | Core current (stretch) | at most 4 mA | 3.90 | 3.92 | 3.74 | extracted core | CI, cal |
 | Phase noise at 1 MHz offset, estimate | at most −95 dBc/Hz | −100.7 | −101.4 | −98.6 | model | model bench |
 | Phase noise at 1 MHz offset (stretch) | at most −100 dBc/Hz | −100.7 | −101.4 | −98.6 (missed) | model | model bench |
-| Model frequency error at three tuning points | at most 1 % | 0.480 | 0.480 | 0.464 | model against extracted core | model bench |
+| Model frequency error at three tuning points | at most 1 % | 0.561 | 0.560 | 0.544 | model against extracted core | model bench |
 | Bias start-up from fast and slow supply ramps | 1 | 1 | 1 | 1 | schematic | CI, bias |
 | Drawn core start-up, lowest and highest band | 1 | 1 | 1 | 1 | extracted core | CI, core |
 | Logic bench around the model: failures, checks | 0, at least 1 | 0, 648 | | | model | rtl bench |
@@ -96,13 +96,13 @@ L(Δf) = 10·log[(2·F·k·T/Ps)·(f0/(2·Q·Δf))² + K²·Sv/(2·Δf²)], with
 
 | Figure (model bench) | tt | slow | fast |
 |---|---|---|---|
-| Loaded Q | 9.07 | 9.00 | 9.28 |
-| R_p, differential | 467 Ω | 445 Ω | 500 Ω |
-| Noise factor F | 10.9 dB | 11.9 dB | 12.3 dB |
+| Loaded Q | 9.07 | 8.99 | 9.27 |
+| R_p, differential | 466 Ω | 444 Ω | 499 Ω |
+| Noise factor F | 10.9 dB | 12.0 dB | 12.4 dB |
 | Varactor bias noise √Sv at 1 MHz | 12.7 nV/√Hz | 13.2 nV/√Hz | 11.7 nV/√Hz |
-| Tuning gain K | 573 MHz/V | 495 MHz/V | 659 MHz/V |
-| Calibrated code and amplitude (model) | 10, 0.951 V | 5, 0.956 V | 10, 0.951 V |
-| Tank term at 1 MHz | −102.3 dBc/Hz | −102.9 dBc/Hz | −99.7 dBc/Hz |
+| Tuning gain K | 570 MHz/V | 493 MHz/V | 657 MHz/V |
+| Calibrated code and amplitude (model) | 10, 0.950 V | 5, 0.958 V | 10, 0.947 V |
+| Tank term at 1 MHz | −102.3 dBc/Hz | −102.9 dBc/Hz | −99.6 dBc/Hz |
 | Varactor term at 1 MHz | −105.8 dBc/Hz | −106.7 dBc/Hz | −105.3 dBc/Hz |
 | Estimate at 1 MHz | −100.7 dBc/Hz | −101.4 dBc/Hz | −98.6 dBc/Hz |
 
@@ -117,7 +117,7 @@ It gives the tank's differential amplitude and frequency, the phase-noise estima
 
 - Frequency: f = 1/(2π·√(L·C)), with C the sum of a fixed part, the bank bits and the varactor's capacitance under the swing.
   The varactor's capacitance against gate-to-well voltage is a floor and two tanh steps fitted to an AC sweep of the tuning block, and its first-harmonic value under a swing a is (2/π)∫C(v + a·cos θ)·sin²θ dθ.
-- Amplitude: A = K_FUND·R_p·(I_tail − I_KNEE), with I_tail from a DC run of the core against code and K_FUND and I_KNEE from two transistor transients.
+- Amplitude: A = K_FUND·R_p·(I_tail − I_KNEE), with I_tail from a DC run of the core against code (and the band 3 segment) and K_FUND and I_KNEE from two transistor transients.
   After a code change the amplitude settles with the envelope time constant 2Q/ω0. Growth from rest is not modelled.
 - Detector and comparator: the hold capacitor follows the peak at once and droops at 0.1 V/ns, and the comparator is strobed at the falling clock edge against (1 − 0.833)·vref single-ended.
 
@@ -127,13 +127,13 @@ The transients use a 1 ps trapezoidal step and average about 100 periods or more
 
 | Check point (model bench) | tt model / transistors (GHz) | slow | fast |
 |---|---|---|---|
-| band 0, vtune = 0.8·vcc | 14.591 / 14.523 | 14.043 / 13.978 | 15.213 / 15.146 |
-| band 2, vtune = 0.3·vcc | 12.796 / 12.842 | 12.340 / 12.382 | 13.315 / 13.364 |
-| band 3, vtune = 0.6·vcc | 12.707 / 12.768 | 12.181 / 12.240 | 13.309 / 13.371 |
-| Largest error | 0.48 % | 0.48 % | 0.46 % |
+| band 0, vtune = 0.8·vcc | 14.568 / 14.500 | 14.021 / 13.957 | 15.188 / 15.122 |
+| band 2, vtune = 0.3·vcc | 12.780 / 12.826 | 12.325 / 12.366 | 13.298 / 13.346 |
+| band 3, vtune = 0.6·vcc | 12.683 / 12.755 | 12.161 / 12.230 | 13.282 / 13.355 |
+| Largest error | 0.56 % | 0.56 % | 0.54 % |
 
 The model's amplitude law is fitted in band 1 and carries no band dependence.
-At code 12 the transistors give 1.27 to 1.32 V in band 0 and 0.73 to 0.86 V in band 3, against the model's 0.98 V at tt, so the model's amplitude is only meant for band 1.
+At code 12 the transistors give 1.28 to 1.32 V in band 0 and 0.72 to 0.86 V in band 2, against the model's 0.99 V at tt, so the model's amplitude is only meant for band 1. Band 3 takes the current of its own tail segment in the model too.
 The recorded parameters of each corner are in `doc/data/model-CORNER.svh`, written by the model bench, and the transistor points beside them.
 
 ![Frequency against vtune for the four bands at the calibrated code; lines are the model, circles the transistor transients of the model bench](frequency_vtune.png)
@@ -151,10 +151,10 @@ The amplitude error is the final amplitude less the nominal trip amplitude of 0.
 | Monte Carlo on the model | tt | slow | fast |
 |---|---|---|---|
 | Nominal code | 10 | 5 | 10 |
-| Calibrated code, mean and standard deviation | 10.1, 4.8 | 5.1, 4.3 | 10.1, 4.7 |
-| Amplitude error, mean | −12.3 mV | −6.9 mV | −13.3 mV |
-| Amplitude error, 3 sigma | 52.5 mV | 61.8 mV | 52.9 mV |
-| Smallest and largest amplitude | 0.897, 1.011 V | 0.899, 1.060 V | 0.898, 1.003 V |
+| Calibrated code, mean and standard deviation | 10.2, 4.8 | 5.0, 4.3 | 10.3, 4.8 |
+| Amplitude error, mean | −12.4 mV | −6.7 mV | −13.6 mV |
+| Amplitude error, 3 sigma | 52.2 mV | 62.7 mV | 52.7 mV |
+| Smallest and largest amplitude | 0.896, 1.011 V | 0.900, 1.062 V | 0.899, 1.002 V |
 | Draws outside 0.8 to 1.1 V | 0 of 1000 | 0 of 1000 | 0 of 1000 |
 
 The comparator's own offset (20.5 mV single-ended 3 sigma at the tank) is twice the 10 mV that the plan's error budget gave it, but with it included the calibrated amplitude stays inside the 0.8 to 1.1 V row in every draw at every corner.

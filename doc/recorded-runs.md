@@ -237,16 +237,16 @@ The core bench (`signoff sim signoff/revku_core.toml core`, extracted core) gave
 
 ## Model bench at the three corners
 
-`make model-data` ran `signoff sim -j 3 signoff/revku.toml model --corner tt,slow,fast --out build/model-data` on the extracted core (colpitts and taildac from their layouts, the other blocks schematic) and copied each corner's parameters and transistor points into `doc/data/`. The three runs took about 6 minutes side by side on three cores.
+`make model-data` ran `signoff sim -j 3 signoff/revku.toml model --corner tt,slow,fast --out build/model-data` on the extracted core with the band 3 tail segment (colpitts and taildac from their layouts, the other blocks schematic) and copied each corner's parameters and transistor points into `doc/data/`. The three runs took about 7 minutes side by side on three cores. The run before the band 3 segment failed at slow on the operating point of the band 3 check transient, which the 1 Tohm node shunt in the configuration's options now lets converge.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Loaded Q, R_p | 9.07, 467 ohm | 9.00, 445 ohm | 9.28, 500 ohm |
-| Noise factor | 10.85 dB | 11.92 dB | 12.32 dB |
+| Loaded Q, R_p | 9.07, 466 ohm | 8.99, 444 ohm | 9.27, 499 ohm |
+| Noise factor | 10.90 dB | 11.97 dB | 12.35 dB |
 | Varactor bias noise at 1 MHz | 12.66 nV/rtHz | 13.21 nV/rtHz | 11.69 nV/rtHz |
-| Model's calibrated code, amplitude | 10, 0.951 V | 5, 0.956 V | 10, 0.951 V |
-| pn_dbc_hz | -100.7 | -101.4 | -98.61 |
-| f_err_pct | 0.480 | 0.480 | 0.464 |
+| Model's calibrated code, amplitude | 10, 0.950 V | 5, 0.958 V | 10, 0.947 V |
+| pn_dbc_hz | -100.7 | -101.4 | -98.58 |
+| f_err_pct | 0.561 | 0.560 | 0.544 |
 
 The resistor check found each of rhigh, rppd and rsil within 0.1 % of 4kTR in .noise at every corner.
 
