@@ -99,7 +99,7 @@ The planted layout fault (one tail unit's degeneration left unjoined) is caught 
 The model bench (`scripts/model.py` with the decks in `benches/model/`) sets its parameters at each corner from block runs on the same netlists that CI signs off: the coil, an AC sweep of the tuning block, the loaded tank's AC loss, the tail current against code, a .noise run of the core into an AC-shorted tank, a .noise run of the varactor bias, and two transistor transients in band 1.
 It then calibrates the model with the real `revku_cal` in Icarus, prints the Leeson estimate of the phase noise at 1 MHz, and compares the model's frequency with transistor transients at three tuning points in bands 0, 2 and 3 that no parameter came from.
 The estimate ignores cyclostationary noise and flicker upconversion.
-The planted circuit fault for the model (`tests/faults/core_c1_c2_exchanged.patch`, C1 and C2 exchanged in the core's size table) drops the amplitude at the top code to about 0.35 V, and the model bench's estimate then misses the phase-noise row at fast (-94.3 dBc/Hz in a run outside CI, while tt and slow stay under -95 dBc/Hz).
+The planted circuit fault for the model (`tests/faults/bias_filter_short.patch`, the vg_var filter resistor drawn a hundred times too short) raises the varactor bias noise at 1 MHz from 12 to 60 nV/rtHz at fast, and the estimate then misses the phase-noise row there (-90.5 dBc/Hz in a run outside CI).
 
 ## Logic benches and flow
 

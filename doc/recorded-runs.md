@@ -256,7 +256,7 @@ The resistor check found each of rhigh, rppd and rsil within 0.1 % of 4kTR in .n
 
 ## Planted fault for the model rows
 
-A circuit slip must move a figure of the model far enough to fail one of its rows. We ran the model bench at tt on copies of the project with five candidate slips in the core's size table or wiring (`layout/core.tcl`, rebuilt with `make layout`):
+A circuit slip must move a figure of the model far enough to fail one of its rows. We ran the model bench at tt on copies of the project with five candidate slips in the core's size table or wiring (`layout/core.tcl`, rebuilt with `make layout`), before the band 3 tail segment:
 
 | Slip | pn_dbc_hz | f_err_pct | Outcome |
 |---|---|---|---|
@@ -264,6 +264,8 @@ A circuit slip must move a figure of the model far enough to fail one of its row
 | lower base bypass ten times smaller in area | -97.75 | 0.332 | both rows met |
 | lower base bypass shorted (both plates on the base) | | | the core does not oscillate and the bench stops, which is no catch |
 | lower base bypass a hundred times smaller in area | | | as above; this run led to the bench's check that every transient oscillates |
-| C1 and C2 exchanged | -97.42 | 0.299 | met at tt; -98.38 and 0.299 % at slow, -94.32 dBc/Hz and 0.280 % at fast |
+| C1 and C2 exchanged | -97.42 | 0.299 | met at tt; -98.38 dBc/Hz at slow and -94.32 dBc/Hz at fast, and -94.96 dBc/Hz at fast once the band 3 segment was in |
 
-The estimate is insensitive to most slips, because S_i is close to the collector shot noise of the core and the Leeson expression then falls to S_i·X²/A², which depends on the core current and the calibrated amplitude. The exchange of C1 and C2 is kept as the planted fault (`tests/faults/core_c1_c2_exchanged.patch`). It leaves the core at 0.33 to 0.36 V at the top code, and the phase-noise row fails at fast by 0.7 dB. The margin is small, so the catch must be checked again after any change to the core or the model bench.
+The tank term of the estimate is insensitive to most slips, because S_i is close to the collector shot noise of the core and the Leeson expression then falls to S_i·X²/A², which depends on the core current and the calibrated amplitude. The exchange of C1 and C2 missed the row at fast by only 0.04 dB in the end, which is no robust catch.
+
+The varactor term moves more. With the vg_var filter resistor R11 of the bias block drawn 3.38 um instead of 338 um, the gate-to-well noise at 1 MHz rises from 12.7 to 46.8 nV/rtHz at tt (tuning block .noise run by hand) and to 60.0 nV/rtHz at fast (model bench). The model bench then gave -96.9 dBc/Hz at slow and -90.54 dBc/Hz at fast (`signoff sim -j 2 signoff/revku.toml model --corner slow,fast` on a patched copy), while f_err_pct stayed at 0.56 %. This slip is the planted fault (`tests/faults/bias_filter_short.patch`), and it is caught by the phase_noise row at fast by 4.5 dB.
