@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the specification and the plan.
-A second review of the plan added four cases (R2-1 to R2-4), and a review of the first whole-circuit landing added six
-(R3-1 to R3-6).
+A second review of the plan added four cases (R2-1 to R2-4), a review of the first whole-circuit landing added six
+(R3-1 to R3-6), and a review of the band 3 tail segment, which changed the plan's tail, added four (R4-1 to R4-4).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Where a run is still missing or a case is still unmet, the item stands in ``signoff/pending``.
 
@@ -158,3 +158,30 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - Each bench run's time is printed by ``.ci/run``. Block benches are for designing, have no rows and do not
        run in CI.
      - ``.ci/run`` total and bench times: 1189 s on 8 cores with the fast corner and the extracted core.
+   * - R4-1
+     - One switched segment for band 3 alone might leave band 2 at code 0 under unity loop gain at fast, or leave
+       band 3 unable to reach the trip at its top code, if the loop gain falls by the same ratio at each bank step.
+     - high
+     - None needed. At fast, code 0 holds a steady swing in band 2 (0.42 V at vtune = 0) and band 3 (0.66 V at
+       vtune = 0), and the cal bench in bands 2 and 3 ends on codes 8 to 22 at slow and fast with every row met.
+     - Recorded runs outside CI (band 3 tail segment section).
+   * - R4-2
+     - The band 3 loop gain at code 0 at fast is 1.152 against the plan's 1.15, measured at one vtune, without the
+       high-capacitance end, the hot low-supply crossing or mismatch.
+     - medium
+     - At vtune = 0 (most capacitance) band 3 at code 0 holds 0.66 V at fast. The crossings and the mismatch
+       samples at slow and fast have not been rerun with the segment.
+     - Recorded runs outside CI; the crossings and mismatch_corners items of ``signoff/pending``.
+   * - R4-3
+     - The benches and the model must carry the band into the core, or band 3 runs without its segment and the
+       model's tail current is 20 codes off in band 3.
+     - medium
+     - Every bench drives the core's band ports from its band sources. The model bench's tail run measures the
+       segment's current (I_BAND3, 0.83 mA at tt) and the model adds it in band 3.
+     - ``tune`` and ``model`` at every corner in CI; ``rtl`` expects each band's own code.
+   * - R4-4
+     - The core current row reads band 1 only, while band 3 at code 0 already takes more than 4 mA.
+     - low
+     - None. The row is a stretch row. The band 2 and band 3 cal runs give 4.2 to 5.0 mA, recorded with the
+       datasheet.
+     - Recorded runs outside CI.

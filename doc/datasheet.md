@@ -187,3 +187,4 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`.
 
 - The phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
 - The model's amplitude is fitted in band 1 only.
+- The core current exceeds the 4 mA stretch row in bands 2 and 3 (4.2 to 5.0 mA after calibration at slow and fast, recorded runs), where the tank needs more current for the same amplitude.

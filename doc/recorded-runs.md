@@ -269,3 +269,29 @@ A circuit slip must move a figure of the model far enough to fail one of its row
 The tank term of the estimate is insensitive to most slips, because S_i is close to the collector shot noise of the core and the Leeson expression then falls to S_i·X²/A², which depends on the core current and the calibrated amplitude. The exchange of C1 and C2 missed the row at fast by only 0.04 dB in the end, which is no robust catch.
 
 The varactor term moves more. With the vg_var filter resistor R11 of the bias block drawn 3.38 um instead of 338 um, the gate-to-well noise at 1 MHz rises from 12.7 to 46.8 nV/rtHz at tt (tuning block .noise run by hand) and to 60.0 nV/rtHz at fast (model bench). The model bench then gave -96.9 dBc/Hz at slow and -90.54 dBc/Hz at fast (`signoff sim -j 2 signoff/revku.toml model --corner slow,fast` on a patched copy), while f_err_pct stayed at 0.56 %. This slip is the planted fault (`tests/faults/bias_filter_short.patch`), and it is caught by the phase_noise row at fast by 4.5 dB.
+
+## Band 3 tail segment: bands 2 and 3 at slow and fast
+
+A review of the band 3 tail segment asked whether one switched segment serves both band 2 and band 3 at the fast corner, and whether band 3 still calibrates. Two runs answer it on the extracted core with the segment.
+
+Code 0 at fast, from the model bench's transient deck run by hand in ngspice (100 fC kick, peak of the differential tank voltage over the last nanosecond of 14 ns):
+
+| Band, vtune | Peak at 13 to 14 ns |
+|---|---|
+| band 2, vtune = 0 | 0.422 V |
+| band 2, vtune = vcc/2 | 0.599 V |
+| band 3, vtune = 0 | 0.655 V |
+| band 3, vtune = vcc/2 | 0.800 V |
+
+Each holds a steady swing, so a trial at code 0 shrinks the oscillation without stopping it in both bands, at the high-capacitance end of vtune too.
+
+The cal bench with band 2 or band 3 in place of band 1 (copies of `benches/cal.sp` with the band sources changed, run with a temporary configuration as `signoff sim -j 2 CONFIG cal_b3 cal_b2 --corner fast,slow`, about 20 minutes on two cores):
+
+| Run | Code | Amplitude (V) | Frequency (GHz) | vce_max_v | vbc_max_v | vce_run_v | vbc_run_v | Cycles | core_ma |
+|---|---|---|---|---|---|---|---|---|---|
+| band 2, slow | 16 | 0.960 | 12.510 | 1.342 | 0.214 | 1.392 | 0.239 | 7 | 4.35 |
+| band 2, fast | 22 | 0.983 | 13.613 | 1.342 | 0.075 | 1.380 | 0.161 | 7 | 4.22 |
+| band 3, slow | 8 | 1.004 | 12.097 | 1.349 | 0.220 | 1.425 | 0.249 | 7 | 4.95 |
+| band 3, fast | 12 | 0.982 | 13.185 | 1.344 | 0.072 | 1.387 | 0.202 | 7 | 4.63 |
+
+Every row is met in both bands, and the segment's own devices are scanned while they conduct. The core current exceeds the 4 mA of the stretch row in bands 2 and 3, where the tank takes more current for the same amplitude.
