@@ -37,7 +37,7 @@ cprobe probe_filtered 0 0.2p
 set num_threads=1
 option method=gear maxord=2
 save v(outp) v(outn) v(drivep) v(vpk) v(vrp) v(probe_filtered) v(vref) v(vcc) i(vsense)
-+ v(xdut.vcf) v(xdut.vcf_low) v(xdut.bp) v(xdut.bn) v(xdut.replica_collector) v(xdut.supply_collector)
++ v(xdut.vcf) v(xdut.vcf_low) v(xdut.bp) v(xdut.bn) v(xdut.vr) v(xdut.replica_collector) v(xdut.supply_collector)
 tran 1p 40n 0 1p
 
 let vdiff = v(outp)-v(outn)
@@ -47,7 +47,7 @@ let vbc_followern = v(xdut.bn)-v(xdut.vcf)
 let vce_replica = v(xdut.replica_collector)-v(vrp)
 let vce_supply = v(xdut.supply_collector)-v(xdut.vcf_low)
 let vce_diode = v(xdut.vcf)-v(xdut.vcf_low)
-let vbc_replica = v(vref)-v(xdut.replica_collector)
+let vbc_replica = v(xdut.vr)-v(xdut.replica_collector)
 let vbc_supply = v(vref)-v(xdut.supply_collector)
 
 * IDLE, NO SWING

@@ -46,10 +46,10 @@ C {lab_pin.sym} 840 270 0 0 {name=l21 sig_type=std_logic lab=vpk}
 C {lab_pin.sym} 840 330 0 0 {name=l22 sig_type=std_logic lab=gnd}
 T {0.3 pF hold, 0.1 V/ns at 30 uA} 780 350 0 0 0.2 0.2 {}
 T {BASE DIVIDER} -60 650 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R3 w=3e-6 l=130e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R3 w=3e-6 l=65e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l23 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 0 830 0 0 {name=l24 sig_type=std_logic lab=vb}
-T {top unit of eleven, k = 10/11} -60 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 830 0 0 {name=l24 sig_type=std_logic lab=vr}
+T {half unit, replica base vr = vref - 130 mV} -60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 420 800 0 0 {name=R4 w=3e-6 l=130e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 770 0 0 {name=l25 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 420 830 0 0 {name=l26 sig_type=std_logic lab=div1}
@@ -78,23 +78,32 @@ C {lab_pin.sym} 840 1130 0 0 {name=l40 sig_type=std_logic lab=div8}
 C {sg13g2_pr/rhigh.sym} 1260 1100 0 0 {name=R12 w=3e-6 l=130e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1070 0 0 {name=l41 sig_type=std_logic lab=div8}
 C {lab_pin.sym} 1260 1130 0 0 {name=l42 sig_type=std_logic lab=div9}
-C {sg13g2_pr/rhigh.sym} 1680 1100 0 0 {name=R13 w=3e-6 l=130e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1680 1100 0 0 {name=R13 w=3e-6 l=65e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1070 0 0 {name=l43 sig_type=std_logic lab=div9}
 C {lab_pin.sym} 1680 1130 0 0 {name=l44 sig_type=std_logic lab=gnd}
+T {half unit, eleven units in all} 1620 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1100 0 0 {name=C4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1070 0 0 {name=l45 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2100 1130 0 0 {name=l46 sig_type=std_logic lab=gnd}
 T {100 fF filters the tap} 2040 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2520 800 0 0 {name=R16 w=3e-6 l=130e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 770 0 0 {name=l97 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 2520 830 0 0 {name=l98 sig_type=std_logic lab=vb}
+T {vr - vb = vref/11 sets the trip; both sit 130 mV lower for Vbc headroom at the top code} 2460 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2520 1100 0 0 {name=C6 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 1070 0 0 {name=l99 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 2520 1130 0 0 {name=l100 sig_type=std_logic lab=gnd}
+T {100 fF holds vr against strobe kicks} 2460 1150 0 0 0.2 0.2 {}
 T {REPLICA} -60 1450 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 1600 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1570 0 0 {name=l47 sig_type=std_logic lab=replica_collector}
-C {lab_pin.sym} -20 1600 0 0 {name=l48 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -20 1600 0 0 {name=l48 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 20 1630 0 0 {name=l49 sig_type=std_logic lab=vrp}
 C {lab_pin.sym} 20 1600 0 0 {name=l50 sig_type=std_logic lab=gnd}
 T {55 uA, 3.7 times the mean density of Q1} -60 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 1600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 1570 0 0 {name=l51 sig_type=std_logic lab=replica_collector}
-C {lab_pin.sym} 400 1600 0 0 {name=l52 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 400 1600 0 0 {name=l52 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 440 1630 0 0 {name=l53 sig_type=std_logic lab=vrp}
 C {lab_pin.sym} 440 1600 0 0 {name=l54 sig_type=std_logic lab=gnd}
 T {second device halves the mismatch} 360 1650 0 0 0.2 0.2 {}
