@@ -51,6 +51,7 @@ The detector bench (schematic) gave:
 |---|---|---|---|---|---|---|
 | trip_diff_v (V) | 0.961 | 0.960 | 0.957 | 0.957 | 0.958 | 0.957 |
 | Signal follower vbc, bp - vcf (V) | 0.271 | 0.137 | 0.270 | 0.134 | 0.273 | 0.142 |
+| vbc_max_v (V) | 0.271 | 0.137 | 0.270 | 0.134 | 0.273 | 0.142 |
 | vce_max_v (V) | 1.095 | 1.124 | 1.072 | 1.209 | 1.195 | 1.195 |
 | droop_ns | 3.15 | 3.16 | 3.26 | 3.26 | 2.97 | 3.01 |
 | strobe_error_mv | -1.64 | -1.51 | -2.26 | -2.25 | -1.75 | -1.51 |
@@ -98,3 +99,14 @@ The cal bench at slow with five samples (extracted core) gave:
 - The buffer followers' inner collector-emitter voltage is unchanged (1.477 V in sample 2, against 1.473 V in the screen).
 
 The slow runs took 38 minutes on two cores (71 CPU minutes).
+
+The nominal cal bench at tt and fast (extracted core) gave:
+
+| Run (cal, extracted core) | Code | amp_diff_v (V) | vce_max_v (V) | vbc_max_v (V) | vce_run_v (V) | vbc_run_v (V) | f_ghz | power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 0.980 | 1.338 | 0.064 | 1.413 | 0.176 | 13.474 | 57.1 |
+| fast | 10 | 0.950 | 1.336 | 0.005 | 1.400 | 0.143 | 14.065 | 70.3 |
+
+- Both runs end on the codes of the note on the band 3 start-up (12 at tt, 10 at fast) with the same amplitudes within 1 mV, and meet every row.
+- The frequency after calibration at tt is 13.474 GHz, against 13.516 GHz in the datasheet, from the extra buffer load on the tank. The tune bench was not rerun with this change.
+- The crossings and the trip bench were not rerun. The replica's collector-emitter voltage at the fast and cold crossing is the figure to watch, since it rose by 130 mV at the fast corner.
