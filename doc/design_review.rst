@@ -26,12 +26,14 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - Colpitts negative conductance is bounded by Q·Cs/(2·C_tank), so the loop gains and the code range of the plan
        were optimistic.
      - high
-     - C1 and C2 near 285 fF and 950 fF per side, Q_lo Nx = 8, fixed segment of 1.60 to 1.79 mA over the corners
+     - C1 and C2 near 285 fF and 950 fF per side, Q_lo Nx = 8, fixed segment of 1.48 to 1.63 mA over the corners
        from a Vbe/rppd reference. On the schematic band 3 at code 0 reached a loop gain of 1.21 at tt, 1.36 at slow
        and 1.13 at fast. On the extracted core, after the tail DAC was recentred, band 3 at code 0 did not start at
        fast. A fifth fixed device per side now conducts in band 3 only, which gives band 3 at code 0 a loop gain of
        1.15 at fast on the extracted core and leaves the calibration in band 1 unchanged (see the note on band 3
-       start-up on the extracted core).
+       start-up on the extracted core). The four fixed devices were then lowered and the band 3 device raised, which
+       keeps the calibration at slow off the bottom rail under mismatch and gives band 3 at code 0 a loop gain of
+       1.16 at fast (see the note on the calibrated code at the bottom rail).
      - ``cal`` code at every corner, the ``core`` bench (code 31 in band 3 and band 0) at every corner in CI, and
        the ``startup`` bench (code 0 and code 31 in band 3) outside CI, recorded with the runs outside CI.
    * - DR-3

@@ -20,7 +20,8 @@ set size {
     r_follower  {rhigh w 3 l 1 b 0}
     r_bleed     {rhigh w 0.5 l 7.4 b 0}
     q_fixed     {npn13G2 Nx 8}
-    r_fixed     {rppd w 4 l 3.07 b 0}
+    r_fixed     {rppd w 4 l 3.5 b 0}
+    r_band3     {rppd w 4 l 1.9 b 0}
     q_unit      {npn13G2 Nx 1 flip 1}
     r_bit0      {rppd w 0.5 l 11.1 b 0}
     r_bit1      {rppd w 1 l 11.1 b 0}
@@ -547,7 +548,7 @@ foreach side {p n} {
     foreach index {0 1 2 3} {
         lappend resistors [list XRX$side$index r_fixed [list A xe$side$index B gnd]]
     }
-    lappend resistors [list XRB$side r_fixed [list A xb$side B gnd]]
+    lappend resistors [list XRB$side r_band3 [list A xb$side B gnd]]
     lappend resistors [list XRF$side r_follower [list A vbl$side B gnd]]
     lappend resistors [list XRC$side r_collector [list A vcc B cf$side]]
 }
