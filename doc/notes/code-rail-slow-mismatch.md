@@ -53,6 +53,18 @@ The nominal cal bench at tt and fast (extracted core) gave:
 | tt | 18 | 13.494 GHz | 0.967 V | 1.331 V | 0.095 V | 1.377 V | 0.197 V | 7 | 99.96 % | 56.4 mW | 3.85 mA |
 | fast | 16 | 14.086 GHz | 0.950 V | 1.336 V | 0.069 V | 1.391 V | 0.204 V | 7 | 99.98 % | 69.6 mW | 3.73 mA |
 
+The same bench at fast with five samples (`signoff sim -j 3 signoff/revku.toml cal --corner fast --samples 5`, extracted core) gave:
+
+| Run (cal, extracted core, fast) | Code | Amplitude (V) | vce_max_v (V) | vbc_max_v (V) | vce_run_v (V) | vbc_run_v (V) |
+|---|---|---|---|---|---|---|
+| sample 1 | 20 | 0.976 | 1.371 | 0.077 | 1.423 | 0.181 |
+| sample 2 | 12 | 0.966 | 1.360 | 0.086 | 1.407 | 0.260 |
+| sample 3 | 20 | 0.960 | 1.359 | 0.079 | 1.414 | 0.183 |
+| sample 4 | 20 | 0.991 | 1.377 | 0.076 | 1.402 | 0.204 |
+| sample 5 | 18 | 0.962 | 1.441 | 0.134 | 1.495 | 0.194 |
+
+Sample 5 again gives the highest collector-emitter voltage, now on the bit-0 unit QUN0_0, and its vce_run_v of 1.495 V is under the 1.5 V limit by only 5 mV. The change was not aimed at this figure, and the bit-0 units still need more headroom at fast.
+
 The startup bench at fast (extracted core) gave the following, against the figures before the change in the note on band 3 start-up on the extracted core:
 
 | Run (startup, extracted core, fast) | Before | After |
