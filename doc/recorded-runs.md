@@ -268,11 +268,11 @@ A circuit slip must move a figure of the model far enough to fail one of its row
 
 The tank term of the estimate is insensitive to most slips, because S_i is close to the collector shot noise of the core and the Leeson expression then falls to S_i·X²/A², which depends on the core current and the calibrated amplitude. The exchange of C1 and C2 missed the row at fast by only 0.04 dB in the end, which is no robust catch.
 
-The varactor term moves more. With the vg_var filter resistor R11 of the bias block drawn 3.38 um instead of 338 um, the gate-to-well noise at 1 MHz rises from 12.7 to 46.8 nV/rtHz at tt (tuning block .noise run by hand) and to 60.0 nV/rtHz at fast (model bench). The model bench then gave -96.9 dBc/Hz at slow and -90.54 dBc/Hz at fast (`signoff sim -j 2 signoff/revku.toml model --corner slow,fast` on a patched copy), while f_err_pct stayed at 0.56 %. This slip is the planted fault (`tests/faults/bias_filter_short.patch`), and it is caught by the phase_noise row at fast by 4.5 dB.
+The varactor term moves more. With the vg_var filter resistor R11 of the bias block drawn 3.38 um instead of 338 um, the gate-to-well noise at 1 MHz rises from 12.7 to 46.8 nV/rtHz at tt (tuning block .noise run by hand) and to 60.0 nV/rtHz at fast (model bench). The model bench then gave -93.81 dBc/Hz at tt, -96.9 dBc/Hz at slow and -90.54 dBc/Hz at fast (`signoff sim signoff/revku.toml model` on a patched copy, before the lower fixed segment and the detector and buffer changes), while f_err_pct stayed at 0.56 %. This slip is the planted fault (`tests/faults/bias_filter_short.patch`), and it is caught by the phase_noise row at tt and fast.
 
 ## Band 3 tail segment: bands 2 and 3 at slow and fast
 
-A review of the band 3 tail segment asked whether one switched segment serves both band 2 and band 3 at the fast corner, and whether band 3 still calibrates. Two runs answer it on the extracted core with the segment.
+These runs were made with the band 3 segment, before the fixed segment was lowered and before the detector and buffer changes. A review of the band 3 tail segment asked whether one switched segment serves both band 2 and band 3 at the fast corner, and whether band 3 still calibrates. Two runs answer it on the extracted core with the segment.
 
 Code 0 at fast, from the model bench's transient deck run by hand in ngspice (100 fC kick, peak of the differential tank voltage over the last nanosecond of 14 ns):
 
