@@ -5,11 +5,11 @@ module revku_model #(
     // TANK
     // Defaults are the typical corner of the model bench on the extracted core.
     parameter real L_TANK      = 6.042e-10, // H, differential
-    parameter real C_REST      = 1.529e-13, // F, core, buffer, detector and wiring
+    parameter real C_REST      = 1.539e-13, // F, core, buffer, detector and wiring
     parameter real C_BIT0      = 1.846e-14, // F, band[0] bank step
     parameter real C_BIT1      = 3.692e-14, // F, band[1] bank step
-    parameter real R_P         = 466.3,     // ohm, differential parallel loss
-    parameter real Q_LOADED    = 9.065,
+    parameter real R_P         = 466.2,     // ohm, differential parallel loss
+    parameter real Q_LOADED    = 9.073,
 
     // VARACTOR, tuning block's differential capacitance against gate-to-well voltage
     parameter real C_TUNE_MIN  = 4.101e-14, // F
@@ -23,14 +23,14 @@ module revku_model #(
     parameter real SWING_RATIO = 0.8561,    // gate swing over tank swing, per side
 
     // TAIL AND AMPLITUDE
-    parameter real I_FIXED     = 0.003308,  // A, both sides, code 0
+    parameter real I_FIXED     = 0.003032,  // A, both sides, code 0
     parameter real I_LSB       = 3.929e-05, // A, both sides
-    parameter real I_BAND3     = 0.0008252, // A, both sides, segment on in band 3 only
-    parameter real K_FUND      = 0.7737,    // tank fundamental current per tail current
-    parameter real I_KNEE      = 0.001068,  // A, tail current at zero amplitude
+    parameter real I_BAND3     = 0.001137,  // A, both sides, segment on in band 3 only
+    parameter real K_FUND      = 0.8096,    // tank fundamental current per tail current
+    parameter real I_KNEE      = 0.001181,  // A, tail current at zero amplitude
 
     // NOISE
-    parameter real NOISE_FACTOR = 12.31,    // F, linear
+    parameter real NOISE_FACTOR = 12.32,    // F, linear
     parameter real SV_BIAS      = 1.603e-16, // V^2/Hz, varactor gate-to-well noise at 1 MHz
     parameter real TEMP_C       = 27.0,
 
