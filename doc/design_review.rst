@@ -61,7 +61,7 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        tank (3 sigma), over its 10 mV budget, and the detector's at 14 mV (see the note on the comparator offset).
      - ``cal`` amplitude at every corner and the amplitude_mismatch row; the ``trip`` run outside CI. The model's
        calibration Monte Carlo (``make mc``, 1,000 draws at each corner with the measured offset) keeps every
-       draw within 0.896 to 1.062 V, recorded in the datasheet.
+       draw within 0.894 to 1.009 V, recorded in the datasheet.
    * - DR-7
      - The top code approached breakdown at the fast corner.
      - medium
@@ -151,9 +151,10 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - high
      - Larger replica resistor and a mirror at L = 8 um. The base line's two replica diodes and followers still take
        most of the spread (see the note on the calibrated code under mismatch).
-     - ``cal`` with five samples at tt in CI; five samples at each corner on the schematic before the extracted core
-       (codes 3 to 20, 3.8 to 5.9 codes standard deviation), recorded in the notes. Not rerun on the extracted core
-       at slow and fast, and listed as pending.
+     - ``cal`` with five samples at tt in CI. Five samples at slow and fast on the extracted core ended on code 0 in
+       two slow samples, and after the fixed segment was lowered on codes 12 to 20 with every row met (recorded
+       runs). The design with the later detector and buffer change has not been sampled at slow and fast, and the
+       item stays in ``signoff/pending``.
    * - R3-6
      - CI would grow with the fast corner and the extracted core.
      - medium

@@ -65,9 +65,9 @@ The model, logic and flow figures come from the runs named in the last column, o
 | Amplitude 20 ns after the final code | at least 90 % | 99.97 | 99.97 | 99.98 | extracted core | CI, cal |
 | Power, both supplies | at most 80 mW | 56.5 | | | extracted core | CI, cal |
 | Core current (stretch) | at most 4 mA | 3.90 | 3.92 | 3.74 | extracted core | CI, cal |
-| Phase noise at 1 MHz offset, estimate | at most −95 dBc/Hz | −100.7 | −101.4 | −98.6 | model | model bench |
-| Phase noise at 1 MHz offset (stretch) | at most −100 dBc/Hz | −100.7 | −101.4 | −98.6 (missed) | model | model bench |
-| Model frequency error at three tuning points | at most 1 % | 0.561 | 0.560 | 0.544 | model against extracted core | model bench |
+| Phase noise at 1 MHz offset, estimate | at most −95 dBc/Hz | −100.8 | −101.4 | −98.6 | model | CI, model |
+| Phase noise at 1 MHz offset (stretch) | at most −100 dBc/Hz | −100.8 | −101.4 | −98.6 (missed) | model | CI, model |
+| Model frequency error at three tuning points | at most 1 % | 0.597 | 0.597 | 0.579 | model against extracted core | CI, model |
 | Bias start-up from fast and slow supply ramps | 1 | 1 | 1 | 1 | schematic | CI, bias |
 | Drawn core start-up, lowest and highest band | 1 | 1 | 1 | 1 | extracted core | CI, core |
 | Logic bench around the model: failures, checks | 0, at least 1 | 0, 648 | | | model | rtl bench |
@@ -76,7 +76,7 @@ The model, logic and flow figures come from the runs named in the last column, o
 | Logic routing, antenna and open-net violations | 0 | 0 | | | routed logic | flow bench |
 
 Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the IP.
-The model bench, rtl bench and flow bench figures come from `signoff sim signoff/revku.toml model --corner tt,slow,fast` (as `make model-data` runs it), `signoff sim signoff/revku.toml rtl` and `signoff sim signoff/revku.toml flow`.
+The model, rtl and flow benches run in the same CI run, and `make model-data` records the model bench's parameters from the same decks.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
 
 ## Phase noise estimate
@@ -96,15 +96,15 @@ L(Δf) = 10·log[(2·F·k·T/Ps)·(f0/(2·Q·Δf))² + K²·Sv/(2·Δf²)], with
 
 | Figure (model bench) | tt | slow | fast |
 |---|---|---|---|
-| Loaded Q | 9.07 | 8.99 | 9.27 |
-| R_p, differential | 466 Ω | 444 Ω | 499 Ω |
-| Noise factor F | 10.9 dB | 12.0 dB | 12.4 dB |
+| Loaded Q | 9.07 | 9.00 | 9.28 |
+| R_p, differential | 466 Ω | 444 Ω | 498 Ω |
+| Noise factor F | 10.9 dB | 12.0 dB | 12.3 dB |
 | Varactor bias noise √Sv at 1 MHz | 12.7 nV/√Hz | 13.2 nV/√Hz | 11.7 nV/√Hz |
-| Tuning gain K | 570 MHz/V | 493 MHz/V | 657 MHz/V |
-| Calibrated code and amplitude (model) | 10, 0.950 V | 5, 0.958 V | 10, 0.947 V |
-| Tank term at 1 MHz | −102.3 dBc/Hz | −102.9 dBc/Hz | −99.6 dBc/Hz |
-| Varactor term at 1 MHz | −105.8 dBc/Hz | −106.7 dBc/Hz | −105.3 dBc/Hz |
-| Estimate at 1 MHz | −100.7 dBc/Hz | −101.4 dBc/Hz | −98.6 dBc/Hz |
+| Tuning gain K | 567 MHz/V | 490 MHz/V | 653 MHz/V |
+| Calibrated code and amplitude (model) | 17, 0.951 V | 13, 0.955 V | 16, 0.945 V |
+| Tank term at 1 MHz | −102.4 dBc/Hz | −102.9 dBc/Hz | −99.6 dBc/Hz |
+| Varactor term at 1 MHz | −105.9 dBc/Hz | −106.8 dBc/Hz | −105.4 dBc/Hz |
+| Estimate at 1 MHz | −100.8 dBc/Hz | −101.4 dBc/Hz | −98.6 dBc/Hz |
 
 A per-device listing of one .noise run at tt (code 12, outside the bench) puts most of S_i in the colpitts devices (88 % of the listed contributions), with 5 % in the varactor and 4 % in the tail DAC.
 
@@ -127,13 +127,13 @@ The transients use a 1 ps trapezoidal step and average about 100 periods or more
 
 | Check point (model bench) | tt model / transistors (GHz) | slow | fast |
 |---|---|---|---|
-| band 0, vtune = 0.8·vcc | 14.568 / 14.500 | 14.021 / 13.957 | 15.188 / 15.122 |
-| band 2, vtune = 0.3·vcc | 12.780 / 12.826 | 12.325 / 12.366 | 13.298 / 13.346 |
-| band 3, vtune = 0.6·vcc | 12.683 / 12.755 | 12.161 / 12.230 | 13.282 / 13.355 |
-| Largest error | 0.56 % | 0.56 % | 0.54 % |
+| band 0, vtune = 0.8·vcc | 14.533 / 14.467 | 13.986 / 13.925 | 15.153 / 15.087 |
+| band 2, vtune = 0.3·vcc | 12.754 / 12.800 | 12.300 / 12.340 | 13.271 / 13.321 |
+| band 3, vtune = 0.6·vcc | 12.658 / 12.734 | 12.137 / 12.210 | 13.257 / 13.334 |
+| Largest error | 0.60 % | 0.60 % | 0.58 % |
 
 The model's amplitude law is fitted in band 1 and carries no band dependence.
-At code 12 the transistors give 1.28 to 1.32 V in band 0 and 0.72 to 0.86 V in band 2, against the model's 0.99 V at tt, so the model's amplitude is only meant for band 1. Band 3 takes the current of its own tail segment in the model too.
+At code 12 the transistors give 1.17 to 1.21 V in band 0 and 0.61 to 0.77 V in band 2, against the model's 0.86 V at tt, so the model's amplitude is only meant for band 1. Band 3 takes the current of its own tail segment in the model too.
 The recorded parameters of each corner are in `doc/data/model-CORNER.svh`, written by the model bench, and the transistor points beside them.
 
 ![Frequency against vtune for the four bands at the calibrated code; lines are the model, circles the transistor transients of the model bench](frequency_vtune.png)
@@ -150,11 +150,11 @@ The amplitude error is the final amplitude less the nominal trip amplitude of 0.
 
 | Monte Carlo on the model | tt | slow | fast |
 |---|---|---|---|
-| Nominal code | 10 | 5 | 10 |
-| Calibrated code, mean and standard deviation | 10.2, 4.8 | 5.0, 4.3 | 10.3, 4.8 |
-| Amplitude error, mean | −12.4 mV | −6.7 mV | −13.6 mV |
-| Amplitude error, 3 sigma | 52.2 mV | 62.7 mV | 52.7 mV |
-| Smallest and largest amplitude | 0.896, 1.011 V | 0.900, 1.062 V | 0.899, 1.002 V |
+| Nominal code | 17 | 13 | 16 |
+| Calibrated code, mean and standard deviation | 17.1, 4.8 | 12.8, 4.8 | 16.3, 4.7 |
+| Amplitude error, mean | −12.9 mV | −11.8 mV | −14.3 mV |
+| Amplitude error, 3 sigma | 52.3 mV | 51.3 mV | 52.8 mV |
+| Smallest and largest amplitude | 0.894, 1.000 V | 0.902, 1.009 V | 0.896, 1.001 V |
 | Draws outside 0.8 to 1.1 V | 0 of 1000 | 0 of 1000 | 0 of 1000 |
 
 The comparator's own offset (20.5 mV single-ended 3 sigma at the tank) is twice the 10 mV that the plan's error budget gave it, but with it included the calibrated amplitude stays inside the 0.8 to 1.1 V row in every draw at every corner.
@@ -187,4 +187,6 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`.
 
 - The phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
 - The model's amplitude is fitted in band 1 only.
+- Band 2 at vtune = 0 does not start from rest at code 0 at the fast corner, against the plan's loop gain of 1.15 at code 0 in every band. Once running it holds its swing at code 0, and band 2 calibrates at fast on code 28 (recorded runs).
+- Under mismatch at fast, the bit-0 tail unit reaches 1.495 V collector-emitter during the search (one of five samples, recorded runs), 5 mV under the 1.5 V row.
 - The core current exceeds the 4 mA stretch row in bands 2 and 3 (4.2 to 5.0 mA after calibration at slow and fast, recorded runs), where the tank needs more current for the same amplitude.

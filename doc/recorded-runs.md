@@ -237,16 +237,16 @@ The core bench (`signoff sim signoff/revku_core.toml core`, extracted core) gave
 
 ## Model bench at the three corners
 
-`make model-data` ran `signoff sim -j 3 signoff/revku.toml model --corner tt,slow,fast --out build/model-data` on the extracted core with the band 3 tail segment (colpitts and taildac from their layouts, the other blocks schematic) and copied each corner's parameters and transistor points into `doc/data/`. The three runs took about 7 minutes side by side on three cores. The run before the band 3 segment failed at slow on the operating point of the band 3 check transient, which the 1 Tohm node shunt in the configuration's options now lets converge.
+`make model-data` ran `signoff sim -j 3 signoff/revku.toml model --corner tt,slow,fast --out build/model-data` on the extracted core with the band 3 segment, the lower fixed segment and the detector and buffer changes (colpitts and taildac from their layouts, the other blocks schematic), and copied each corner's parameters and transistor points into `doc/data/`. The three runs took about 7 minutes side by side on three cores. An earlier run with the band 3 segment failed at slow on the operating point of the band 3 check transient, which the 1 Tohm node shunt in the configuration's options now lets converge.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Loaded Q, R_p | 9.07, 466 ohm | 8.99, 444 ohm | 9.27, 499 ohm |
-| Noise factor | 10.90 dB | 11.97 dB | 12.35 dB |
+| Loaded Q, R_p | 9.07, 466 ohm | 9.00, 444 ohm | 9.28, 498 ohm |
+| Noise factor | 10.90 dB | 11.99 dB | 12.34 dB |
 | Varactor bias noise at 1 MHz | 12.66 nV/rtHz | 13.21 nV/rtHz | 11.69 nV/rtHz |
-| Model's calibrated code, amplitude | 10, 0.950 V | 5, 0.958 V | 10, 0.947 V |
-| pn_dbc_hz | -100.7 | -101.4 | -98.58 |
-| f_err_pct | 0.561 | 0.560 | 0.544 |
+| Model's calibrated code, amplitude | 17, 0.951 V | 13, 0.955 V | 16, 0.945 V |
+| pn_dbc_hz | -100.8 | -101.4 | -98.61 |
+| f_err_pct | 0.597 | 0.597 | 0.579 |
 
 The resistor check found each of rhigh, rppd and rsil within 0.1 % of 4kTR in .noise at every corner.
 
@@ -271,6 +271,8 @@ The tank term of the estimate is insensitive to most slips, because S_i is close
 The varactor term moves more. With the vg_var filter resistor R11 of the bias block drawn 3.38 um instead of 338 um, the gate-to-well noise at 1 MHz rises from 12.7 to 46.8 nV/rtHz at tt (tuning block .noise run by hand) and to 60.0 nV/rtHz at fast (model bench). The model bench then gave -93.81 dBc/Hz at tt, -96.9 dBc/Hz at slow and -90.54 dBc/Hz at fast (`signoff sim signoff/revku.toml model` on a patched copy, before the lower fixed segment and the detector and buffer changes), while f_err_pct stayed at 0.56 %. This slip is the planted fault (`tests/faults/bias_filter_short.patch`), and it is caught by the phase_noise row at tt and fast.
 
 ## Band 3 tail segment: bands 2 and 3 at slow and fast
+
+After the fixed segment was lowered and the detector and buffer changed, the band 2 run at fast was repeated with the same temporary configuration: code 28, 0.983 V, 13.590 GHz, vce_max_v 1.342 V, vbc_max_v 0.027 V, vce_run_v 1.370 V, vbc_run_v 0.051 V, 7 cycles, 4.22 mA. Band 2 at fast now calibrates near the top of the code range. The rest of this section predates both changes.
 
 These runs were made with the band 3 segment, before the fixed segment was lowered and before the detector and buffer changes. A review of the band 3 tail segment asked whether one switched segment serves both band 2 and band 3 at the fast corner, and whether band 3 still calibrates. Two runs answer it on the extracted core with the segment.
 
