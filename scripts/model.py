@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, amplitude, frequency, read_raw, vector  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-TRAN_START_S = 3e-9
+TRAN_START_S = 2.5e-9
 RESISTOR_NOISE_TOLERANCE = 0.05
 REFERENCE_V = 2.88
 MIN_SWING_V = 0.05

@@ -52,7 +52,7 @@ set num_threads=1
 set filetype=binary
 altermod xtuning.xcv:dsubw tlevc=1
 * 1 ps trapezoidal steps keep the frequency error of the integration well under 0.1 %.
-tran 1p 14n 0 1p
+tran 1p 11.5n 0 1p
 write tran.raw
 .endc
 .end
