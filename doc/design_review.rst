@@ -160,7 +160,8 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - medium
      - Each bench run's time is printed by ``.ci/run``. Block benches are for designing, have no rows and do not
        run in CI.
-     - ``.ci/run`` total and bench times: 1189 s on 8 cores with the fast corner and the extracted core.
+     - ``.ci/run`` total and bench times: 1395 s on 8 cores with the model, rtl and flow benches and both
+       configurations side by side.
    * - R4-1
      - One switched segment for band 3 alone might leave band 2 at code 0 under unity loop gain at fast, or leave
        band 3 unable to reach the trip at its top code, if the loop gain falls by the same ratio at each bank step.

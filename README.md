@@ -24,32 +24,32 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every transistor figure below comes from the clean-clone CI run (`.ci/run`, 1189 s on 8 cores) of `signoff run signoff/revku.toml` and `signoff run signoff/revku_core.toml` on commit 1e65fe4, 2026-12-22.
+Every figure below comes from the clean-clone CI run (`.ci/run`, 1395 s on 8 cores) of `signoff run signoff/revku.toml` and `signoff run signoff/revku_core.toml` on commit 72b2a52, 2026-12-22. Both ended in SIGNOFF PASS.
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics, as the plan keeps them.
 Phase noise and the model's frequency error come from the model bench, the logic rows from the rtl and flow benches, all in the same CI run.
 The datasheet, `doc/datasheet.md`, gives every row with its source and run, the phase-noise estimate, the model, the calibration Monte Carlo and the main curves.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.516 | | | extracted core | met |
-| Calibrated code (function) | 1 to 30 | 12 | 6 | 10 | extracted core | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | 12.393 | 11.948 | 12.892 | extracted core | met |
-| Highest frequency (cover_high) | at least 13.8 GHz | 14.628 | 14.085 | 15.224 | extracted core | met |
-| Smallest band overlap (cover_overlap) | at least 0 MHz | 212 | 124 | 306 | extracted core | met |
-| Supply pushing (pushing) | at most 150 MHz/V | 26.1 | 23.0 | 26.9 | extracted core | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.981 | 0.969 | 0.955 | extracted core | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.923 to 0.988 | | | extracted core | met |
-| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.331 | 1.349 | 1.340 | extracted core | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.099 | 0.212 | 0.070 | extracted core | met |
+| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.472 | | | extracted core | met |
+| Calibrated code (function) | 1 to 30 | 18 | 14 | 16 | extracted core | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.366 | 11.922 | 12.863 | extracted core | met |
+| Highest frequency (cover_high) | at least 13.8 GHz | 14.569 | 14.029 | 15.164 | extracted core | met |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | 224 | 137 | 315 | extracted core | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.2 | 23.6 | 25.8 | extracted core | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.967 | 0.970 | 0.949 | extracted core | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.938 to 1.011 | | | extracted core | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.335 | 1.350 | 1.336 | extracted core | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.058 | 0.209 | 0.005 | extracted core | met |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | extracted core | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 99.97 | 99.98 | extracted core | met |
-| Power (power) | at most 80 mW | 56.5 | | | extracted core | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.90 | 3.92 | 3.74 | extracted core | printed |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.98 | 99.96 | 99.99 | extracted core | met |
+| Power (power) | at most 80 mW | 57.0 | | | extracted core | met |
+| Core current (core_current, stretch) | at most 4 mA | 3.86 | 3.91 | 3.73 | extracted core | printed |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | schematic | met |
 | Drawn core start-up (core_startup) | 1 | 1 | 1 | 1 | extracted core | met |
-| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.7 | -101.4 | -98.6 | model | met |
-| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.7 | -101.4 | -98.6 | model | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.561 | 0.560 | 0.544 | model | met |
+| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | model | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | model | printed, missed at fast |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.597 | 0.597 | 0.579 | model | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | model | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | RTL | met |
 | Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | routed logic | met |
@@ -60,13 +60,13 @@ The same scan over the whole run after enable, which has no row of its own but m
 
 | Whole run after enable | tt | slow | fast |
 |---|---|---|---|
-| Highest Vce (vce_run_v) | 1.408 V, buffer | 1.441 V, core upper device | 1.410 V, tail unit of bit 0 |
-| Highest Vbc forward (vbc_run_v) | 0.242 V, detector | 0.272 V, detector | 0.248 V, detector |
+| Highest Vce (vce_run_v) | 1.385 V | 1.413 V | 1.391 V |
+| Highest Vbc forward (vbc_run_v) | 0.135 V | 0.237 V | 0.102 V |
 
 Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
-The five mismatch samples at tt ended on codes 10, 4, 4, 12 and 16.
-The core bench started band 3 at vtune = 0 in 15.2, 10.6 and 17.3 ns and band 0 at vtune = vcc in 5.8, 5.5 and 5.9 ns at tt, slow and fast, against 20 ns.
-In that CI run each cal run took 8 to 10 minutes, each tune run 8.5 to 9 minutes and each core run 2 to 2.5 minutes, side by side on 8 cores.
+The five mismatch samples at tt ended on codes 24, 12, 24, 20 and 20.
+The core bench started band 3 at vtune = 0 in 10.4, 7.2 and 12.2 ns and band 0 at vtune = vcc in 6.4, 6.0 and 6.5 ns at tt, slow and fast, against 20 ns.
+In that CI run each cal run took 6.5 to 9.5 minutes, each tune run 9 to 9.5 minutes, each model run 3.5 to 4 minutes and each core run 3.5 to 5 minutes, with both configurations side by side on 8 cores.
 Designing runs outside CI, and the crossings of the ranges, are recorded in `doc/recorded-runs.md`.
 
 ## Core layout
@@ -88,7 +88,7 @@ These figures come from the same CI run of `signoff run signoff/revku_core.toml`
 | Cell | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|
 | colpitts | clean | match | 12492 um² | 216 fF |
-| taildac | clean | match | 76098 um² | 2278 fF |
+| taildac | clean | match | 96328 um² | 2708 fF |
 
 The core bench holds the drawn core with the coil, the tuning block and the bias block, and the last two come from their schematics.
 The planted layout fault (one tail unit's degeneration left unjoined) is caught by LVS.

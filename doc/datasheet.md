@@ -46,25 +46,24 @@ The final code and done are set at edge 7.
 
 ## Characteristics
 
-The transistor figures come from the clean-clone CI run of `signoff run signoff/revku.toml` on commit 1e65fe4.
-The model, logic and flow figures come from the runs named in the last column, on the current design.
+Every figure in this table comes from the clean-clone CI run of `signoff run signoff/revku.toml` and `signoff run signoff/revku_core.toml` on commit 72b2a52 (`.ci/run`, 1395 s on 8 cores).
 
 | Row | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Frequency after calibration, band 1, vtune = vcc/2 | 13.2 to 13.8 GHz | 13.516 | | | extracted core | CI, cal |
-| Calibrated code | 1 to 30 | 12 | 6 | 10 | extracted core | CI, cal |
-| Lowest frequency | at most 13.2 GHz | 12.393 | 11.948 | 12.892 | extracted core | CI, tune |
-| Highest frequency | at least 13.8 GHz | 14.628 | 14.085 | 15.224 | extracted core | CI, tune |
-| Smallest overlap of adjacent bands | at least 0 MHz | 212 | 124 | 306 | extracted core | CI, tune |
-| Supply pushing | at most 150 MHz/V | 26.1 | 23.0 | 26.9 | extracted core | CI, tune |
-| Differential amplitude after calibration | 0.8 to 1.1 V | 0.981 | 0.969 | 0.955 | extracted core | CI, cal |
-| Amplitude, 5 fixed-seed mismatch samples | 0.8 to 1.1 V | 0.923 to 0.988 | | | extracted core | CI, cal |
-| Highest HBT Vce after calibration | at most 1.5 V | 1.331 | 1.349 | 1.340 | extracted core | CI, cal |
-| Highest HBT Vbc forward after calibration | at most 0.3 V | 0.099 | 0.212 | 0.070 | extracted core | CI, cal |
+| Frequency after calibration, band 1, vtune = vcc/2 | 13.2 to 13.8 GHz | 13.472 | | | extracted core | CI, cal |
+| Calibrated code | 1 to 30 | 18 | 14 | 16 | extracted core | CI, cal |
+| Lowest frequency | at most 13.2 GHz | 12.366 | 11.922 | 12.863 | extracted core | CI, tune |
+| Highest frequency | at least 13.8 GHz | 14.569 | 14.029 | 15.164 | extracted core | CI, tune |
+| Smallest overlap of adjacent bands | at least 0 MHz | 224 | 137 | 315 | extracted core | CI, tune |
+| Supply pushing | at most 150 MHz/V | 26.2 | 23.6 | 25.8 | extracted core | CI, tune |
+| Differential amplitude after calibration | 0.8 to 1.1 V | 0.967 | 0.970 | 0.949 | extracted core | CI, cal |
+| Amplitude, 5 fixed-seed mismatch samples | 0.8 to 1.1 V | 0.938 to 1.011 | | | extracted core | CI, cal |
+| Highest HBT Vce after calibration | at most 1.5 V | 1.335 | 1.350 | 1.336 | extracted core | CI, cal |
+| Highest HBT Vbc forward after calibration | at most 0.3 V | 0.058 | 0.209 | 0.005 | extracted core | CI, cal |
 | Cycles from enable to the final code | at most 12 | 7 | 7 | 7 | extracted core | CI, cal |
-| Amplitude 20 ns after the final code | at least 90 % | 99.97 | 99.97 | 99.98 | extracted core | CI, cal |
-| Power, both supplies | at most 80 mW | 56.5 | | | extracted core | CI, cal |
-| Core current (stretch) | at most 4 mA | 3.90 | 3.92 | 3.74 | extracted core | CI, cal |
+| Amplitude 20 ns after the final code | at least 90 % | 99.98 | 99.96 | 99.99 | extracted core | CI, cal |
+| Power, both supplies | at most 80 mW | 57.0 | | | extracted core | CI, cal |
+| Core current (stretch) | at most 4 mA | 3.86 | 3.91 | 3.73 | extracted core | CI, cal |
 | Phase noise at 1 MHz offset, estimate | at most −95 dBc/Hz | −100.8 | −101.4 | −98.6 | model | CI, model |
 | Phase noise at 1 MHz offset (stretch) | at most −100 dBc/Hz | −100.8 | −101.4 | −98.6 (missed) | model | CI, model |
 | Model frequency error at three tuning points | at most 1 % | 0.597 | 0.597 | 0.579 | model against extracted core | CI, model |
@@ -76,7 +75,7 @@ The model, logic and flow figures come from the runs named in the last column, o
 | Logic routing, antenna and open-net violations | 0 | 0 | | | routed logic | flow bench |
 
 Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the IP.
-The model, rtl and flow benches run in the same CI run, and `make model-data` records the model bench's parameters from the same decks.
+The model, rtl and flow benches ran in the same CI run. The recorded model parameters in `doc/data/` come from `make model-data` on the commit before, whose transients were 14 ns long instead of 11.5 ns; its figures differ from CI's by less than 0.001 % in f_err_pct and not at all in pn_dbc_hz.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
 
 ## Phase noise estimate
@@ -179,7 +178,7 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`.
 | Cell | Area | Wiring capacitance |
 |---|---|---|
 | colpitts | 12492 um² | 216 fF |
-| taildac | 76098 um² | 2278 fF |
+| taildac | 96328 um² | 2708 fF |
 
 ![Core layout](layout_core.png)
 
