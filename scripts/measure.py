@@ -14,6 +14,7 @@ SETTLE_DELAY_S = 20e-9
 FINAL_WINDOW_S = 10e-9
 PUSH_STEP_V = 0.1
 TUNE_START_S = 3e-9
+TUNE_HOLD_SHARE = 0.9
 START_SHARE = 0.9
 START_LIMIT_S = 20e-9
 START_FINAL_WINDOW_S = 3e-9
@@ -202,6 +203,12 @@ def tune_figures(runs, step_v):
         if label not in runs:
             raise MeasureError(f"the tune run {label} is missing")
         time, tank = runs[label]
+        # A kicked tank that does not oscillate still rings at its frequency while it decays, so the
+        # swing over the last nanosecond must hold at least TUNE_HOLD_SHARE of the swing after the kick.
+        early = amplitude(time, tank, TUNE_START_S, TUNE_START_S + 1e-9)
+        late = amplitude(time, tank, time[-1] - 1e-9, time[-1])
+        if late < TUNE_HOLD_SHARE * early or late < START_FLOOR_V:
+            raise MeasureError(f"the tune run {label} does not hold its oscillation: {early:.3g} V after the kick, {late:.3g} V at the end")
         return frequency(time, tank, TUNE_START_S, time[-1])
 
     found = {label: hertz(label) for label in [f"b{band}_{end}" for band in range(4) for end in ("lo", "hi")] + ["push_hi", "push_lo"]}

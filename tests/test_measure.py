@@ -245,6 +245,37 @@ def test_tune_figures_missing_run_fails():
         measure.tune_figures(tune_runs(frequencies), 0.1)
 
 
+def decaying(frequency, peak, stop, per_ns, step=1e-12):
+    time, wave = sine(frequency, peak, stop, step=step)
+    return time, wave * np.exp(-per_ns * time / 1e-9)
+
+
+def test_tune_figures_decaying_ringing_fails():
+    # A tank that rings down after its kick has the right frequency but no oscillation.
+    runs = tune_runs(BANDS)
+    runs["b1_hi"] = decaying(BANDS["b1_hi"], 0.5, 13e-9, per_ns=0.5)
+    with pytest.raises(MeasureError, match="b1_hi"):
+        measure.tune_figures(runs, 0.1)
+
+
+def test_tune_figures_slow_decay_fails_and_growth_passes():
+    # 0.02 per ns loses 18 % over 9 ns, more than the share allowed; a growing swing is kept.
+    runs = tune_runs(BANDS)
+    runs["push_lo"] = decaying(BANDS["push_lo"], 0.5, 13e-9, per_ns=0.02)
+    with pytest.raises(MeasureError, match="push_lo"):
+        measure.tune_figures(runs, 0.1)
+    runs["push_lo"] = decaying(BANDS["push_lo"], 0.2, 13e-9, per_ns=-0.05)
+    figures, _ = measure.tune_figures(runs, 0.1)
+    assert figures["pushing_mhz_v"] == pytest.approx(100, abs=2)
+
+
+def test_tune_figures_tiny_steady_swing_fails():
+    runs = tune_runs(BANDS)
+    runs["b3_lo"] = sine(BANDS["b3_lo"], 0.005, 13e-9, step=1e-12)
+    with pytest.raises(MeasureError, match="b3_lo"):
+        measure.tune_figures(runs, 0.1)
+
+
 # STRESS OVER THE WHOLE RUN
 
 def with_search_spike(vectors, device, peak):

@@ -144,6 +144,27 @@ The codes spread with a standard deviation of 5.2 codes at both corners (3.8 and
 
 The signoff run judged only the nominal runs for the function row and ended with exit status 1, because the function_tt row, which holds at tt alone, was applied to slow and fast by `--corner`. The run took 44.4 minutes (126 CPU minutes), each run 8.6 to 12.6 minutes beside the runs of other work on the same machine.
 
+### With the lower fixed segment and the detector and buffer changes
+
+The same command, `signoff sim -j 3 signoff/revku.toml cal --corner slow,fast --samples 5 --out build/runs/mm-final`, was rerun on the final design at commit 58659ba: the band 3 tail segment, the fixed segment at 3.5 um, the detector bases 130 mV lower and Nx = 5 buffer followers, with the extracted colpitts and taildac. It took 28 minutes on three cores.
+
+| Run | Code | amp_diff_v (V) | vce_max_v (V) | vbc_max_v (V) | vce_run_v (V) | vbc_run_v (V) |
+|---|---|---|---|---|---|---|
+| slow, nominal | 14 | 0.970 | 1.350 | 0.209 | 1.413 | 0.237 |
+| slow, sample 1 | 18 | 0.981 | 1.347 | 0.195 | 1.395 | 0.219 |
+| slow, sample 2 | 8 | 0.927 | 1.358 | 0.230 | 1.446 | 0.261 |
+| slow, sample 3 | 16 | 0.965 | 1.342 | 0.192 | 1.396 | 0.217 |
+| slow, sample 4 | 14 | 0.945 | 1.364 | 0.256 | 1.426 | 0.284 |
+| slow, sample 5 | 16 | 0.976 | 1.331 | 0.152 | 1.387 | 0.233 |
+| fast, nominal | 16 | 0.949 | 1.336 | 0.005 | 1.391 | 0.102 |
+| fast, sample 1 | 20 | 0.975 | 1.371 | 0.037 | 1.424 | 0.105 |
+| fast, sample 2 | 10 | 0.930 | 1.355 | 0.006 | 1.413 | 0.132 |
+| fast, sample 3 | 20 | 0.959 | 1.359 | 0.022 | 1.413 | 0.091 |
+| fast, sample 4 | 16 | 0.922 | 1.367 | 0.005 | 1.402 | 0.068 |
+| fast, sample 5 | 20 | 0.993 | 1.442 | 0.073 | 1.497 | 0.142 |
+
+Every run meets every row and limit: codes 8 to 18 at slow and 10 to 20 at fast (1 to 30), amplitudes 0.922 to 0.993 V (0.8 to 1.1 V), vce_max_v at most 1.442 V and vce_run_v at most 1.497 V (1.5 V), vbc_max_v at most 0.256 V and vbc_run_v at most 0.284 V (0.3 V). The codes spread with a standard deviation of 3.9 codes at slow and 4.4 at fast, against 5.2 before. The smallest margin is vce_run_v in fast sample 5, 3 mV under 1.5 V, on the bit-0 tail unit QUN0_0, as in the earlier fast sample 5; the note on the tail unit collector-emitter voltage holds that case. As before, the run ended with exit status 1 only because `--corner` applied the function_tt row, which holds at tt alone, to slow and fast.
+
 ## Crossings of the ranges
 
 The crossings are defined in a temporary configuration outside signoff/, a copy of the project configuration with six more corners. The logic supply vddd follows vcc, at 1.08 V with 3.135 V and 1.32 V with 3.465 V. The bias, buffer, detector and comparator benches were run once on the schematic, as `signoff sim CONFIG bias buffer comparator detector tail tune`, which took 20 minutes on two cores (40 CPU minutes). The tune and tail figures of that run are replaced by the rerun on the extracted core below. The cal bench was not run at the crossings.

@@ -15,3 +15,5 @@ In the cal bench at fast on the extracted core, mismatch sample 5 reached 1.514 
 - The slow samples reached at most 1.482 V (sample 2, core upper device).
 
 The design was not changed. The bit-0 units need more collector-emitter headroom at fast, where the supply is 3.465 V.
+
+After the fixed segment was lowered to 3.5 um and the detector and buffer changed, the same five samples were rerun at slow and fast (recorded runs, mismatch at slow and fast with those changes). Fast sample 5 now ends on code 20 with vce_run_v 1.497 V, again on a bit-0 unit (QUN0_0), 3 mV under the limit; every other run stays at or under 1.446 V. The limit is met, but by a thin margin: the bit-0 units still have the least collector-emitter headroom at fast.
