@@ -129,6 +129,9 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        ends on codes 12, 6 and 10 at tt, slow and fast. Trials settled to 0.03 % by the strobe in the schematic cal
        runs.
      - ``cal`` code at every corner (function row), the ``startup`` and ``tail_current`` benches outside CI.
+       Not met at the crossings of process and temperature: the cal, startup and tail_current runs at the six
+       crossings on the final design (recorded runs) show no start with ss devices at 85 C and code 0 over the
+       amplitude limit with ff devices at -40 C. Open, on the pending list as crossings.
    * - R3-3
      - Devices were stressed outside the windows that the locked rows read: the tail follower 0.601 V forward at
        slow when the tail turned on, a tail unit at 1.622 V during the search at fast, the detector's Q2 0.572 V

@@ -68,6 +68,7 @@ The five mismatch samples at tt ended on codes 24, 12, 24, 20 and 20.
 The core bench started band 3 at vtune = 0 in 10.4, 7.2 and 12.2 ns and band 0 at vtune = vcc in 6.4, 6.0 and 6.5 ns at tt, slow and fast, against 20 ns.
 In that CI run each cal run took 6.5 to 9.5 minutes, each tune run 9 to 9.5 minutes, each model run 3.5 to 4 minutes and each core run 3.5 to 5 minutes, with both configurations side by side on 8 cores.
 Designing runs outside CI, and the crossings of the ranges, are recorded in `doc/recorded-runs.md`.
+At the crossings of process and temperature the whole circuit fails: with ss devices at 85 C the core does not start, and with ff devices at −40 C calibration ends on code 0 above the amplitude limit. The tail current moves by a factor of 2.2 there, against a DAC range of 1.4 times; the fault is open and on the pending list.
 
 ## Core layout
 

@@ -32,6 +32,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | Logic supply vddd | 1.08 to 1.32 V, 1.2 V typical |
 | Temperature | −40 to 85 C |
 | Corners | tt (3.3 V, 27 C), slow (ss, worst-case passives and HBTs, 3.135 V, −40 C), fast (ff, best-case passives and HBTs, 3.465 V, 85 C) |
+| Crossings | not met: with ss devices at 85 C the core does not start, and with ff devices at −40 C calibration ends on code 0 (see Known limits) |
 | Calibration clock | 100 MHz |
 | Output load | 100 fF per side |
 
@@ -184,8 +185,9 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`.
 
 ## Known limits
 
+- Revku works only at the corners that pair ss devices with −40 C and ff devices with 85 C. At the crossings of the process and temperature ranges the tail current moves outside what the tail DAC can correct (recorded runs, the whole circuit at the crossings on the final design): with ss devices at 85 C the core does not start even at code 31, and with ff devices at −40 C code 0 already gives 1.30 to 1.37 V, over the 1.1 V limit, with 1.64 V collector-emitter on the core upper device. This is an open design fault, on the pending list.
 - The phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
 - The model's amplitude is fitted in band 1 only.
-- Band 2 at vtune = 0 does not start from rest at code 0 at the fast corner, against the plan's loop gain of 1.15 at code 0 in every band. Once running it holds its swing at code 0, and band 2 calibrates at fast on code 28 (recorded runs).
-- Under mismatch at fast, the bit-0 tail unit reaches 1.495 V collector-emitter during the search (one of five samples, recorded runs), 5 mV under the 1.5 V row.
+- Band 2 at vtune = 0 and code 0 has a loop gain of about 1.02 from rest at the fast corner, against the plan's 1.15 at code 0 in every band. A running oscillation holds 0.21 V at code 0, and band 2 calibrates at fast on code 28 (recorded runs).
+- Under mismatch at fast, the bit-0 tail unit reaches 1.497 V collector-emitter during the search (one of five samples, recorded runs, mismatch with the lower fixed segment and the detector and buffer changes), 3 mV under 1.5 V.
 - The core current exceeds the 4 mA stretch row in bands 2 and 3 (4.2 to 5.0 mA after calibration at slow and fast, recorded runs), where the tank needs more current for the same amplitude.

@@ -242,6 +242,57 @@ Before the change the delay was 0.645, 0.811 and 0.575 ns at tt, slow and fast, 
 
 The detector trip spreads from 0.906 to 1.021 V differential over the crossings, against 0.957 to 0.960 V at tt, slow and fast.
 
+### The whole circuit at the crossings on the final design
+
+The same temporary configuration (the project configuration with the six crossing corners added to a copy of its limits, in build/) ran on the final design at commit 58659ba, with the extracted colpitts and taildac: `signoff sim -j 4 CONFIG cal tune tail bias buffer comparator detector --corner ss_hot,ff_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot`. The cal bench also drew its five mismatch samples at each crossing. The run was stopped after 65 minutes, once the nominal cal runs had failed, with 20 of the 36 cal runs finished; ss_hot was then run alone with `--samples 0`, and the block benches with `-j 2`. Startup runs at ss_hot, ss_bcs_hot and ff_cold used the startup bench, and band 1 at code 31 from rest at the two hot ss crossings a copy of it (band 1, vtune = vcc/2, 30 ns).
+
+| Cal, nominal | Code | amp_diff_v (V) | vce_max_v (V) | vbc_max_v (V) | vce_run_v (V) | vbc_run_v (V) | core_ma |
+|---|---|---|---|---|---|---|---|
+| ss_hot | no figures: fewer than 100 periods in the final window | | | | | | |
+| ss_bcs_hot | **31** | **0.0000003** | 1.262 | 0.035 | 1.262 | 0.035 | 2.78 |
+| ff_cold | **0** | **1.328** | 1.427 | 0.253 | **1.605** | **0.513** | **4.09** |
+| ss_bcs_cold | **0** | 1.030 | 1.366 | 0.206 | **1.511** | **0.335** | 3.74 |
+| ff_wcs_cold | **0** | 1.025 | 1.389 | 0.149 | **1.506** | **0.342** | 3.70 |
+| ff_wcs_hot | 28 | 0.958 | 1.356 | 0.020 | 1.384 | 0.035 | **4.08** |
+
+Figures in bold miss a limit. The finished mismatch samples agree: ff_cold samples 1 to 5 on code 0 with 1.297 to 1.370 V and vce_run_v up to 1.643 V; ss_bcs_cold samples 1 to 3 on code 0 with 0.996 to 1.074 V; ss_bcs_hot sample 2 on code 31 with 0.045 V.
+
+Startup bench: at ss_hot and ss_bcs_hot the tank does not grow in band 3 at code 0 or code 31 (20 nV and 37 nV at 14.5 to 16 ns), and band 1 at code 31 decays too (10 uV at 9 to 10 ns, 10 nV and 1.5 nV at 29 to 30 ns). At ff_cold band 3 at code 0 has a loop gain of 1.79, and code 0 gives 1.454 V in band 3 and 1.330 V in band 1. The note on the tail current range at the crossings gives the cause.
+
+Tune bench: the measurement now requires the swing over the last nanosecond to hold at least 0.9 of the swing after the kick. Read again from the raw files of this run it fails at ss_hot (band 0, vtune = 0: 0.195 V after the kick, 0.165 V at the end) and ss_bcs_hot (band 0, vtune = vcc: 0.070 V, 0.005 V), where the tank rang down. The other four:
+
+| Tune figure | ff_cold | ss_bcs_cold | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|
+| f_min_ghz | 12.886 | 12.859 | 11.943 | 11.938 |
+| f_max_ghz | 15.262 | 15.056 | 14.208 | 14.127 |
+| overlap_min_mhz | 330.8 | 248.5 | 204.9 | 193.5 |
+| pushing_mhz_v | 23.8 | 27.2 | 24.4 | 33.0 |
+
+Block benches (schematic):
+
+| Figure | ss_hot | ff_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| bias start_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| detector trip (V differential) | 0.984 | 0.941 | 1.000 | 1.016 | 0.907 | 0.925 |
+| comparator decisions ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| comparator delay (ns) | 0.846 | 0.390 | 0.713 | 0.846 | 0.390 | 0.503 |
+| buffer Vce max at 1.1 V in (V) | 1.507 | 1.432 | 1.466 | 1.466 | 1.488 | 1.423 |
+| tail kick (mV) | 2.85 | 8.67 | 6.44 | 2.20 | 10.03 | 5.72 |
+| tail error at the strobe (mV) | 0.50 | 0.31 | 0.42 | 0.55 | 0.23 | 0.07 |
+
+### Band 2 at code 0 at fast
+
+Copies of the startup deck at fast (band 2, vtune = 0, 16 to 40 ns at 2 ps, run directly in ngspice) on the final design:
+
+| Run | Swing |
+|---|---|
+| code 0 from rest | 36 uV at 7 to 8 ns, 0.13 mV at 19 to 20 ns, 1.02 mV at 39 to 40 ns |
+| code 31 to 8 ns, then code 0 | 0.472 V at 7 to 8 ns, then 0.202, 0.210 and 0.213 V at 20, 30 and 40 ns |
+
+From rest the kick first decays while the bias settles, then the tank grows by 0.10 per ns, a loop gain of about 1.02 with the 4.87 per ns tank decay of the startup bench at fast. A running oscillation holds 0.21 V at code 0.
+
+Attempt 1: the band 3 segment switched on in band 2 as well, by wiring both bank inputs of its NAND to band[1] in a copy of the core netlist. Band 2 at code 0 then starts from rest at fast (0.827 V at 14.5 to 16 ns) and holds 0.823 V after a drop from code 31. The cal bench in band 2 (a copy of the cal deck with band 2, same copy of the core) ended on code 0 at slow, 1.058 V, vbc_run_v 0.312 V, and on code 0 at fast, 0.963 V; five slow samples all ended on code 0, at 1.017 to 1.101 V, with vbc_run_v up to 0.343 V and vce_run_v up to 1.519 V. The segment is too large for band 2, and the attempt was dropped.
+
 ## Start-up and range ends on the extracted core
 
 The startup bench was run with `signoff sim signoff/revku.toml startup --corner slow,fast` on the extracted core, after the tail DAC was recentred (fixed segment 3.07 um, units 11.1 um). At fast the growth measure found no growth at code 0 in band 3, so the remaining figures there come from a copy of the same deck, with that measure taken out, run directly in ngspice. Amplitudes are differential peaks at 14.5 to 16 ns.
