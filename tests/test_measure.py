@@ -245,7 +245,8 @@ def test_tune_figures_missing_run_fails():
         measure.tune_figures(tune_runs(frequencies), 0.1)
 
 
-def decaying(frequency, peak, stop, per_ns, step=1e-12):
+def with_envelope(frequency, peak, stop, per_ns, step=1e-12):
+    """A sine whose swing falls by per_ns each nanosecond (grows when per_ns is negative)."""
     time, wave = sine(frequency, peak, stop, step=step)
     return time, wave * np.exp(-per_ns * time / 1e-9)
 
@@ -253,18 +254,19 @@ def decaying(frequency, peak, stop, per_ns, step=1e-12):
 def test_tune_figures_decaying_ringing_fails():
     # A tank that rings down after its kick has the right frequency but no oscillation.
     runs = tune_runs(BANDS)
-    runs["b1_hi"] = decaying(BANDS["b1_hi"], 0.5, 13e-9, per_ns=0.5)
+    runs["b1_hi"] = with_envelope(BANDS["b1_hi"], 0.5, 13e-9, per_ns=0.5)
     with pytest.raises(MeasureError, match="b1_hi"):
         measure.tune_figures(runs, 0.1)
 
 
 def test_tune_figures_slow_decay_fails_and_growth_passes():
-    # 0.02 per ns loses 18 % over 9 ns, more than the share allowed; a growing swing is kept.
+    # 0.02 per ns loses about 16 % over the 9 ns between the two windows, more than the share allowed;
+    # a growing swing is kept.
     runs = tune_runs(BANDS)
-    runs["push_lo"] = decaying(BANDS["push_lo"], 0.5, 13e-9, per_ns=0.02)
+    runs["push_lo"] = with_envelope(BANDS["push_lo"], 0.5, 13e-9, per_ns=0.02)
     with pytest.raises(MeasureError, match="push_lo"):
         measure.tune_figures(runs, 0.1)
-    runs["push_lo"] = decaying(BANDS["push_lo"], 0.2, 13e-9, per_ns=-0.05)
+    runs["push_lo"] = with_envelope(BANDS["push_lo"], 0.2, 13e-9, per_ns=-0.05)
     figures, _ = measure.tune_figures(runs, 0.1)
     assert figures["pushing_mhz_v"] == pytest.approx(100, abs=2)
 

@@ -244,7 +244,7 @@ The detector trip spreads from 0.906 to 1.021 V differential over the crossings,
 
 ### The whole circuit at the crossings on the final design
 
-The same temporary configuration (the project configuration with the six crossing corners added to a copy of its limits, in build/) ran on the final design at commit 58659ba, with the extracted colpitts and taildac: `signoff sim -j 4 CONFIG cal tune tail bias buffer comparator detector --corner ss_hot,ff_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot`. The cal bench also drew its five mismatch samples at each crossing. The run was stopped after 65 minutes, once the nominal cal runs had failed, with 20 of the 36 cal runs finished; ss_hot was then run alone with `--samples 0`, and the block benches with `-j 2`. Startup runs at ss_hot, ss_bcs_hot and ff_cold used the startup bench, and band 1 at code 31 from rest at the two hot ss crossings a copy of it (band 1, vtune = vcc/2, 30 ns).
+The same temporary configuration (the project configuration with the six crossing corners added to a copy of its limits, in build/) ran on the final design at commit 58659ba, with the extracted colpitts and taildac: `signoff sim -j 4 CONFIG cal tune tail bias buffer comparator detector --corner ss_hot,ff_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot`. The cal bench also drew its five mismatch samples at each crossing. The run was stopped after 66 minutes, once the nominal cal runs had failed. By then 26 of the 36 cal runs had finished: 16 with figures, and 10 (ss_hot and its five samples, samples 1, 3, 4 and 5 of ss_bcs_hot) whose post found no oscillation at the end. Samples 1 to 4 of ff_wcs_cold were unfinished, and sample 5 of ff_wcs_cold and the samples of ff_wcs_hot had not started. ss_hot was then run alone with `--samples 0`, with the same result, and the block benches with `-j 2`. Startup runs at ss_hot, ss_bcs_hot and ff_cold used the startup bench, and band 1 at code 31 from rest at the two hot ss crossings a copy of it (band 1, vtune = vcc/2, 30 ns).
 
 | Cal, nominal | Code | amp_diff_v (V) | vce_max_v (V) | vbc_max_v (V) | vce_run_v (V) | vbc_run_v (V) | core_ma |
 |---|---|---|---|---|---|---|---|
@@ -255,7 +255,7 @@ The same temporary configuration (the project configuration with the six crossin
 | ff_wcs_cold | **0** | 1.025 | 1.389 | 0.149 | **1.506** | **0.342** | 3.70 |
 | ff_wcs_hot | 28 | 0.958 | 1.356 | 0.020 | 1.384 | 0.035 | **4.08** |
 
-Figures in bold miss a limit. The finished mismatch samples agree: ff_cold samples 1 to 5 on code 0 with 1.297 to 1.370 V and vce_run_v up to 1.643 V; ss_bcs_cold samples 1 to 3 on code 0 with 0.996 to 1.074 V; ss_bcs_hot sample 2 on code 31 with 0.045 V.
+Figures in bold miss a limit. The finished mismatch samples agree: ff_cold samples 1 to 5 on code 0 with 1.297 to 1.370 V, vce_run_v up to 1.643 V and vbc_run_v up to 0.548 V; ss_bcs_cold samples 1 to 5 on code 0 with 0.996 to 1.074 V, vce_run_v up to 1.550 V and vbc_run_v up to 0.364 V; ss_bcs_hot sample 2 on code 31 with 0.045 V, and no oscillation in the other ss_bcs_hot and ss_hot samples.
 
 Startup bench: at ss_hot and ss_bcs_hot the tank does not grow in band 3 at code 0 or code 31 (20 nV and 37 nV at 14.5 to 16 ns), and band 1 at code 31 decays too (10 uV at 9 to 10 ns, 10 nV and 1.5 nV at 29 to 30 ns). At ff_cold band 3 at code 0 has a loop gain of 1.79, and code 0 gives 1.454 V in band 3 and 1.330 V in band 1. The note on the tail current range at the crossings gives the cause.
 
