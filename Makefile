@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow model-data curves
+.PHONY: FORCE all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow model-data curves
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -21,10 +21,25 @@ sim: all
 
 netlists: $(NETLISTS)
 
+# The stress scan saves the junctions of every HBT of the netlist that signoff simulates, so the drawn
+# cells are listed from their extraction, whose devices are renumbered. PROBE_VIEW=schematic lists the
+# schematics instead, for runs with --schematic; measure.py fails when the list and the run disagree.
+DRAWN := colpitts taildac
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+PROBE_VIEW ?= extracted
+PROBE_NETLISTS := $(filter-out $(if $(filter extracted,$(PROBE_VIEW)),$(DRAWN:%=build/xschem/%.spice)),$(NETLISTS)) \
+  $(if $(filter extracted,$(PROBE_VIEW)),$(EXTRACTED))
+
 probes: build/probes/revku_hbt.sp
 
-build/probes/revku_hbt.sp: scripts/hbt_probes.py $(TOP_SPICE) $(NETLISTS)
-	python3 scripts/hbt_probes.py revku xdut $@ $(TOP_SPICE) $(NETLISTS)
+build/probes/revku_hbt.sp: scripts/hbt_probes.py $(TOP_SPICE) $(PROBE_NETLISTS) FORCE
+	python3 scripts/hbt_probes.py revku xdut $@.new $(TOP_SPICE) $(PROBE_NETLISTS)
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+$(EXTRACTED) &: $(LAYOUT) $(DRAWN:%=build/xschem/%.spice) signoff/revku.toml
+	signoff extract signoff/revku.toml $(DRAWN) > build/extracted.log 2>&1 || { cat build/extracted.log; exit 1; }
+
+FORCE:
 
 # xschem comments out its top .subckt; restore it so decks can include the file
 build/xschem/%.spice: xschem/%.sch

@@ -1,48 +1,27 @@
 Revku whole circuit: start from rest, calibrate, settle
 .include ../spice/revku.sp
 .include ../build/probes/revku_hbt.sp
+.include whole_circuit.sp
 
-* SUPPLIES
-vcc vcc 0 {vdd}
-vddd vddd 0 {vddd}
+* BAND POINT
+* band 0 at the top of the tuning range, bands 1 and 2 at mid range, band 3 at the bottom
+.param band=1
+.param band_high={floor(band / 2)} band_low={band - 2 * floor(band / 2)}
+.param tune={band == 0 ? vdd : (band == 3 ? 0 : vdd / 2)}
+vband1 band1_source 0 {band_high * vddd}
+rband1 band1_source band[1] 50
+vband0 band0_source 0 {band_low * vddd}
+rband0 band0_source band[0] 50
+vtune tune_source 0 {tune}
+rtune tune_source vtune 1k
 
-* CONTROLS, 100 ps edges through 50 ohm
+* ENABLE
 * The enable edge falls between clock edges, so edge 0 is the rising edge at 5 ns.
-vclk clk_source 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 1n 0 1.1n {vddd})
-rrst rst_source rst_n 50
 ven en_source 0 pwl(0 0 2.5n 0 2.6n {vddd})
 ren en_source en 50
-vband1 band1_source 0 0
-rband1 band1_source band[1] 50
-vband0 band0_source 0 {vddd}
-rband0 band0_source band[0] 50
-vtune tune_source 0 {vdd/2}
-rtune tune_source vtune 1k
-vref ref_source 0 2.88
-rref ref_source vref 1k
-
-xdut vcc 0 vddd bufp bufn vtune band[1] band[0] vref clk rst_n en code[4] code[3] code[2] code[1] code[0] done revku
-
-* LOADS
-xloadp bufp 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadn bufn 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xload4 code[4] 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xload3 code[3] 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xload2 code[2] 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xload1 code[1] 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xload0 code[0] 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloaddone done 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-
-* SEED
-* Matched halves need a differential start, which noise gives a real part.
-* A 1 uA, 10 ps pulse into one output leaves about 100 uV there and a few uV
-* across the tank, so it cannot hide an in-phase start.
-iseed 0 bufp pulse(0 1u 5.5n 1p 1p 10p 1)
 
 .save v(xdut.outp) v(xdut.outn) v(xdut.on) v(clk) v(en) v(done) v(code[4]) v(code[3]) v(code[2]) v(code[1]) v(code[0])
-.save v(vcc) v(vddd) i(vcc) i(vddd) v(bufp) v(bufn)
+.save v(vcc) v(vddd) i(vcc) i(vddd)
 .save @q.xdut.xcore.xcolpitts.xqhp.qnpn13g2[ic] @q.xdut.xcore.xcolpitts.xqhn.qnpn13g2[ic]
 
 .control

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hbt_probes import ProbeError, simulated
+
 CLOCK_PERIOD_S = 10e-9
 MIN_PERIODS = 100
 SETTLE_DELAY_S = 20e-9
@@ -19,6 +21,8 @@ START_SHARE = 0.9
 START_LIMIT_S = 20e-9
 START_FINAL_WINDOW_S = 3e-9
 START_FLOOR_V = 0.01
+DECAY_S = 10e-9
+EARLY_S = 2e-9
 
 
 class MeasureError(Exception):
@@ -122,21 +126,70 @@ def level_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
+def time_average(time, values, start, stop):
+    """Mean over time between start and stop, so that crowded time points weigh no more than sparse ones."""
+    inside = (time > start) & (time < stop)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"no samples to average between {start:g} and {stop:g} s")
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def swing_at(time, values, moment):
+    """Half the peak-to-peak swing of the whole period that holds moment."""
+    edges = crossings(time, values)
+    later = np.flatnonzero(edges > moment)
+    if len(later) == 0 or later[0] == 0:
+        raise MeasureError(f"no whole period around {moment:g} s")
+    begin, end = edges[later[0] - 1], edges[later[0]]
+    inside = (time >= begin) & (time <= end)
+    return float(values[inside].max() - values[inside].min()) / 2
+
+
 # CAL BENCH
 
-def junctions(vectors):
-    """{device: (vbe, vbc)} of every HBT whose junction voltages were saved."""
+def junctions(vectors, devices):
+    """{device: (vbe, vbc)} of every HBT of the simulated netlist; each must be saved and must move."""
+    if not devices:
+        raise MeasureError("the simulated netlist lists no HBT")
+    saved = {match[1] for name in vectors if (match := re.fullmatch(r"@(q\S+)\[vb[ec]\]", name))}
+    missing = [device for device in devices if f"@{device}[vbe]" not in vectors or f"@{device}[vbc]" not in vectors]
+    if missing:
+        raise MeasureError(f"{len(missing)} of {len(devices)} HBTs of the simulated netlist have no junction vectors, "
+                           f"first {missing[0]}; the probe list must be built for this view (make probes)")
+    stray = sorted(saved - set(devices))
+    if stray:
+        raise MeasureError(f"{len(stray)} saved junction vectors name no HBT of the simulated netlist, first {stray[0]}")
     found = {}
-    for name in vectors:
-        match = re.fullmatch(r"@(q\S+)\[vbe\]", name)
-        if match and f"@{match[1]}[vbc]" in vectors:
-            found[match[1]] = (vectors[name], vectors[f"@{match[1]}[vbc]"])
-    if not found:
-        raise MeasureError("the raw file holds no HBT junction voltages")
+    for device in devices:
+        vbe, vbc = vectors[f"@{device}[vbe]"], vectors[f"@{device}[vbc]"]
+        if np.ptp(vbe) == 0 or np.ptp(vbc) == 0:
+            raise MeasureError(f"the junction vectors of {device} are constant over the run")
+        found[device] = (vbe, vbc)
     return found
 
 
-def cal_figures(vectors, vddd):
+def search_trials(time, tank, clock, code, threshold, t_on, t_done):
+    """(code, swing at the strobe, swing EARLY_S before it) of every trial between on and done.
+
+    A trial is applied at a rising clock edge and read by the comparator at the next falling edge.
+    """
+    rising = crossings(time, clock, threshold)
+    falling = crossings(time, clock, threshold, rising=False)
+    trials = []
+    for edge in rising[(rising > t_on + CLOCK_PERIOD_S) & (rising < t_done - CLOCK_PERIOD_S / 4)]:
+        later = falling[falling > edge]
+        if len(later) == 0:
+            raise MeasureError(f"no strobe after the trial edge at {edge:g} s")
+        strobe = later[0]
+        trials.append((int(code(strobe)), swing_at(time, tank, strobe), swing_at(time, tank, strobe - EARLY_S)))
+    if not trials:
+        raise MeasureError("no search trial between on and done")
+    return trials
+
+
+def cal_figures(vectors, vddd, devices):
     time = vector(vectors, "time")
     threshold = vddd / 2
     tank = vector(vectors, "v(xdut.outp)") - vector(vectors, "v(xdut.outn)")
@@ -152,14 +205,17 @@ def cal_figures(vectors, vddd):
     if t_end < t_done + SETTLE_DELAY_S + FINAL_WINDOW_S:
         raise MeasureError(f"the run ends {t_end:g} s, before the settling and final windows after done at {t_done:g} s")
 
-    bits = [level_at(time, vector(vectors, f"v(code[{bit}])"), t_end) > threshold for bit in range(5)]
+    def code_at(moment):
+        bits = [level_at(time, vector(vectors, f"v(code[{bit}])"), moment) > threshold for bit in range(5)]
+        return sum(bit << index for index, bit in enumerate(bits))
+
     final_start = t_end - FINAL_WINDOW_S
     final_amplitude = amplitude(time, tank, final_start, t_end)
     settle_amplitude = amplitude(time, tank, t_done + SETTLE_DELAY_S - 0.5e-9, t_done + SETTLE_DELAY_S + 0.5e-9)
 
-    devices = junctions(vectors)
-    vce = {name: vbe - vbc for name, (vbe, vbc) in devices.items()}
-    vbc = {name: values for name, (_, values) in devices.items()}
+    found = junctions(vectors, devices)
+    vce = {name: vbe - vbc for name, (vbe, vbc) in found.items()}
+    vbc = {name: values for name, (_, values) in found.items()}
     idle = (min(2e-9, t_enable / 2), t_enable)
     calibrated = (t_done, t_end)
     startup = (t_on, t_on + 2 * period)
@@ -167,14 +223,13 @@ def cal_figures(vectors, vddd):
     vbc_device, vbc_max = largest(time, vbc, [idle, calibrated])
     vce_run_device, vce_run = largest(time, vce, [(t_enable, t_end)])
     vbc_run_device, vbc_run = largest(time, vbc, [(t_enable, t_end)])
-    final = time >= final_start
     supply = vector(vectors, "v(vcc)") * vector(vectors, "i(vcc)") + vector(vectors, "v(vddd)") * vector(vectors, "i(vddd)")
     core = sum(vector(vectors, f"@q.xdut.xcore.xcolpitts.xqh{side}.qnpn13g2[ic]") for side in "pn")
 
     idle_mask = (time >= idle[0]) & (time <= t_on)
     figures = {
         "f_ghz": frequency(time, tank, final_start, t_end) / 1e9,
-        "code": sum(bit << index for index, bit in enumerate(bits)),
+        "code": code_at(t_end),
         "amp_diff_v": final_amplitude,
         "vce_max_v": vce_max,
         "vbc_max_v": vbc_max,
@@ -185,12 +240,61 @@ def cal_figures(vectors, vddd):
         "vbc_run_v": vbc_run,
         "cycles": round((t_done - t_on) / period),
         "settle_pct": 100 * (1 - abs(settle_amplitude - final_amplitude) / final_amplitude),
-        "power_mw": -float(np.mean(supply[final])) * 1e3,
-        "core_ma": float(np.mean(core[final])) * 1e3,
+        "power_mw": -time_average(time, supply, final_start, t_end) * 1e3,
+        "core_ma": time_average(time, core, final_start, t_end) * 1e3,
         "idle_amp_v": float(np.abs(tank[idle_mask]).max()),
     }
+    trials = search_trials(time, tank, clock, code_at, threshold, t_on, t_done)
+    for index, (code, strobe, early) in enumerate(trials, start=1):
+        figures[f"trial{index}_code"] = code
+        figures[f"trial{index}_amp_v"] = strobe
+        figures[f"trial{index}_early_v"] = early
+    figures["trial_min_amp_v"] = min(strobe for _, strobe, _ in trials)
+    figures["trial_drift_pct"] = max(100 * abs(strobe - early) / strobe for _, strobe, early in trials)
     notes = {"vce_max_device": vce_device, "vbc_max_device": vbc_device,
              "vce_run_device": vce_run_device, "vbc_run_device": vbc_run_device}
+    return figures, notes
+
+
+# DISABLE BENCH
+
+def disable_figures(vectors, vddd, devices):
+    """en dropped in mid-search, raised again, then dropped after done: stress over the whole run, amplitudes around each drop."""
+    time = vector(vectors, "time")
+    threshold = vddd / 2
+    tank = vector(vectors, "v(xdut.outp)") - vector(vectors, "v(xdut.outn)")
+    enable = vector(vectors, "v(en)")
+    t_enable = first_edge(time, enable, threshold)
+    t_drop = first_edge(time, enable, threshold, rising=False, after=t_enable)
+    t_again = first_edge(time, enable, threshold, after=t_drop)
+    t_done = first_edge(time, vector(vectors, "v(done)"), threshold, after=t_again)
+    t_last = first_edge(time, enable, threshold, rising=False, after=t_done)
+    if t_last < t_done + SETTLE_DELAY_S:
+        raise MeasureError(f"en falls at {t_last:g} s, before the settling window after done at {t_done:g} s")
+    if time[-1] < t_last + DECAY_S:
+        raise MeasureError(f"the run ends {time[-1]:g} s, within {DECAY_S:g} s of the last drop at {t_last:g} s")
+
+    found = junctions(vectors, devices)
+    vce = {name: vbe - vbc for name, (vbe, vbc) in found.items()}
+    vbc = {name: values for name, (_, values) in found.items()}
+    whole = [(t_enable, time[-1])]
+    vce_device, vce_run = largest(time, vce, whole)
+    vbc_device, vbc_run = largest(time, vbc, whole)
+    drops = [(t_drop, t_drop + DECAY_S), (t_last, t_last + DECAY_S)]
+    # en gates the code outputs, so the code is read just before they fall with it
+    code = [level_at(time, vector(vectors, f"v(code[{bit}])"), t_last - 1e-9) > threshold for bit in range(5)]
+    after = time >= time[-1] - DECAY_S / 2
+    figures = {
+        "amp_before_v": amplitude(time, tank, t_drop - 3e-9, t_drop),
+        "amp_after_v": amplitude(time, tank, t_last - FINAL_WINDOW_S, t_last),
+        "code": sum(bit << index for index, bit in enumerate(code)),
+        "vce_run_v": vce_run,
+        "vbc_run_v": vbc_run,
+        "vce_drop_v": largest(time, vce, drops)[1],
+        "vbc_drop_v": largest(time, vbc, drops)[1],
+        "off_amp_v": float(np.abs(tank[after]).max()),
+    }
+    notes = {"vce_run_device": vce_device, "vbc_run_device": vbc_device}
     return figures, notes
 
 
@@ -267,11 +371,16 @@ def core_figures(runs, vddd):
 # COMMAND LINE
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("cal", "tune", "core"):
-        raise MeasureError("usage: measure.py cal|tune|core, with SIGNOFF_DIR set")
+    benches = ("cal", "disable", "tune", "core")
+    if len(argv) != 2 or argv[1] not in benches:
+        raise MeasureError(f"usage: measure.py {'|'.join(benches)}, with SIGNOFF_DIR set")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if argv[1] == "cal":
-        figures, notes = cal_figures(read_raw(folder / "cal.raw"), float(os.environ["SIGNOFF_VDDD"]))
+    if argv[1] in ("cal", "disable"):
+        devices, dummies = simulated(folder / "run.sp", "xdut")
+        vectors = read_raw(folder / f"{argv[1]}.raw")
+        measure = cal_figures if argv[1] == "cal" else disable_figures
+        figures, notes = measure(vectors, float(os.environ["SIGNOFF_VDDD"]), devices)
+        notes["hbts_scanned"] = f"{len(devices)}, and {len(dummies)} dummies with collector, base and emitter on one net"
     elif argv[1] == "core":
         runs = {path.stem[len("core_"):]: read_raw(path) for path in sorted(folder.glob("core_*.raw"))}
         figures, notes = core_figures(runs, float(os.environ["SIGNOFF_VDDD"]))
@@ -290,6 +399,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (MeasureError, KeyError, ValueError) as error:
+    except (MeasureError, ProbeError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         sys.exit(1)

@@ -35,6 +35,23 @@ def test_missing_netlist_fails():
 
 def test_block_without_hbt_fails():
     circuits = hbt_probes.subcircuits([CASES / "top.sp"])
-    circuits["empty"] = [("xr", "rppd")]
+    circuits["empty"] = [("xr", "rppd", ["a", "b", "gnd"])]
     with pytest.raises(ProbeError):
         hbt_probes.hbts(circuits, "empty", "xdut")
+
+
+def test_dummy_is_kept_apart():
+    live, dummies = hbt_probes.walk_hbts(hbt_probes.subcircuits([CASES / "array.sp"]), "array", "xdut")
+    assert live == ["q.xdut.x3.qnpn13g2"]
+    assert dummies == ["q.xdut.x7.qnpn13g2"]
+
+
+def test_simulated_deck_walks_from_its_top_instance():
+    live, dummies = hbt_probes.simulated(CASES / "run.sp", "xdut")
+    assert live == ["q.xdut.xpair.xq1.qnpn13g2", "q.xdut.xpair.xq2.qnpn13g2", "q.xdut.xarray.x3.qnpn13g2"]
+    assert dummies == ["q.xdut.xarray.x7.qnpn13g2"]
+
+
+def test_simulated_deck_without_the_instance_fails():
+    with pytest.raises(ProbeError):
+        hbt_probes.simulated(CASES / "run.sp", "xbench")

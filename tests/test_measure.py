@@ -137,6 +137,9 @@ def test_raw_written_by_ngspice(tmp_path):
 
 # CAL FIGURES
 
+DEVICES = ["q.xdut.xa.q1", "q.xdut.xb.q2"]
+
+
 def cal_vectors(code=9, vce_peaks=(1.3, 1.1), settled=1.0, power_sign=-1):
     time = np.arange(0, 125e-9, STEP)
     vddd = 1.2
@@ -151,8 +154,8 @@ def cal_vectors(code=9, vce_peaks=(1.3, 1.1), settled=1.0, power_sign=-1):
                "v(xdut.on)": step(12.2e-9), "v(done)": step(82.2e-9)}
     for bit in range(5):
         vectors[f"v(code[{bit}])"] = step(82.2e-9) if code >> bit & 1 else np.zeros_like(time)
-    for name, peak in zip(("q.xdut.xa.q1", "q.xdut.xb.q2"), vce_peaks):
-        vbc = -0.2 * np.ones_like(time)
+    for name, peak in zip(DEVICES, vce_peaks):
+        vbc = np.where(time < 12.2e-9, -0.3, -0.2)
         vectors[f"@{name}[vbe]"] = vbc + peak * np.where(time > 100e-9, 1.0, 0.5)
         vectors[f"@{name}[vbc]"] = vbc
     vectors["v(vcc)"] = 3.3 * np.ones_like(time)
@@ -165,7 +168,7 @@ def cal_vectors(code=9, vce_peaks=(1.3, 1.1), settled=1.0, power_sign=-1):
 
 
 def test_cal_figures_known_answers():
-    figures, notes = measure.cal_figures(cal_vectors(), 1.2)
+    figures, notes = measure.cal_figures(cal_vectors(), 1.2, DEVICES)
     assert figures["code"] == 9
     assert figures["cycles"] == 7
     assert figures["f_ghz"] == pytest.approx(13.5, rel=1e-3)
@@ -180,19 +183,19 @@ def test_cal_figures_known_answers():
 
 
 def test_cal_figures_other_code_and_device_order():
-    figures, notes = measure.cal_figures(cal_vectors(code=22, vce_peaks=(1.1, 1.45)), 1.2)
+    figures, notes = measure.cal_figures(cal_vectors(code=22, vce_peaks=(1.1, 1.45)), 1.2, DEVICES)
     assert figures["code"] == 22
     assert notes["vce_max_device"] == "q.xdut.xb.q2"
     assert figures["vce_max_v"] == pytest.approx(1.45)
 
 
 def test_cal_figures_settling_shortfall():
-    figures, _ = measure.cal_figures(cal_vectors(settled=0.8), 1.2)
+    figures, _ = measure.cal_figures(cal_vectors(settled=0.8), 1.2, DEVICES)
     assert figures["settle_pct"] == pytest.approx(80, abs=1)
 
 
 def test_cal_figures_power_sign():
-    figures, _ = measure.cal_figures(cal_vectors(power_sign=+1), 1.2)
+    figures, _ = measure.cal_figures(cal_vectors(power_sign=+1), 1.2, DEVICES)
     assert figures["power_mw"] < 0
 
 
@@ -200,14 +203,14 @@ def test_cal_figures_missing_vector_fails():
     vectors = cal_vectors()
     del vectors["v(done)"]
     with pytest.raises(MeasureError):
-        measure.cal_figures(vectors, 1.2)
+        measure.cal_figures(vectors, 1.2, DEVICES)
 
 
 def test_cal_figures_without_done_fails():
     vectors = cal_vectors()
     vectors["v(done)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
-        measure.cal_figures(vectors, 1.2)
+        measure.cal_figures(vectors, 1.2, DEVICES)
 
 
 # TUNE FIGURES
@@ -292,7 +295,7 @@ def with_search_spike(vectors, device, peak):
 def test_cal_run_stress_sees_the_search(device, other):
     vectors = with_search_spike(cal_vectors(vce_peaks=(1.3, 1.3)), device, 1.62)
     vectors = with_search_spike(vectors, other, 1.55)
-    figures, notes = measure.cal_figures(vectors, 1.2)
+    figures, notes = measure.cal_figures(vectors, 1.2, DEVICES)
     assert figures["vce_max_v"] == pytest.approx(1.3)
     assert figures["vce_run_v"] == pytest.approx(1.62)
     assert notes["vce_run_device"] == device
@@ -302,7 +305,7 @@ def test_cal_run_stress_forward_junction():
     vectors = cal_vectors()
     time = vectors["time"]
     vectors["@q.xdut.xb.q2[vbc]"] = np.where((time > 12.5e-9) & (time < 13e-9), 0.6, -0.2)
-    figures, notes = measure.cal_figures(vectors, 1.2)
+    figures, notes = measure.cal_figures(vectors, 1.2, DEVICES)
     assert figures["vbc_run_v"] == pytest.approx(0.6)
     assert notes["vbc_run_device"] == "q.xdut.xb.q2"
     assert figures["vbc_max_v"] == pytest.approx(-0.2)
@@ -357,3 +360,146 @@ def test_core_missing_on_fails():
     del run["v(on)"]
     with pytest.raises(MeasureError):
         measure.core_figures({"band3": run, "band0": core_run(10e-9)}, 1.2)
+
+
+# PROBE LIST AGAINST THE SIMULATED NETLIST
+
+def test_cal_device_without_vectors_fails():
+    with pytest.raises(MeasureError, match="no junction vectors"):
+        measure.cal_figures(cal_vectors(), 1.2, DEVICES + ["q.xdut.xc.x74.qnpn13g2"])
+
+
+def test_cal_constant_junction_fails():
+    vectors = cal_vectors()
+    vectors["@q.xdut.xb.q2[vbe]"] = np.zeros_like(vectors["time"])
+    vectors["@q.xdut.xb.q2[vbc]"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match="constant"):
+        measure.cal_figures(vectors, 1.2, DEVICES)
+
+
+def test_cal_saved_device_outside_the_netlist_fails():
+    with pytest.raises(MeasureError, match="name no HBT"):
+        measure.cal_figures(cal_vectors(), 1.2, DEVICES[:1])
+
+
+def test_cal_empty_device_list_fails():
+    with pytest.raises(MeasureError):
+        measure.cal_figures(cal_vectors(), 1.2, [])
+
+
+# TIME AVERAGES
+
+def test_time_average_weighs_by_time_not_by_sample():
+    # 1 mA for 9 ns in ten points, then 10 mA for 1 ns in a hundred points: 1.9 mA over time, 9.2 mA by sample
+    time = np.concatenate([np.linspace(0, 9e-9, 10), np.linspace(9.01e-9, 10e-9, 100)])
+    current = np.where(time <= 9e-9, 1e-3, 10e-3)
+    assert measure.time_average(time, current, 0, 10e-9) == pytest.approx(1.9e-3, rel=0.01)
+    assert np.mean(current) > 2 * 1.9e-3
+
+
+def test_time_average_of_a_ramp_is_its_middle():
+    time = np.sort(np.random.default_rng(1).uniform(0, 1, 500))
+    time = np.concatenate([[0], time, [1]])
+    assert measure.time_average(time, 3 * time, 0.2, 0.6) == pytest.approx(1.2, rel=1e-6)
+
+
+def test_time_average_outside_the_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.time_average(time, time, 0.5, 1.5)
+
+
+def test_cal_core_current_is_averaged_over_time():
+    vectors = cal_vectors()
+    time = vectors["time"]
+    # crowd the final window's pulses: a point every 2 ps at 10 mA for the last 1 ns, 1 mA before
+    pulse = np.where(time > 124e-9, 10e-3, 1e-3)
+    vectors["@q.xdut.xcore.xcolpitts.xqhp.qnpn13g2[ic]"] = pulse
+    vectors["@q.xdut.xcore.xcolpitts.xqhn.qnpn13g2[ic]"] = pulse
+    figures, _ = measure.cal_figures(vectors, 1.2, DEVICES)
+    assert figures["core_ma"] == pytest.approx(2 * (1 + 9 * 0.1), rel=0.02)
+
+
+# SEARCH TRIALS
+
+TRIALS = [(16, 0.40, 0.44), (24, 0.52, 0.50), (20, 0.47, 0.47), (18, 0.45, 0.46), (19, 0.46, 0.43)]
+
+
+def trial_vectors(trials):
+    """cal_vectors with a code and a tank swing of its own in each trial, stepped 1 ns before the strobe."""
+    vectors = cal_vectors(code=trials[-1][0])
+    time = vectors["time"]
+    envelope = np.where(time < 12.2e-9, 0.0, 0.45)
+    codes = np.zeros_like(time, dtype=int)
+    for index, (code, strobe, early) in enumerate(trials):
+        edge = 32e-9 + 10e-9 * index
+        envelope = np.where((time >= edge) & (time < edge + 4e-9), early / 2, envelope)
+        envelope = np.where((time >= edge + 4e-9) & (time < edge + 10e-9), strobe / 2, envelope)
+        codes = np.where(time >= edge, code, codes)
+    codes = np.where(time >= 82.2e-9, trials[-1][0], codes)
+    tank = envelope * np.sin(2 * np.pi * 13.5e9 * time)
+    vectors["v(xdut.outp)"], vectors["v(xdut.outn)"] = 3.3 + tank, 3.3 - tank
+    for bit in range(5):
+        vectors[f"v(code[{bit}])"] = np.where(codes >> bit & 1, 1.2, 0.0)
+    return vectors
+
+
+@pytest.mark.parametrize("trials", [TRIALS, TRIALS[::-1]])
+def test_cal_trials_known_answers(trials):
+    figures, _ = measure.cal_figures(trial_vectors(trials), 1.2, DEVICES)
+    for index, (code, strobe, early) in enumerate(trials, start=1):
+        assert figures[f"trial{index}_code"] == code
+        assert figures[f"trial{index}_amp_v"] == pytest.approx(strobe, rel=0.01)
+        assert figures[f"trial{index}_early_v"] == pytest.approx(early, rel=0.01)
+    assert figures["trial_min_amp_v"] == pytest.approx(0.40, rel=0.01)
+    assert figures["trial_drift_pct"] == pytest.approx(100 * 0.04 / 0.40, rel=0.02)
+    assert "trial6_code" not in figures
+
+
+# DISABLE BENCH
+
+def disable_vectors(late_peak=1.3, drop_peak=1.3):
+    """en high at 2.5 ns, low 47.5 to 75 ns, done at 155.2 ns, en low again at 185 ns; swing 0.45 V, then 0.48 V."""
+    time = np.arange(0, 197e-9, STEP)
+    enable = np.where(((time >= 2.5e-9) & (time < 47.5e-9)) | ((time >= 75e-9) & (time < 185e-9)), 1.2, 0.0)
+    envelope = np.where((time >= 12.2e-9) & (time < 47.5e-9), 0.225, 0.0)
+    envelope = np.where((time >= 92.2e-9) & (time < 185e-9), 0.24, envelope)
+    tank = envelope * np.sin(2 * np.pi * 13.5e9 * time)
+    vectors = {"time": time, "v(xdut.outp)": 3.3 + tank, "v(xdut.outn)": 3.3 - tank, "v(en)": enable,
+               "v(done)": np.where((time >= 35e-9) & (time < 47.5e-9) | (time >= 155.2e-9) & (time < 185e-9), 1.2, 0.0)}
+    for bit in range(5):
+        vectors[f"v(code[{bit}])"] = np.where((time >= 155.2e-9) & (time < 185e-9) & bool(13 >> bit & 1), 1.2, 0.0)
+    for name in DEVICES:
+        vbc = np.where(time < 12.2e-9, -0.3, -0.2)
+        vectors[f"@{name}[vbc]"] = vbc
+        vectors[f"@{name}[vbe]"] = vbc + 1.2
+    late = (time > 120e-9) & (time < 121e-9)
+    vectors[f"@{DEVICES[1]}[vbe]"] = np.where(late, vectors[f"@{DEVICES[1]}[vbc]"] + late_peak, vectors[f"@{DEVICES[1]}[vbe]"])
+    drop = (time > 186e-9) & (time < 187e-9)
+    vectors[f"@{DEVICES[0]}[vbe]"] = np.where(drop, vectors[f"@{DEVICES[0]}[vbc]"] + drop_peak, vectors[f"@{DEVICES[0]}[vbe]"])
+    return vectors
+
+
+def test_disable_known_answers():
+    figures, notes = measure.disable_figures(disable_vectors(late_peak=1.45, drop_peak=1.52), 1.2, DEVICES)
+    assert figures["amp_before_v"] == pytest.approx(0.45, rel=0.01)
+    assert figures["amp_after_v"] == pytest.approx(0.48, rel=0.01)
+    assert figures["code"] == 13
+    assert figures["vce_run_v"] == pytest.approx(1.52)
+    assert notes["vce_run_device"] == DEVICES[0]
+    assert figures["vce_drop_v"] == pytest.approx(1.52)
+    assert figures["off_amp_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_disable_worst_device_in_either_order():
+    figures, notes = measure.disable_figures(disable_vectors(late_peak=1.55, drop_peak=1.41), 1.2, DEVICES)
+    assert figures["vce_run_v"] == pytest.approx(1.55)
+    assert notes["vce_run_device"] == DEVICES[1]
+    assert figures["vce_drop_v"] == pytest.approx(1.41)
+
+
+def test_disable_without_the_second_drop_fails():
+    vectors = disable_vectors()
+    vectors["v(en)"] = np.where(vectors["time"] >= 75e-9, 1.2, vectors["v(en)"])
+    with pytest.raises(MeasureError):
+        measure.disable_figures(vectors, 1.2, DEVICES)
