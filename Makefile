@@ -36,7 +36,7 @@ build/probes/revku_hbt.sp: scripts/hbt_probes.py $(TOP_SPICE) $(PROBE_NETLISTS) 
 	python3 scripts/hbt_probes.py revku xdut $@.new $(TOP_SPICE) $(PROBE_NETLISTS)
 	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
-$(EXTRACTED) &: $(LAYOUT) $(DRAWN:%=build/xschem/%.spice) signoff/revku.toml
+$(EXTRACTED) &: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/xschem/%.spice) signoff/revku.toml
 	signoff extract signoff/revku.toml $(DRAWN) > build/extracted.log 2>&1 || { cat build/extracted.log; exit 1; }
 
 FORCE:

@@ -21,3 +21,15 @@ One tune transient takes about 60 s alone on a core. With every core busy, as in
 | tail, step | recorded runs | about 1 minute and 2.3 minutes |
 
 The comparator (37 MOS) and the bias (20 MOS) are now the largest remaining costs of the cal run.
+
+## Five corners and the band points
+
+Five corners and three more band points of the cal bench would take about 345 core-minutes, against 220 for a CI run on a small machine. The review ran cal at tt with the default reltol and with 1e-4: 255 s against 433 s, with the same code, 0.1 % in amplitude and -0.09 % in frequency. We tried three settings of the cal bench at slow, where convergence is hardest:
+
+| reltol | Result at slow (extracted core) |
+|---|---|
+| default (1e-3) | band 1 stops at 30 ns, time step too small on the vddd branch |
+| 3e-4 | every band converges; band 0 gives code 0, 1.055 V, vce_run_v 1.540 V and vbc_run_v 0.340 V, the review's figures at 1e-4 to the millivolt |
+| 1e-4 | the review's runs |
+
+Both configurations now run at reltol = 3e-4. The 3e-4 runs were `signoff sim` of the cal bench at slow in all four band points, four at once beside seven other simulations on 8 cores, 18 to 21 minutes each.
