@@ -25,7 +25,9 @@ module revku_model #(
     // TAIL AND AMPLITUDE
     parameter real I_FIXED     = 0.003032,  // A, both sides, code 0
     parameter real I_LSB       = 3.929e-05, // A, both sides
-    parameter real I_BAND3     = 0.001137,  // A, both sides, segment on in band 3 only
+    parameter real I_BAND1     = 0.0,       // A, both sides, band segments on in band 1
+    parameter real I_BAND2     = 0.0,       // A, both sides, band segments on in band 2
+    parameter real I_BAND3     = 0.001137,  // A, both sides, band segments on in band 3
     parameter real K_FUND      = 0.8096,    // tank fundamental current per tail current
     parameter real I_KNEE      = 0.001181,  // A, tail current at zero amplitude
 
@@ -89,7 +91,13 @@ module revku_model #(
   // Bit b switches units 2^b - 1 to 2^(b+1) - 2.
   function automatic real tail_current(input logic [4:0] value, input logic [1:0] bits);
     real current;
-    current = I_FIXED * (1.0 + fixed_error) + (bits == 2'd3 ? I_BAND3 : 0.0);
+    current = I_FIXED * (1.0 + fixed_error);
+    case (bits)
+      2'd1: current += I_BAND1;
+      2'd2: current += I_BAND2;
+      2'd3: current += I_BAND3;
+      default: ;
+    endcase
     for (int u = 0; u < 31; u++)
       if (value[$clog2(u + 2) - 1]) current += I_LSB * (1.0 + unit_error[u]);
     return current;

@@ -266,13 +266,17 @@ def main():
     tail = tagged(out, "tail", 2)
     fixed, lsb, inl = tail_line(tail[:, 0], tail[:, 1])
     notes["tail_inl_lsb"] = inl
-    band3 = float(tagged(out, "tail_band3", 1)[0, 0]) - tail[0, 1]
-    if band3 <= 0:
+    bands = tagged(out, "tail_band", 2)
+    if sorted(bands[:, 0]) != [1, 2, 3]:
+        raise MeasureError("the tail run lacks a band segment")
+    band_current = {0: 0.0}
+    band_current.update({int(band): current - tail[0, 1] for band, current in bands})
+    if band_current[3] <= 0:
         raise MeasureError("the band 3 tail segment adds no current")
 
     # CALIBRATION TRANSIENTS
     measured = [bench.oscillation(point, f"calibration{index}") for index, point in enumerate(CALIBRATION_POINTS)]
-    currents = [fixed + lsb * code + (band == 3) * band3 for band, _, code in CALIBRATION_POINTS]
+    currents = [fixed + lsb * code + band_current[band] for band, _, code in CALIBRATION_POINTS]
     k_fund, i_knee = amplitude_law(currents, [a for _, a in measured], resistance)
 
     rest = []
@@ -288,7 +292,9 @@ def main():
         "C_TUNE_MIN": curve[0], "C_SHARP": curve[1], "V_SHARP": curve[2], "W_SHARP": curve[3],
         "C_WIDE": curve[4], "V_WIDE": curve[5], "W_WIDE": curve[6],
         "VG_VAR": gate_bias, "SWING_RATIO": ratio,
-        "I_FIXED": fixed, "I_LSB": lsb, "I_BAND3": band3, "K_FUND": k_fund, "I_KNEE": i_knee,
+        "I_FIXED": fixed, "I_LSB": lsb,
+        "I_BAND1": band_current[1], "I_BAND2": band_current[2], "I_BAND3": band_current[3],
+        "K_FUND": k_fund, "I_KNEE": i_knee,
         "TEMP_C": kelvin - 273.15,
     }
 

@@ -2,7 +2,7 @@ Revku model: tail current against code
 .include header.spice
 .include cells.spice
 .include spice/coil.sp
-.param code=0 band3=0
+.param code=0 band=0
 
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
@@ -24,10 +24,12 @@ xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xcolpitts outp outn emp emn vb_hi vb_lo vcc 0 colpitts
 vprobep emp tailp 0
 vproben emn tailn 0
-* Bank bits low, so the band 3 segment stays off, except in the last run.
-vband band_source 0 {band3 * vddd}
-rband band_source band3 50
-xtaildac tailp tailn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band3 band3 taildac
+* Band 0 holds every band segment off, except in the last runs.
+vband1 band1_source 0 {vddd * floor(band / 2)}
+rband1 band1_source band[1] 50
+vband0 band0_source 0 {vddd * (band - 2 * floor(band / 2))}
+rband0 band0_source band[0] 50
+xtaildac tailp tailn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band[1] band[0] taildac
 xcoil outp outn vcc 0 coil
 xloaddet ib_det ib_det 0 0 npn13G2 Nx=1
 xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
@@ -44,12 +46,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   destroy all
 end
 
-* BAND 3 SEGMENT at code 0
+* BAND SEGMENTS at code 0
 alterparam code = 0
-alterparam band3 = 1
-reset
-op
-let current = i(vprobep) + i(vproben)
-echo "tail_band3 $&current"
+foreach band 1 2 3
+  alterparam band = $band
+  reset
+  op
+  let current = i(vprobep) + i(vproben)
+  echo "tail_band $band $&current"
+  destroy all
+end
 .endc
 .end
