@@ -23,6 +23,7 @@ START_FINAL_WINDOW_S = 3e-9
 START_FLOOR_V = 0.01
 DECAY_S = 10e-9
 EARLY_S = 2e-9
+HOLD_S = 5e-9
 
 
 class MeasureError(Exception):
@@ -269,8 +270,8 @@ def disable_figures(vectors, vddd, devices):
     t_again = first_edge(time, enable, threshold, after=t_drop)
     t_done = first_edge(time, vector(vectors, "v(done)"), threshold, after=t_again)
     t_last = first_edge(time, enable, threshold, rising=False, after=t_done)
-    if t_last < t_done + SETTLE_DELAY_S:
-        raise MeasureError(f"en falls at {t_last:g} s, before the settling window after done at {t_done:g} s")
+    if t_last < t_done + HOLD_S:
+        raise MeasureError(f"en falls at {t_last:g} s, less than {HOLD_S:g} s after done at {t_done:g} s")
     if time[-1] < t_last + DECAY_S:
         raise MeasureError(f"the run ends {time[-1]:g} s, within {DECAY_S:g} s of the last drop at {t_last:g} s")
 
@@ -286,7 +287,7 @@ def disable_figures(vectors, vddd, devices):
     after = time >= time[-1] - DECAY_S / 2
     figures = {
         "amp_before_v": amplitude(time, tank, t_drop - 3e-9, t_drop),
-        "amp_after_v": amplitude(time, tank, t_last - FINAL_WINDOW_S, t_last),
+        "amp_after_v": amplitude(time, tank, t_last - HOLD_S, t_last),
         "code": sum(bit << index for index, bit in enumerate(code)),
         "vce_run_v": vce_run,
         "vbc_run_v": vbc_run,

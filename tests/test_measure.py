@@ -459,23 +459,23 @@ def test_cal_trials_known_answers(trials):
 # DISABLE BENCH
 
 def disable_vectors(late_peak=1.3, drop_peak=1.3):
-    """en high at 2.5 ns, low 47.5 to 75 ns, done at 155.2 ns, en low again at 185 ns; swing 0.45 V, then 0.48 V."""
-    time = np.arange(0, 197e-9, STEP)
-    enable = np.where(((time >= 2.5e-9) & (time < 47.5e-9)) | ((time >= 75e-9) & (time < 185e-9)), 1.2, 0.0)
-    envelope = np.where((time >= 12.2e-9) & (time < 47.5e-9), 0.225, 0.0)
-    envelope = np.where((time >= 92.2e-9) & (time < 185e-9), 0.24, envelope)
+    """en high at 2.5 ns, low 27.5 to 37.5 ns, done at 115.2 ns, en low again at 125 ns; swing 0.45 V, then 0.48 V."""
+    time = np.arange(0, 136e-9, STEP)
+    enable = np.where(((time >= 2.5e-9) & (time < 27.5e-9)) | ((time >= 37.5e-9) & (time < 125e-9)), 1.2, 0.0)
+    envelope = np.where((time >= 12.2e-9) & (time < 27.5e-9), 0.225, 0.0)
+    envelope = np.where((time >= 52.2e-9) & (time < 125e-9), 0.24, envelope)
     tank = envelope * np.sin(2 * np.pi * 13.5e9 * time)
     vectors = {"time": time, "v(xdut.outp)": 3.3 + tank, "v(xdut.outn)": 3.3 - tank, "v(en)": enable,
-               "v(done)": np.where((time >= 35e-9) & (time < 47.5e-9) | (time >= 155.2e-9) & (time < 185e-9), 1.2, 0.0)}
+               "v(done)": np.where((time >= 20e-9) & (time < 27.5e-9) | (time >= 115.2e-9) & (time < 125e-9), 1.2, 0.0)}
     for bit in range(5):
-        vectors[f"v(code[{bit}])"] = np.where((time >= 155.2e-9) & (time < 185e-9) & bool(13 >> bit & 1), 1.2, 0.0)
+        vectors[f"v(code[{bit}])"] = np.where((time >= 115.2e-9) & (time < 125e-9) & bool(13 >> bit & 1), 1.2, 0.0)
     for name in DEVICES:
         vbc = np.where(time < 12.2e-9, -0.3, -0.2)
         vectors[f"@{name}[vbc]"] = vbc
         vectors[f"@{name}[vbe]"] = vbc + 1.2
-    late = (time > 120e-9) & (time < 121e-9)
+    late = (time > 80e-9) & (time < 81e-9)
     vectors[f"@{DEVICES[1]}[vbe]"] = np.where(late, vectors[f"@{DEVICES[1]}[vbc]"] + late_peak, vectors[f"@{DEVICES[1]}[vbe]"])
-    drop = (time > 186e-9) & (time < 187e-9)
+    drop = (time > 126e-9) & (time < 127e-9)
     vectors[f"@{DEVICES[0]}[vbe]"] = np.where(drop, vectors[f"@{DEVICES[0]}[vbc]"] + drop_peak, vectors[f"@{DEVICES[0]}[vbe]"])
     return vectors
 
@@ -500,6 +500,6 @@ def test_disable_worst_device_in_either_order():
 
 def test_disable_without_the_second_drop_fails():
     vectors = disable_vectors()
-    vectors["v(en)"] = np.where(vectors["time"] >= 75e-9, 1.2, vectors["v(en)"])
+    vectors["v(en)"] = np.where(vectors["time"] >= 37.5e-9, 1.2, vectors["v(en)"])
     with pytest.raises(MeasureError):
         measure.disable_figures(vectors, 1.2, DEVICES)
