@@ -32,6 +32,8 @@ set size {
     m_n         {nmos w 1 l 0.13 ng 1}
     m_p_long    {pmos w 2 l 0.5 ng 1}
     m_n_long    {nmos w 1 l 0.5 ng 1}
+    m_switch    {pmos w 2 l 0.13 ng 1}
+    m_pulldown  {nmos w 1 l 0.13 ng 1}
     ptap        {ptap1 w 0.78 l 2}
     ntap        {ntap1 w 1 l 2}
 }
@@ -43,6 +45,22 @@ set array_map {
     e4e4e4d4e3e4e4e4
     4e4e4e3e4d4e4e4e
     x3c3b3c4e2d1d2dx
+}
+
+# Tail segments of Nx = 8 devices, each device with its own emitter resistor: name, devices a
+# side, transistor, resistor, enable and the gates that decode the enable. A segment's bases
+# follow vbl while its enable is low and are pulled to gnd otherwise. Segment B gives the nets
+# bbp, xbp0 and band3_n and the devices XQBp0, XRBp0, XMPpB and XMNpB.
+set segments {
+    {X 4 q_fixed r_fixed on_n {}}
+    {B 1 q_fixed r_band3 band3_n {
+        {XMPB1 m_p {S vddd G band[1] D band3_n}}
+        {XMPB2 m_p {S vddd G band[0] D band3_n}}
+        {XMPB3 m_p {S vddd G on D band3_n}}
+        {XMNB1 m_n {S nb1 G band[1] D band3_n}}
+        {XMNB2 m_n {S nb2 G band[0] D nb1}}
+        {XMNB3 m_n {S gnd G on D nb2}}
+    }}
 }
 
 # DEVICE CELLS FROM THE KIT'S PCELLS
@@ -271,7 +289,19 @@ proc climb {x y key} {
     return [square via3 $x $y 0.1]
 }
 
-proc build {cell rows ports mirrored {wells {}} {quietside left}} {
+# Spine side in a cell that is not mirrored
+set eastward {}
+proc sideof {key quietside} {
+    if {[lsearch -exact $::quiet $key] >= 0} { return $quietside }
+    foreach pattern $::eastward {
+        if {[string match $pattern $key]} { return right }
+    }
+    return left
+}
+
+# A block command, when given, draws above the rows and returns {left right ends}, each end
+# {net key y x} being a rail that the net's spine must reach.
+proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
     global dev pitch gap
     load $cell
     set y 0.0
@@ -349,6 +379,14 @@ proc build {cell rows ports mirrored {wells {}} {quietside left}} {
         incr channel
     }
 
+    set ends {}
+    set blockcuts {}
+    if {$block ne ""} {
+        lassign [{*}$block $y] blockleft blockright ends blockcuts
+        set left [expr {min($left, $blockleft)}]
+        set right [expr {max($right, $blockright)}]
+    }
+
     # devices
     foreach item $placed {
         lassign $item type originx originy flip
@@ -372,7 +410,7 @@ proc build {cell rows ports mirrored {wells {}} {quietside left}} {
         if {$mirrored} {
             set side [expr {$x < 0 ? "left" : "right"}]
         } else {
-            set side [expr {[lsearch -exact $::quiet $key] >= 0 ? $quietside : "left"}]
+            set side [sideof $key $quietside]
         }
         dict set sides $net $side 1
         set sign [expr {$flip ? -1 : 1}]
@@ -384,6 +422,14 @@ proc build {cell rows ports mirrored {wells {}} {quietside left}} {
             lassign $shape layer x1 y1 x2 y2
             lappend cuts [list $layer [expr {$originx + $sign * $x1}] [expr {$originy + $y1}] [expr {$originx + $sign * $x2}] [expr {$originy + $y2}]]
         }
+    }
+    set reach {}
+    foreach end $ends {
+        lassign $end net key
+        dict set keyof $net $key
+        if {![dict exists $channels $net]} { dict set channels $net {} }
+        dict set sides $net [sideof $key $quietside] 1
+        dict lappend reach $net $end
     }
 
     # spines for nets on several channels and for ports, the two nets of a mirrored pair at equal distances
@@ -401,7 +447,8 @@ proc build {cell rows ports mirrored {wells {}} {quietside left}} {
         set taken {}
         dict for {net netkey} $keyof {
             if {$netkey ne $key} { continue }
-            if {[dict size [dict get $channels $net]] < 2 && [lsearch -exact $ports $net] < 0} { continue }
+            if {[dict size [dict get $channels $net]] < 2 && [lsearch -exact $ports $net] < 0
+                && ![dict exists $reach $net]} { continue }
             foreach side {left right} {
                 if {![dict exists $sides $net $side]} { continue }
                 set index [expr {[dict get $next $side] + $quiet * $::clear}]
@@ -454,6 +501,15 @@ proc build {cell rows ports mirrored {wells {}} {quietside left}} {
             lappend ys $ty
             lappend cuts [climb $sx $ty [dict get $keyof $net]]
         }
+        if {[dict exists $reach $net]} {
+            foreach end [dict get $reach $net] {
+                lassign $end net key ey ex
+                set layer [expr {[lsearch -exact $::quiet $key] >= 0 ? "m5" : "m3"}]
+                rect $layer [expr {min($ex, $sx) - 0.2}] [expr {$ey - 0.15}] [expr {max($ex, $sx) + 0.2}] [expr {$ey + 0.15}]
+                lappend ys $ey
+                lappend cuts [climb $sx $ey $key]
+            }
+        }
         set ys [lsort -real $ys]
         set top [expr {max([lindex $ys end], [lindex $ys 0] + 2.0)}]
         rect m4 [expr {$sx - 0.15}] [expr {[lindex $ys 0] - 0.2}] [expr {$sx + 0.15}] $top
@@ -463,9 +519,7 @@ proc build {cell rows ports mirrored {wells {}} {quietside left}} {
             port make
         }
     }
-    foreach cut $cuts { rect {*}$cut }
-
-    gds write $::out/$cell.gds
+    foreach cut [concat $cuts $blockcuts] { rect {*}$cut }
 }
 
 # COLPITTS
@@ -490,25 +544,13 @@ set colpitts_rows {
     }
 }
 build colpitts $colpitts_rows {outp outn emp emn vb_hi vb_lo vcc gnd} 1
+gds write $out/colpitts.gds
 
 # TAILDAC
-set inverters_p {}
-set inverters_n {}
-set switches_p {}
-set switches_n {}
-foreach {index input output} {0 on on_n 1 code[0] code0_n 2 code[1] code1_n 3 code[2] code2_n 4 code[3] code3_n 5 code[4] code4_n} {
-    set long [expr {$index > 0 ? "_long" : ""}]
-    lappend inverters_p [list XMPI$index m_p$long [list S vddd G $input D $output]]
-    lappend inverters_n [list XMNI$index m_n$long [list S gnd G $input D $output]]
-}
-foreach side {p n} {
-    foreach {index gate base} {0 on_n fb 1 code0_n ub0 2 code1_n ub1 3 code2_n ub2 4 code3_n ub3 5 code4_n ub4} {
-        set base [string map [list b b$side] $base]
-        lappend switches_p [list XMP$side$index m_p [list S vbl$side G $gate D $base]]
-        set long [expr {$index > 0 ? "_long" : ""}]
-        lappend switches_n [list XMN$side$index m_n$long [list S gnd G $gate D $base]]
-    }
-}
+# Loud nets take a tighter pitch here than in colpitts, to keep the channels and spines short.
+set pitch 0.7
+# The emn side's unit nets take spines on the right, so that no array rail crosses the whole array.
+set eastward {ubn? uen?}
 
 # a substrate or well tie after every four transistors
 proc tied {devices tie} {
@@ -521,95 +563,231 @@ proc tied {devices tie} {
     }
     return [lappend row [list TIE[incr ::ties] {*}$tie]]
 }
-# band 3 select and base switches
-lappend inverters_p {XMPB1 m_p {S vddd G band[1] D band3_n}} {XMPB2 m_p {S vddd G band[0] D band3_n}} \
-    {XMPB3 m_p {S vddd G on D band3_n}}
-lappend inverters_n {XMNB1 m_n {S nb1 G band[1] D band3_n}} {XMNB2 m_n {S nb2 G band[0] D nb1}} \
-    {XMNB3 m_n {S gnd G on D nb2}}
-foreach side {p n} {
-    lappend switches_p [list XMP${side}B m_p [list S vbl$side G band3_n D bb$side]]
-    lappend switches_n [list XMN${side}B m_n [list S gnd G band3_n D bb$side]]
-}
-set taildac_rows [list \
-    [tied [concat $inverters_n $switches_n] {ptap {T gnd}}] \
-    [tied [concat $inverters_p $switches_p] {ntap {T vddd}}]]
 
-set resistors {}
+# a list cut into rows of at most count entries
+proc wrapped {entries count} {
+    set rows {}
+    for {set first 0} {$first < [llength $entries]} {incr first $count} {
+        lappend rows [lrange $entries $first [expr {$first + $count - 1}]]
+    }
+    return $rows
+}
+
+# code inverters and unit switches
+set inverters_p {}
+set inverters_n {}
+set switches_p {}
+set switches_n {}
+foreach {index input output} {0 on on_n 1 code[0] code0_n 2 code[1] code1_n 3 code[2] code2_n 4 code[3] code3_n 5 code[4] code4_n} {
+    set long [expr {$index > 0 ? "_long" : ""}]
+    lappend inverters_p [list XMPI$index m_p$long [list S vddd G $input D $output]]
+    lappend inverters_n [list XMNI$index m_n$long [list S gnd G $input D $output]]
+}
 foreach side {p n} {
     foreach bit {0 1 2 3 4} {
-        lappend resistors [list XRU$side$bit r_bit$bit [list A ue$side$bit B gnd]]
+        lappend switches_p [list XMP$side$bit m_p [list S vbl$side G code${bit}_n D ub$side$bit]]
+        lappend switches_n [list XMN$side$bit m_n_long [list S gnd G code${bit}_n D ub$side$bit]]
     }
 }
-lappend resistors {XRR r_ref {A ref2 B gnd}} {TAP2 ptap {T gnd}}
-lappend taildac_rows $resistors
 
-set resistors {}
-foreach side {p n} {
-    foreach index {0 1 2 3} {
-        lappend resistors [list XRX$side$index r_fixed [list A xe$side$index B gnd]]
+# segment decode and base switches
+foreach segment $segments {
+    lassign $segment name count transistor resistor enable decode
+    foreach gate $decode {
+        if {[lindex [dict get $size [lindex $gate 1]] 0] eq "pmos"} {
+            lappend inverters_p $gate
+        } else {
+            lappend inverters_n $gate
+        }
     }
-    lappend resistors [list XRB$side r_band3 [list A xb$side B gnd]]
-    lappend resistors [list XRF$side r_follower [list A vbl$side B gnd]]
-    lappend resistors [list XRC$side r_collector [list A vcc B cf$side]]
-}
-lappend resistors {TAP3 ptap {T gnd}}
-lappend taildac_rows $resistors
-
-set fixed {}
-foreach side {p n} {
-    foreach index {0 1 2 3} {
-        lappend fixed [list XQX$side$index q_fixed [list C em$side B fb$side E xe$side$index]]
+    set base b[string tolower $name]
+    foreach side {p n} {
+        lappend switches_p [list XMP$side$name m_switch [list S vbl$side G $enable D $base$side]]
+        lappend switches_n [list XMN$side$name m_pulldown [list S gnd G $enable D $base$side]]
     }
-    lappend fixed [list XQB$side q_fixed [list C em$side B bb$side E xb$side]]
 }
-lappend fixed {XRBLp r_bleed {A emp B gnd}} {XRBLn r_bleed {A emn B gnd}} {TAP4 ptap {T gnd}}
-lappend taildac_rows $fixed
 
+# followers and reference at the bottom, then the switches, so that the emitter nets run short
 set followers {}
 foreach side {p n} {
     foreach index {1 2} {
         lappend followers [list XQF$side$index q_follower [list C cf$side B vb_dac E vbl$side]]
     }
 }
-lappend followers {XQR2 q_ref {C vb_dac B vb_dac E ref1}} {XQR1 q_ref {C ref1 B ref1 E ref2}} \
-    {XCR c_ref {T vb_dac B gnd}} {TAP5 ptap {T gnd}}
-lappend taildac_rows $followers
+lappend followers {XQR2 q_ref {C vb_dac B vb_dac E ref1}} {XQR1 q_ref {C ref1 B ref1 E ref2}} {TAP5 ptap {T gnd}}
+set taildac_rows [list $followers \
+    [tied [concat $inverters_n $switches_n] {ptap {T gnd}}] \
+    [tied [concat $inverters_p $switches_p] {ntap {T vddd}}]]
 
-# unit array with its dummy ring
-set dummy {C gnd B gnd E gnd}
-set ring [list {TAPL ptap {T gnd}}]
-for {set column 0} {$column < 18} {incr column} { lappend ring [list XD0_$column q_unit $dummy] }
-lappend ring {TAPR ptap {T gnd}}
-lappend taildac_rows $ring
-set used [dict create]
-set rowindex 1
-foreach line $array_map {
-    set row [list [list TAPL$rowindex ptap {T gnd}] [list XDL$rowindex q_unit $dummy]]
-    foreach code [split $line ""] {
-        if {$code eq "x"} {
-            lappend row [list XDX[incr dummies] q_unit $dummy]
-            continue
-        }
-        if {[string is digit $code]} {
-            set side p
-            set bit $code
-        } else {
-            set side n
-            set bit [expr {[scan $code %c] - 97}]
-        }
-        dict incr used $side$bit
-        set unit [expr {[dict get $used $side$bit] - 1}]
-        lappend row [list XQU$side${bit}_$unit q_unit [list C em$side B ub$side$bit E ue$side$bit]]
+# unit resistors, one row a side; the reference capacitor takes the end of the second
+foreach side {p n} {
+    set resistors {}
+    foreach bit {0 1 2 3 4} {
+        lappend resistors [list XRU$side$bit r_bit$bit [list A ue$side$bit B gnd]]
     }
-    lappend row [list XDR$rowindex q_unit $dummy] [list TAPR$rowindex ptap {T gnd}]
-    lappend taildac_rows $row
-    incr rowindex
+    if {$side eq "n"} { lappend resistors {XCR c_ref {T vb_dac B gnd}} }
+    lappend resistors [list TAPU$side ptap {T gnd}]
+    lappend taildac_rows $resistors
 }
-set ring [list {TAPL5 ptap {T gnd}}]
-for {set column 0} {$column < 18} {incr column} { lappend ring [list XD5_$column q_unit $dummy] }
-lappend ring {TAPR5 ptap {T gnd}}
-lappend taildac_rows $ring
 
-build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd band[1] band[0]} 0 {1} right
+# segment and follower resistors
+set resistors {}
+foreach side {p n} {
+    foreach segment $segments {
+        lassign $segment name count transistor resistor
+        for {set index 0} {$index < $count} {incr index} {
+            set emitter x[string tolower $name]$side$index
+            lappend resistors [list XR$name$side$index $resistor [list A $emitter B gnd]]
+        }
+    }
+    lappend resistors [list XRF$side r_follower [list A vbl$side B gnd]]
+    lappend resistors [list XRC$side r_collector [list A vcc B cf$side]]
+}
+lappend resistors {XRR r_ref {A ref2 B gnd}}
+foreach row [wrapped $resistors 16] {
+    lappend taildac_rows [lappend row [list TAPR[incr ties] ptap {T gnd}]]
+}
+
+# segment transistors, rows of one side each, the bleed resistor closing the side's last row
+foreach side {p n} {
+    set transistors {}
+    foreach segment $segments {
+        lassign $segment name count transistor
+        set lower [string tolower $name]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend transistors [list XQ$name$side$index $transistor [list C em$side B b$lower$side E x$lower$side$index]]
+        }
+    }
+    set rows [wrapped $transistors 5]
+    set last [lindex $rows end]
+    lset rows end [lappend last [list XRBL$side r_bleed [list A em$side B gnd]]]
+    foreach row $rows {
+        lappend taildac_rows [lappend row [list TAPX[incr ties] ptap {T gnd}]]
+    }
+}
+
+# UNIT ARRAY
+# The units abut along a row at the device's own pitch. Two metal5 straps over each row take the
+# collectors, and a band of metal3 rails above it takes one base and one emitter rail for every
+# bit in the row, and gnd for the dummies. Rails leave at the left and straps at the right.
+proc tail_array {bottom} {
+    global dev pitch array_map
+    lassign [dict get $dev q_unit bbox] ux1 uy1 ux2 uy2
+    set width [expr {$ux2 - $ux1}]
+    set height [expr {$uy2 - $uy1}]
+
+    # rows of the map inside the dummy ring; a unit is {side bit}, a dummy is empty
+    set columns [expr {[string length [lindex $array_map 0]] + 2}]
+    set ring [lrepeat $columns {}]
+    set grid [list $ring]
+    foreach line $array_map {
+        set row [list {}]
+        foreach code [split $line ""] {
+            if {$code eq "x"} {
+                lappend row {}
+            } elseif {[string is digit $code]} {
+                lappend row [list p $code]
+            } else {
+                lappend row [list n [expr {[scan $code %c] - 97}]]
+            }
+        }
+        lappend grid [lappend row {}]
+    }
+    lappend grid $ring
+
+    set cuts {}
+    set ends {}
+    set y $bottom
+    set rowindex 0
+    foreach row $grid {
+        set originy [g [expr {$y - $uy1}]]
+
+        # straps change places from row to row, so that emp and emn see the same surroundings
+        set low [g [expr {$originy - 3.5}]]
+        set high [g [expr {$originy - 1.8}]]
+        set straps [expr {$rowindex % 2 ? [list emp $high emn $low] : [list emp $low emn $high]}]
+
+        set rails {}
+        foreach unit $row {
+            if {$unit eq {}} {
+                set nets gnd
+            } else {
+                lassign $unit side bit
+                set nets [list ub$side$bit ue$side$bit]
+            }
+            foreach net $nets {
+                if {[lsearch -exact $rails $net] < 0} { lappend rails $net }
+            }
+        }
+        set railys {}
+        set index 0
+        foreach net [lsort $rails] {
+            dict set railys $net [g [expr {$y + $height + 0.6 + $index * $pitch}]]
+            incr index
+        }
+
+        set taps {}
+        set column 0
+        foreach unit $row {
+            set originx [g [expr {$column * $width - $ux1}]]
+            box $originx $originy $originx $originy
+            getcell q_unit child 0 0 parent $originx $originy
+
+            # base tab and jumper; a dummy joins its three pins to the base first
+            set bx [expr {$originx + 0.55}]
+            rect m1 [expr {$bx - 0.2}] [expr {$originy + 1.1}] [expr {$bx + 0.2}] [expr {$originy + 2.1}]
+            set jumpers [list $bx [expr {$originy + 1.9}]]
+            if {$unit eq {}} {
+                rect m1 [expr {$originx - 1.6}] [expr {$originy - 1.25}] [expr {$originx - 0.7}] [expr {$originy + 1.26}]
+                rect m1 [expr {$originx - 0.9}] [expr {$originy - 0.2}] [expr {$originx - 0.2}] [expr {$originy + 0.2}]
+                set nets {gnd}
+            } else {
+                lassign $unit side bit
+                set nets [list ub$side$bit ue$side$bit]
+                lappend jumpers [expr {$originx - 0.55}] [expr {$originy + 0.5}]
+
+                # collector tab down to its strap
+                set sy [dict get $straps em$side]
+                rect m1 [expr {$originx - 0.2}] [expr {$sy - 0.2}] [expr {$originx + 0.2}] [expr {$originy - 1.1}]
+                foreach layer {m1 m2 m3 m4 m5} { rect {*}[square $layer $originx $sy 0.2] }
+                foreach cut {via1 via2 via3 via4} { lappend cuts [square $cut $originx $sy 0.1] }
+                dict lappend taps em$side $originx
+            }
+            rect {*}[square m2 $bx [expr {$originy + 1.9}] 0.2]
+            lappend cuts [square via1 $bx [expr {$originy + 1.9}] 0.1]
+
+            foreach net $nets {x jy} $jumpers {
+                set ry [dict get $railys $net]
+                rect m2 [expr {$x - 0.15}] $jy [expr {$x + 0.15}] $ry
+                rect {*}[square m2 $x $ry 0.2]
+                rect {*}[square m3 $x $ry 0.2]
+                lappend cuts [square via2 $x $ry 0.1]
+                dict lappend taps $net $x
+            }
+            incr column
+        }
+
+        # rails and straps, each from its first tap to its last
+        dict for {net xs} $taps {
+            set xs [lsort -real $xs]
+            if {[dict exists $railys $net]} {
+                set ry [dict get $railys $net]
+                rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$ry - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ry + 0.15}]
+                lappend ends [list $net $net $ry [lindex $xs 0]]
+            } else {
+                set sy [dict get $straps $net]
+                rect m5 [expr {[lindex $xs 0] - 0.2}] [expr {$sy - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$sy + 0.15}]
+                lappend ends [list $net $net $sy [lindex $xs end]]
+            }
+        }
+
+        set y [expr {$y + $height + 1.2 + ($index - 1) * $pitch}]
+        incr rowindex
+    }
+    return [list 0.0 [expr {$columns * $width}] $ends $cuts]
+}
+
+build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd band[1] band[0]} 0 {2} right tail_array
+gds write $out/taildac.gds
 
 quit -noprompt
