@@ -669,7 +669,7 @@ foreach side {p n} {
 # UNIT ARRAY
 # The units abut along a row at the device's own pitch. Two metal5 straps over each row take the
 # collectors, and a band of metal3 rails above it takes one base and one emitter rail for every
-# bit in the row, and gnd for the dummies. Rails leave at the left and straps at the right.
+# bit in the row, and gnd for the dummies. Rails and straps run out to their nets' spines.
 proc tail_array {bottom} {
     global dev pitch array_map
     lassign [dict get $dev q_unit bbox] ux1 uy1 ux2 uy2
