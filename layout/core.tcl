@@ -299,8 +299,8 @@ proc sideof {key quietside} {
     return left
 }
 
-# A block command, when given, draws above the rows and returns {left right ends}, each end
-# {net key y x} being a rail that the net's spine must reach.
+# A block command, when given, draws above the rows and returns {left right ends cuts}, each end
+# {net key y x} being a rail that the net's spine must reach, and its cuts still to be painted.
 proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
     global dev pitch gap
     load $cell
