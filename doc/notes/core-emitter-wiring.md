@@ -9,3 +9,5 @@ We put the tank and emitter nets on the tracks nearest the devices, each with an
 
 - The core bench then gave 16.6 ns in band 3 and 8.1 ns in band 0 at the slow corner.
 - The tune bench at tt on the extracted core gave 12.17 to 14.03 GHz, against 12.39 to 14.35 GHz on the schematic.
+
+The tail array has since been redrawn as abutted units on shared straps and rails, which took emp to 81.2 fF and emn to 78.5 fF in taildac (see the note on the tail DAC layout).
