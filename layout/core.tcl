@@ -50,7 +50,7 @@ set array_map {
 # Tail segments of Nx = 8 devices, each device with its own emitter resistor: name, devices a
 # side, transistor, resistor, enable and the gates that decode the enable. A segment's bases
 # follow vbl while its enable is low and are pulled to gnd otherwise. Segment B gives the nets
-# bbp, xbp0 and band3_n and the devices XQBp0, XRBp0, XMPpB and XMNpB.
+# bbp and xbp0 and the devices XQBp0, XRBp0, XMPpB and XMNpB.
 set segments {
     {X 4 q_fixed r_fixed on_n {}}
     {B 1 q_fixed r_band3 band3_n {
