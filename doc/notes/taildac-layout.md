@@ -42,6 +42,8 @@ Both builds come from `make layout`. The areas are the bounding boxes of `build/
 
 emp and emn now differ by 3.4 %, where they differed by 14 %. Most of the remaining wiring sits on the unit base and emitter nets of bits 2 to 4 (100 to 170 fF each), which run in every array row.
 
+The tune bench at tt on the extracted core (`signoff sim signoff/revku.toml tune --corner tt`) gave 12.379 to 14.601 GHz with the new layout, against 12.366 to 14.569 GHz with the earlier one, so the lighter emitter nets raise the tank frequency by 0.1 to 0.2 %.
+
 ## Sign-off
 
 `signoff run -j 2 signoff/revku_core.toml` on commit f5a761d (21 minutes on two cores) passed lock, DRC, LVS and pex. The planted fault (one emn unit of bit 4 with a capital letter in the map) was caught by LVS. The core start-up row failed at slow_hot.
