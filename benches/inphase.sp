@@ -1,6 +1,5 @@
 Revku in-phase mode at the top tail code in every band, both tails enabled together with no seed
-.include ../spice/core.sp
-.include ../spice/coil.sp
+.include ../spice/oscillator.sp
 
 * CONDITIONS
 * band1 and band0 are switched between runs; held = 1 keeps the tails on from the operating point.
@@ -27,17 +26,7 @@ rc1 code_source code[1] 50
 rc0 code_source code[0] 50
 
 * CORE, TANK AND THE BLOCKS THAT LOAD IT
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
-xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band[1] band[0] core
-xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
-xbuffer outp outn bufp bufn ib_buf vcc 0 buffer
-xdetector outp outn vref vpk vrp ib_det vcc 0 detector
-xcoil outp outn vcc 0 coil
-xloadp bufp 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadn bufn 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadpk vpk 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadrp vrp 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
+xoscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc vddd 0 band[1] band[0] oscillator
 
 * IN-PHASE PROBE
 * Equal currents into both tank nodes, for the AC runs only.
@@ -69,7 +58,7 @@ foreach band 0 1 2 3
 * at the in-phase resonance estimates that mode's loop gain.
   alterparam held=1
   reset
-  altermod xtuning.xcv:dsubw tlevc=1
+  altermod xoscillator.xtuning.xcv:dsubw tlevc=1
   ac lin 701 5e9 40e9
   let admittance = 1/((v(outp)+v(outn))/2)
   let susceptance = imag(admittance)
@@ -80,7 +69,7 @@ foreach band 0 1 2 3
   set tails_on = $&g_on
   alterparam held=0
   reset
-  altermod xtuning.xcv:dsubw tlevc=1
+  altermod xoscillator.xtuning.xcv:dsubw tlevc=1
   ac lin 701 5e9 40e9
   let conductance = real(1/((v(outp)+v(outn))/2))
   meas ac g_off find conductance at=$resonance
@@ -93,7 +82,7 @@ foreach band 0 1 2 3
 
 * Transient from enable with no seed. The enable step drives only the in-phase mode.
   reset
-  altermod xtuning.xcv:dsubw tlevc=1
+  altermod xoscillator.xtuning.xcv:dsubw tlevc=1
   tran 2p 16n 0 2p
   let common = (v(outp)+v(outn))/2
   let differential = v(outp)-v(outn)

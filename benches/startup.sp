@@ -1,6 +1,5 @@
 Revku start-up: band 3 at code 0 and 31, band 1 range ends
-.include ../spice/core.sp
-.include ../spice/coil.sp
+.include ../spice/oscillator.sp
 
 * CONDITIONS
 * Each transient sets band, tuning and code. on_at moves the enable past the end for the decay run.
@@ -29,17 +28,7 @@ vc0 c0_source 0 {top * vddd}
 rc0 c0_source code[0] 50
 
 * CORE, TANK AND THE BLOCKS THAT LOAD IT
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
-xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band[1] band[0] core
-xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
-xbuffer outp outn bufp bufn ib_buf vcc 0 buffer
-xdetector outp outn vref vpk vrp ib_det vcc 0 detector
-xcoil outp outn vcc 0 coil
-xloadp bufp 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadn bufn 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadpk vpk 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadrp vrp 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
+xoscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc vddd 0 band[1] band[0] oscillator
 
 * KICK
 * 4 fC at 2 ns leaves about 8 mV on the tank, so the growth from 20 mV to 80 mV is read
@@ -55,7 +44,7 @@ set num_threads=1
 alterparam on_at=100n
 alterparam kick=2m
 reset
-altermod xtuning.xcv:dsubw tlevc=1
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 2p 4n 0 2p
 let tank = abs(v(outp) - v(outn))
 meas tran decay_first max tank from=2.2n to=2.7n
@@ -66,7 +55,7 @@ let decay_per_ns = ln(decay_first / decay_second)
 alterparam on_at=1n
 alterparam kick=0.2m
 reset
-altermod xtuning.xcv:dsubw tlevc=1
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 2p 16n 0 2p
 let tank = abs(v(outp) - v(outn))
 meas tran grow_small when tank=0.02 rise=1
@@ -78,7 +67,7 @@ let band3_code0_loop_gain = 1 + grow_per_ns / tran1.decay_per_ns
 * BAND 3, CODE 31
 alterparam top=1
 reset
-altermod xtuning.xcv:dsubw tlevc=1
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 2p 16n 0 2p
 let tank = abs(v(outp) - v(outn))
 meas tran band3_code31_amp_v max tank from=14.5n to=16n
@@ -87,13 +76,13 @@ meas tran band3_code31_amp_v max tank from=14.5n to=16n
 alterparam band1=0
 alterparam tune=0.5
 reset
-altermod xtuning.xcv:dsubw tlevc=1
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 2p 16n 0 2p
 let tank = abs(v(outp) - v(outn))
 meas tran band1_code31_amp_v max tank from=14.5n to=16n
 alterparam top=0
 reset
-altermod xtuning.xcv:dsubw tlevc=1
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 2p 16n 0 2p
 let tank = abs(v(outp) - v(outn))
 meas tran band1_code0_amp_v max tank from=14.5n to=16n

@@ -1,6 +1,5 @@
 Revku band 1 frequency at a 1 ps and a 2 ps step
-.include ../spice/core.sp
-.include ../spice/coil.sp
+.include ../spice/oscillator.sp
 
 * CONDITIONS
 * band1, band0 and tune are switched between runs; push moves vcc for the pushing pair.
@@ -31,17 +30,7 @@ vc0 c0_source 0 {vddd}
 rc0 c0_source code[0] 50
 
 * CORE, TANK AND THE BLOCKS THAT LOAD IT
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
-xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band[1] band[0] core
-xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
-xbuffer outp outn bufp bufn ib_buf vcc 0 buffer
-xdetector outp outn vref vpk vrp ib_det vcc 0 detector
-xcoil outp outn vcc 0 coil
-xloadp bufp 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadn bufn 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadpk vpk 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadrp vrp 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
+xoscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc vddd 0 band[1] band[0] oscillator
 
 * KICK
 * A 100 fC differential kick starts the oscillation within 2 ns.
@@ -56,7 +45,7 @@ alterparam tune=0.5
 * potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value;
 * reset undoes it, so it is set again after every reset.
 reset
-altermod xtuning.xcv:dsubw tlevc=1
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 12n 0 1p
 let tank = v(outp) - v(outn)
 meas tran fine_first when tank=0 rise=40
