@@ -45,6 +45,9 @@ set filetype=binary
 * Band edges: b<band>_lo at vtune = 0, b<band>_hi at vtune = vcc
 * A larger swing raises every edge by about 0.3 %, so each edge is taken at the end of the
 * calibrated code range that makes it worse: code 3 for the upper edges, code 28 for the lower.
+* The frequency is averaged from 2 ns to the end. Each run stops 101 periods after 2 ns at 3 %
+* under the lowest frequency that its edge reached at any corner or crossing, so the average
+* always spans at least 100 periods; a run that falls short fails in measure.py.
 alterparam band1=0
 alterparam band0=0
 alterparam tune=0
@@ -54,13 +57,13 @@ alterparam code=28
 * reset undoes it, so it is set again after every reset.
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10n 0 1p
 write tune_b0_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 9.5n 0 1p
 write tune_b0_hi.raw
 
 alterparam band0=1
@@ -68,13 +71,13 @@ alterparam tune=0
 alterparam code=28
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10.25n 0 1p
 write tune_b1_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10n 0 1p
 write tune_b1_hi.raw
 
 alterparam band1=1
@@ -83,13 +86,13 @@ alterparam tune=0
 alterparam code=28
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10.75n 0 1p
 write tune_b2_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10.25n 0 1p
 write tune_b2_hi.raw
 
 alterparam band0=1
@@ -97,13 +100,13 @@ alterparam tune=0
 alterparam code=28
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 11n 0 1p
 write tune_b3_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10.5n 0 1p
 write tune_b3_hi.raw
 
 * Pushing: band 1, code 9, vtune held at the nominal vcc/2, vcc moved by 0.1 V each way
@@ -113,12 +116,12 @@ alterparam code=9
 alterparam push=0.1
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10.25n 0 1p
 write tune_push_hi.raw
 alterparam push=-0.1
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+tran 1p 10.25n 0 1p
 write tune_push_lo.raw
 .endc
 .end

@@ -263,7 +263,7 @@ def test_tune_figures_decaying_ringing_fails():
 
 
 def test_tune_figures_slow_decay_fails_and_growth_passes():
-    # 0.02 per ns loses about 16 % over the 9 ns between the two windows, more than the share allowed;
+    # 0.02 per ns loses about 18 % over the 10 ns between the two windows, more than the share allowed;
     # a growing swing is kept.
     runs = tune_runs(BANDS)
     runs["push_lo"] = with_envelope(BANDS["push_lo"], 0.5, 13e-9, per_ns=0.02)
@@ -279,6 +279,30 @@ def test_tune_figures_tiny_steady_swing_fails():
     runs["b3_lo"] = sine(BANDS["b3_lo"], 0.005, 13e-9, step=1e-12)
     with pytest.raises(MeasureError, match="b3_lo"):
         measure.tune_figures(runs, 0.1)
+
+
+def test_tune_figures_average_starts_after_the_kick():
+    # 2 ns at 10 GHz before the averaging starts, then the band's own frequency
+    runs = tune_runs(BANDS)
+    time, _ = sine(BANDS["b0_hi"], 0.5, 13e-9, step=1e-12)
+    start = measure.TUNE_START_S
+    phase = np.where(time < start, 2 * np.pi * 10e9 * time,
+                     2 * np.pi * (10e9 * start + BANDS["b0_hi"] * (time - start)))
+    runs["b0_hi"] = (time, 0.5 * np.sin(phase))
+    figures, _ = measure.tune_figures(runs, 0.1)
+    assert figures["f_max_ghz"] == pytest.approx(14.8, rel=1e-4)
+
+
+def test_tune_figures_run_too_short_for_100_periods_fails():
+    # 99 periods of the lowest edge after the start of the average
+    runs = tune_runs(BANDS)
+    stop = measure.TUNE_START_S + 99.5 / BANDS["b3_lo"]
+    runs["b3_lo"] = sine(BANDS["b3_lo"], 0.5, stop, step=1e-12)
+    with pytest.raises(MeasureError, match="fewer than 100"):
+        measure.tune_figures(runs, 0.1)
+    runs["b3_lo"] = sine(BANDS["b3_lo"], 0.5, stop + 2 / BANDS["b3_lo"], step=1e-12)
+    figures, _ = measure.tune_figures(runs, 0.1)
+    assert figures["f_min_ghz"] == pytest.approx(12.4, rel=1e-4)
 
 
 # STRESS OVER THE WHOLE RUN

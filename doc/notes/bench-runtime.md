@@ -7,17 +7,38 @@ We took these steps, each checked in a short run at tt:
 - kit inverters rather than buffers at the output ports of the calibration logic, with the inversion taken back in its d_cosim wrapper, and no cells at its input ports, where the bridges read the nets directly (44 MOS became 14);
 - a resistor-loaded level shifter for each bank bit instead of a cross-coupled one (12 MOS became 6);
 - edge 0 of the cal bench at 5 ns, and the run ended 30 ns after the final code (116 ns became 106 ns);
-- the tune bench runs each of its ten transients for 12 ns at 1 ps, with a 100 fC kick, and averages from 3 ns on.
+- the tune bench runs each of its ten transients at 1 ps, with a 100 fC kick, and averages from 2 ns on;
+- each tune transient ends 101 periods after 2 ns at 3 % under the lowest frequency that its edge reached at any corner or crossing (9.5 to 11 ns, 102.75 ns in all instead of 120 ns).
 
 One tune transient takes about 60 s alone on a core. With every core busy, as in CI, the runs take longer:
 
 | Bench | Run at tt | Time of one run |
 |---|---|---|
 | cal | whole circuit, 106 ns at 2 ps | about 16 minutes beside seven other runs |
-| tune | ten transients of 12 ns at 1 ps | about 16 minutes beside seven other runs |
+| tune | ten transients of 9.5 to 11 ns at 1 ps | about 16 minutes beside seven other runs with 12 ns transients |
 | bias | two supply ramps | about 5 s |
 | logic | calibration logic alone | about 18 s |
 | detector, comparator, buffer | block benches | about 80 s, 32 s and 3 s |
 | tail, step | recorded runs | about 1 minute and 2.3 minutes |
 
 The comparator (37 MOS) and the bias (20 MOS) are now the largest remaining costs of the cal run.
+
+## Shorter tune transients
+
+At tt the swing of every tune transient has settled to within 0.3 % by 2 ns, so the average now starts there instead of at 3 ns. That moved each edge by at most 5.3 ppm in the tt runs below. A run that ends too soon fails in measure.py with fewer than 100 periods, and is never read short. The stop times must be lengthened if an edge falls below its floor by more than 3 %.
+
+| Edge | Floor (GHz) | Stop (ns) |
+|---|---|---|
+| band 0, vtune = vcc | 13.944 | 9.5 |
+| band 0, vtune = 0 | 13.196 | 10 |
+| band 1, vtune = vcc | 13.341 | 10 |
+| band 1, vtune = 0 | 12.687 | 10.25 |
+| band 2, vtune = vcc | 12.809 | 10.25 |
+| band 2, vtune = 0 | 12.229 | 10.75 |
+| band 3, vtune = vcc | 12.370 | 10.5 |
+| band 3, vtune = 0 | 11.857 | 11 |
+| pushing pair, band 1, vtune = vcc/2 | 12.880 | 10.25 |
+
+The floors are the slow_hot tune run at commit 3b3c70e, where the tank rings down but still shows its frequency, and the ss_hot crossing for band 3 at vtune = 0 (11.857 GHz).
+
+`signoff sim signoff/revku.toml tune --corner tt --samples 0` on the extracted core took 19.5 minutes with 12 ns transients and 15.2 minutes with the shorter ones, each beside the runs of other work on the same machine. The transients hold 102 950 time points in all instead of 120 200 (14 % fewer).
