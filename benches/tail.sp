@@ -1,6 +1,5 @@
 Revku tail DAC: base-line kick when bit 3 switches on
-.include ../spice/core.sp
-.include ../spice/coil.sp
+.include ../spice/oscillator.sp
 
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
@@ -10,6 +9,8 @@ vband0 band0_source 0 {vddd}
 rband0 band0_source band[0] 50
 vtune tune_source 0 {vdd/2}
 rtune tune_source vtune 1k
+vref ref_source 0 2.88
+rref ref_source vref 1k
 
 * CODE 16, THEN 24 AT 6 NS
 von on_source 0 {vddd}
@@ -25,22 +26,17 @@ rc1 c1_source code[1] 50
 vc0 c0_source 0 0
 rc0 c0_source code[0] 50
 
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
-xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band[1] band[0] core
-xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
-xcoil outp outn vcc 0 coil
-xloaddet ib_det ib_det 0 0 npn13G2 Nx=1
-xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
-xloadbuf ib_buf ib_buf 0 0 npn13G2 Nx=1
+* CORE, TANK AND THE BLOCKS THAT LOAD IT
+xoscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc vddd 0 band[1] band[0] oscillator
 ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 
 .control
 set num_threads=1
 * The kit's varactor well diode has no temperature level, so ngspice drives its junction
 * potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value.
-altermod xtuning.xcv:dsubw tlevc=1
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 2p 16n 0 2p
-let line = v(xcore.xtaildac.vblp)
+let line = v(xoscillator.xcore.xtaildac.vblp)
 meas tran line_before avg line from=5n to=6n
 meas tran line_low min line from=6n to=8n
 meas tran line_strobe avg line from=10.9n to=11.1n
