@@ -47,7 +47,7 @@ set filetype=binary
 * calibrated code range that makes it worse: code 3 for the upper edges, code 28 for the lower.
 * The frequency is averaged from 2 ns to the end. Each run stops 101 periods after 2 ns at 3 %
 * under the lowest frequency that its edge reached at any corner or crossing, so the average
-* always spans at least 100 periods; a run that falls short fails in measure.py.
+* always spans at least 100 periods. A run that falls short fails in measure.py.
 alterparam band1=0
 alterparam band0=0
 alterparam tune=0
