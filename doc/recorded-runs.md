@@ -369,3 +369,30 @@ The cal bench with band 2 or band 3 in place of band 1 (copies of `benches/cal.s
 | band 3, fast | 12 | 0.982 | 13.185 | 1.344 | 0.072 | 1.387 | 0.202 | 7 | 4.63 |
 
 Every row is met in both bands, and the segment's own devices are scanned while they conduct. The core current exceeds the 4 mA of the stretch row in bands 2 and 3, where the tank takes more current for the same amplitude.
+
+## Benches on the shared oscillator subcircuit
+
+The tune, step, tail, startup and inphase benches now instantiate one subcircuit, `oscillator` in spice/oscillator.sp, which holds the bias, core, tuning, buffer, detector and coil and the loads of the buffer outputs, the detector outputs and the comparator bias. Each bench was run at tt before the change (commit 3b3c70e) and after it (commit 28a4372) with `signoff sim signoff/revku.toml BENCH --corner tt --samples 0`, tail and step with `--schematic`, and the others on the extracted core. The tune runs after the change also carry its shorter transients (see the note on bench run time).
+
+| Bench | Figure | Before | After | Time before | Time after |
+|---|---|---|---|---|---|
+| tune | f_min_ghz | 12.3656 | 12.3656 | 19.5 min | 15.2 min |
+| tune | f_max_ghz | 14.5687 | 14.5687 | | |
+| tune | overlap_min_mhz | 223.691 | 223.581 | | |
+| tune | pushing_mhz_v | 26.1677 | 26.166 | | |
+| step | f_2ps_ghz | 13.87 | 13.87 | 105 s | 95 s |
+| step | shift_pct | -0.18929 | -0.18929 | | |
+| startup | band3_code0_gain | 1.2328 | 1.2328 | 276 s | 313 s |
+| startup | band3_code31_amp_v, band1_code31_amp_v | 1.1042, 1.1522 | 1.1042, 1.1522 | | |
+| startup | band3_code0_amp_v, band1_code0_amp_v | 0.74134, 0.69593 | 0.74134, 0.69593 | | |
+| inphase | cm_gain in bands 0 to 3 | 0.1973, 0.1952, 0.1933, 0.2369 | 0.1973, 0.1952, 0.1933, 0.2369 | 324 s | 342 s |
+| inphase | cm_share in bands 0 to 3 | 0.0267, 0.0279, 0.0283, 0.0345 | 0.0267, 0.0279, 0.0283, 0.0345 | | |
+| tail | kick_mv | 6.3575 | 6.2643 | 48 s | 48 s |
+| tail | strobe_error_mv | 0.0205 | 0.1632 | | |
+| tail | step_mv | 0.0555 | 0.0503 | | |
+
+Step, startup and inphase give the same figures, because their netlists differ only in the added level of hierarchy. The tune edges moved by at most 5.3 ppm, and the smallest overlap by 0.11 MHz, because the average now starts at 2 ns instead of 3 ns. The run times differ with the load of other work on the machine.
+
+The tail bench used to end the detector and buffer bias outputs in diodes and leave the detector and buffer out. It now takes the shared subcircuit, so the tank carries its real load. The kick and the final shift agree within 0.1 mV. The error at the strobe rose from 0.02 mV to 0.16 mV, 0.2 % of the 86 mV unit degeneration and near the 0.13 mV recorded in the table at the top, far below the quarter LSB of the error budget.
+
+After the change, tune was also run at slow_hot and fast_cold (`--corner slow_hot`, `--corner fast_cold`, extracted core). At fast_cold it gave f_min_ghz = 12.8864, f_max_ghz = 15.2622, overlap_min_mhz = 330.79 and pushing_mhz_v = 23.7783 in 16.9 minutes, the figures of the ff_cold crossing above. Before the change the same run gave 12.8864, 15.2622, 330.792 and 23.7618 in 17.7 minutes. At slow_hot the measurement fails before and after the change, because the tank rings down in every run (band 0 at vtune = 0 holds 0.204 V after the kick and 0.169 V at the end, the other runs fall to zero), as at the ss_hot crossing. The slow_hot run took 17.2 minutes before and 14.3 minutes after.

@@ -17,7 +17,7 @@ Cause. The tail_current bench (schematic taildac, `signoff sim --schematic` with
 
 The tail current falls with temperature (the base line drops from 0.95 V to 0.76 to 0.79 V) and is lower with ss than with ff devices. The locked corners pair ss with -40 C and ff with 85 C, so the two shifts cancel there and code 0 sits at 1.48 to 1.63 mA. At the crossings they add: code 0 spans 0.94 to 2.04 mA, a factor of 2.2, while the DAC spans only 1.4 to 1.5 times from code 0 to code 31. The core needs about 1.8 to 1.9 mA for the trip amplitude at the locked corners. At ss_hot even code 31 gives 1.40 mA, under the start-up current, and at ff_cold code 0 gives 2.04 mA, above what the trip amplitude needs.
 
-The tune bench read a frequency at ss_hot and ss_bcs_hot from the ringing of the kicked tank, which decays there. Its measurement now requires the swing to hold over the run, so the tune figures at those crossings are no longer reported.
+The tune bench read a frequency at ss_hot and ss_bcs_hot from the ringing of the kicked tank, which decays there. Its measurement now requires the swing to hold over the run, so the tune figures at those crossings are no longer reported. The tune bench at the locked slow_hot corner (ss devices, wcs passives, 85 C) fails in the same way: every run rings down (recorded runs, benches on the shared oscillator subcircuit).
 
 Fix (not yet attempted). The tail reference must hold the current against the device corner and follow the core's need over temperature, for example a reference voltage over rppd in place of the Vbe of the tail follower chain, with the temperature slope that the startup runs at -40 C and 85 C ask for; or the DAC range must grow to about 2.5 times, which doubles the LSB and the amplitude step. Either changes the drawn tail DAC and needs its layout redone.
 
