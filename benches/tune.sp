@@ -1,6 +1,5 @@
 Revku tuning range at the ends of the calibrated code range, and supply pushing
-.include ../spice/core.sp
-.include ../spice/coil.sp
+.include ../spice/oscillator.sp
 
 * CONDITIONS
 * band1, band0, tune and code are switched between runs; push moves vcc for the pushing pair.
@@ -31,17 +30,7 @@ vc0 c0_source 0 {vddd * (code - 2 * floor(code / 2))}
 rc0 c0_source code[0] 50
 
 * CORE, TANK AND THE BLOCKS THAT LOAD IT
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
-xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band[1] band[0] core
-xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
-xbuffer outp outn bufp bufn ib_buf vcc 0 buffer
-xdetector outp outn vref vpk vrp ib_det vcc 0 detector
-xcoil outp outn vcc 0 coil
-xloadp bufp 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadn bufn 0 cap_cmim w=8.15e-6 l=8.15e-6 m=1
-xloadpk vpk 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadrp vrp 0 cap_cmim w=2.5e-6 l=2.5e-6 m=1
-xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
+xoscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc vddd 0 band[1] band[0] oscillator
 
 * KICK
 * A 100 fC differential kick starts the oscillation within 2 ns.
@@ -56,6 +45,9 @@ set filetype=binary
 * Band edges: b<band>_lo at vtune = 0, b<band>_hi at vtune = vcc
 * A larger swing raises every edge by about 0.3 %, so each edge is taken at the end of the
 * calibrated code range that makes it worse: code 3 for the upper edges, code 28 for the lower.
+* The frequency is averaged from 2 ns to the end. Each run stops 101 periods after 2 ns at 3 %
+* under the lowest frequency that its edge reached at any corner or crossing, so the average
+* always spans at least 100 periods. A run that falls short fails in measure.py.
 alterparam band1=0
 alterparam band0=0
 alterparam tune=0
@@ -64,28 +56,28 @@ alterparam code=28
 * potential below zero above about 45 C and the run stops. tlevc = 1 keeps the card's own value;
 * reset undoes it, so it is set again after every reset.
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10n 0 1p
 write tune_b0_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 9.5n 0 1p
 write tune_b0_hi.raw
 
 alterparam band0=1
 alterparam tune=0
 alterparam code=28
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10.25n 0 1p
 write tune_b1_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10n 0 1p
 write tune_b1_hi.raw
 
 alterparam band1=1
@@ -93,28 +85,28 @@ alterparam band0=0
 alterparam tune=0
 alterparam code=28
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10.75n 0 1p
 write tune_b2_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10.25n 0 1p
 write tune_b2_hi.raw
 
 alterparam band0=1
 alterparam tune=0
 alterparam code=28
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 11n 0 1p
 write tune_b3_lo.raw
 alterparam tune=1
 alterparam code=3
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10.5n 0 1p
 write tune_b3_hi.raw
 
 * Pushing: band 1, code 9, vtune held at the nominal vcc/2, vcc moved by 0.1 V each way
@@ -123,13 +115,13 @@ alterparam tune=0.5
 alterparam code=9
 alterparam push=0.1
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10.25n 0 1p
 write tune_push_hi.raw
 alterparam push=-0.1
 reset
-altermod xtuning.xcv:dsubw tlevc=1
-tran 1p 12n 0 1p
+altermod xoscillator.xtuning.xcv:dsubw tlevc=1
+tran 1p 10.25n 0 1p
 write tune_push_lo.raw
 .endc
 .end
