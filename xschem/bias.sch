@@ -16,13 +16,13 @@ C {lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M3 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M3 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=na}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=na}
 C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=gnd}
 T {equal Vgs puts dVbe across R1} 890 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=M4 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=M4 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=e2r}
@@ -33,17 +33,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=gnd}
 T {cascode keeps M4 drain off vcc} 1730 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 -30 0 0 {name=l21 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 2120 30 0 0 {name=l23 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 2120 0 0 0 {name=l24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 240 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 20 210 0 0 {name=l25 sig_type=std_logic lab=e2}
-C {lab_pin.sym} -20 240 0 0 {name=l26 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 20 270 0 0 {name=l27 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 240 0 0 {name=l28 sig_type=std_logic lab=gnd}
-T {1:8, dVbe = 54 mV} 50 160 0 0 0.2 0.2 {}
+T {1:8, dVbe = 54 mV; Q1 and Q2 are split into 2 x Nx=4 and 8 x Nx=8 below, so the offset of the pair no longer moves the tail} 50 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 240 0 0 {name=R1 w=1e-6 l=12.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 210 0 0 {name=l29 sig_type=std_logic lab=e2r}
 C {lab_pin.sym} 420 270 0 0 {name=l30 sig_type=std_logic lab=e2}
@@ -73,12 +63,12 @@ C {lab_pin.sym} 860 690 0 0 {name=l43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 860 720 0 0 {name=l44 sig_type=std_logic lab=vcc}
 T {kicks na while su is low} 890 640 0 0 0.2 0.2 {}
 T {CURRENT OUTPUTS} -40 1060 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M7 l=8u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M7 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l45 sig_type=std_logic lab=vb_dac}
 C {lab_pin.sym} -20 1200 0 0 {name=l46 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 1170 0 0 {name=l47 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1200 0 0 {name=l48 sig_type=std_logic lab=vcc}
-T {47 uA, 2.5 x the CTAT branch} 50 1120 0 0 0.2 0.2 {}
+T {about 4 uA of the CTAT branch} 50 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=M8 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1230 0 0 {name=l49 sig_type=std_logic lab=ib_det}
 C {lab_pin.sym} 400 1200 0 0 {name=l50 sig_type=std_logic lab=vgp}
@@ -210,7 +200,7 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=ib_buf}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=gnd}
 T {TAIL REFERENCE} -40 3000 0 0 0.4 0.4 {}
-T {The tail reference is Vbe over rppd rather than PTAT, because the core needs nearly the same tail current for the trip amplitude at every corner.} -40 3040 0 0 0.2 0.2 {}
+T {The tail needs about 13 % more current at 85 C than at -40 C and 10 % more with ss devices and wcs passives, so vb_dac takes a PTAT copy, a PTAT copy scaled by rhigh over rppd, and a small Vbe/rppd share. Every share is over rppd, like the tail's own degeneration, which leaves the rppd spread against the need.} -40 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=M19 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l201 sig_type=std_logic lab=pc}
 C {lab_pin.sym} -20 3200 0 0 {name=l202 sig_type=std_logic lab=na}
@@ -227,3 +217,94 @@ C {lab_pin.sym} 820 3200 0 0 {name=l208 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 860 3170 0 0 {name=l209 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 860 3200 0 0 {name=l210 sig_type=std_logic lab=vcc}
 T {long L for matching with M7} 890 3120 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 2100 420 0 0 {name=Q1_0 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 2120 390 0 0 {name=lp1 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2080 420 0 0 {name=lp2 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2120 450 0 0 {name=lp3 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2120 420 0 0 {name=lp4 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2300 420 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 2320 390 0 0 {name=lp5 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2280 420 0 0 {name=lp6 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2320 450 0 0 {name=lp7 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2320 420 0 0 {name=lp8 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 620 0 0 {name=Q2_0 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 20 590 0 0 {name=lp9 sig_type=std_logic lab=e2}
+C {lab_pin.sym} -20 620 0 0 {name=lp10 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 20 650 0 0 {name=lp11 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 620 0 0 {name=lp12 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 620 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 220 590 0 0 {name=lp13 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 180 620 0 0 {name=lp14 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 220 650 0 0 {name=lp15 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 620 0 0 {name=lp16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 620 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 420 590 0 0 {name=lp17 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 380 620 0 0 {name=lp18 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 420 650 0 0 {name=lp19 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 420 620 0 0 {name=lp20 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 620 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 620 590 0 0 {name=lp21 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 580 620 0 0 {name=lp22 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 620 650 0 0 {name=lp23 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 620 620 0 0 {name=lp24 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 800 620 0 0 {name=Q2_4 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 820 590 0 0 {name=lp25 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 780 620 0 0 {name=lp26 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 820 650 0 0 {name=lp27 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 820 620 0 0 {name=lp28 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 620 0 0 {name=Q2_5 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1020 590 0 0 {name=lp29 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 980 620 0 0 {name=lp30 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1020 650 0 0 {name=lp31 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 620 0 0 {name=lp32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1200 620 0 0 {name=Q2_6 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1220 590 0 0 {name=lp33 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1180 620 0 0 {name=lp34 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1220 650 0 0 {name=lp35 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1220 620 0 0 {name=lp36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1400 620 0 0 {name=Q2_7 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1420 590 0 0 {name=lp37 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1380 620 0 0 {name=lp38 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1420 650 0 0 {name=lp39 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1420 620 0 0 {name=lp40 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3200 0 0 {name=M21 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3230 0 0 {name=lp41 sig_type=std_logic lab=vb_dac}
+C {lab_pin.sym} 1240 3200 0 0 {name=lp42 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1280 3170 0 0 {name=lp43 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1280 3200 0 0 {name=lp44 sig_type=std_logic lab=vcc}
+T {41 uA PTAT copy into vb_dac} 1310 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3500 0 0 {name=M22 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3530 0 0 {name=lp45 sig_type=std_logic lab=vx}
+C {lab_pin.sym} -20 3500 0 0 {name=lp46 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 20 3470 0 0 {name=lp47 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 3500 0 0 {name=lp48 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3500 0 0 {name=M23 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3470 0 0 {name=lp49 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 400 3500 0 0 {name=lp50 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 440 3530 0 0 {name=lp51 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 440 3500 0 0 {name=lp52 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 840 3500 0 0 {name=R15 w=3e-6 l=30e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 3470 0 0 {name=lp53 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 840 3530 0 0 {name=lp54 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3500 0 0 {name=M24 l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3470 0 0 {name=lp55 sig_type=std_logic lab=pi}
+C {lab_pin.sym} 1240 3500 0 0 {name=lp56 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1280 3530 0 0 {name=lp57 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 1280 3500 0 0 {name=lp58 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1680 3500 0 0 {name=R16 w=2e-6 l=40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 3470 0 0 {name=lp59 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 1680 3530 0 0 {name=lp60 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3500 0 0 {name=M25 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 3530 0 0 {name=lp61 sig_type=std_logic lab=pi}
+C {lab_pin.sym} 2080 3500 0 0 {name=lp62 sig_type=std_logic lab=pi}
+C {lab_pin.sym} 2120 3470 0 0 {name=lp63 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2120 3500 0 0 {name=lp64 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3500 0 0 {name=M26 l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 3530 0 0 {name=lp65 sig_type=std_logic lab=vb_dac}
+C {lab_pin.sym} 2500 3500 0 0 {name=lp66 sig_type=std_logic lab=pi}
+C {lab_pin.sym} 2540 3470 0 0 {name=lp67 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2540 3500 0 0 {name=lp68 sig_type=std_logic lab=vcc}
+T {RHIGH-SCALED PTAT} -40 3380 0 0 0.4 0.4 {}
+T {M23 and M24 run at the same density, so vi follows vr: the copy is PTAT times rhigh over rppd, flatter with temperature and higher at wcs than a plain PTAT copy} -40 3420 0 0 0.2 0.2 {}
+T {about 100 uA into vb_dac} 2570 3420 0 0 0.2 0.2 {}
