@@ -2,8 +2,9 @@ Revku tail DAC: fixed segment, top code and reference at the operating point
 * Inner nets of taildac are probed by their schematic names, so this bench runs with --schematic.
 .include ../spice/coil.sp
 
-* CODE 0, CODE 31, THEN CODE 0 IN BAND 3
-.param top=0 band3=0
+* CODE 0 AND CODE 31 IN BAND 0, THEN CODE 0 IN BANDS 1 TO 3
+.param top=0 band=0
+.param band_high={floor(band / 2)} band_low={band - 2 * floor(band / 2)}
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
 von on 0 {vddd}
@@ -12,8 +13,8 @@ vc3 code[3] 0 {top * vddd}
 vc2 code[2] 0 {top * vddd}
 vc1 code[1] 0 {top * vddd}
 vc0 code[0] 0 {top * vddd}
-vband1 band[1] 0 {band3 * vddd}
-vband0 band[0] 0 {band3 * vddd}
+vband1 band[1] 0 {band_high * vddd}
+vband0 band[0] 0 {band_low * vddd}
 
 * BIAS, CORE AND TANK
 xbias vb_hi vb_lo vb_bias vg_var ib_det ib_cmp ib_buf vcc 0 bias
@@ -42,11 +43,21 @@ op
 let top_ma = 1000 * i(vtailp)
 let top_n_ma = 1000 * i(vtailn)
 alterparam top=0
-alterparam band3=1
+alterparam band=1
+reset
+op
+let band1_code0_ma = 1000 * i(vtailp)
+alterparam band=2
+reset
+op
+let band2_code0_ma = 1000 * i(vtailp)
+alterparam band=3
 reset
 op
 let band3_code0_ma = 1000 * i(vtailp)
 let band3_code0_n_ma = 1000 * i(vtailn)
+let band1_code0_ma = op3.band1_code0_ma
+let band2_code0_ma = op4.band2_code0_ma
 let top_ma = op2.top_ma
 let top_n_ma = op2.top_n_ma
 let lsb_ua = 1000 * (top_ma - op1.fixed_ma) / 31
@@ -56,6 +67,6 @@ let reference_ua = op1.iref_ua
 let replica_mv = op1.vref_mv
 let line_v = op1.vline_v
 let degeneration_mv = op1.vdegen_mv
-print code0_ma code0_n_ma top_ma top_n_ma band3_code0_ma band3_code0_n_ma lsb_ua reference_ua replica_mv line_v degeneration_mv
+print code0_ma code0_n_ma top_ma top_n_ma band1_code0_ma band2_code0_ma band3_code0_ma band3_code0_n_ma lsb_ua reference_ua replica_mv line_v degeneration_mv
 .endc
 .end
