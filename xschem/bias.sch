@@ -33,7 +33,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=gnd}
 T {cascode keeps M4 drain off vcc} 1730 -80 0 0 0.2 0.2 {}
-T {1:8, dVbe = 54 mV; Q1 and Q2 are split into 2 x Nx=4 and 8 x Nx=8 below, so the offset of the pair no longer moves the tail} 50 160 0 0 0.2 0.2 {}
+T {1:8, dVbe = 54 mV; Q1 and Q2 are split into 2 x Nx=4 and 8 x Nx=8 below, so the offset of the pair moves the tail less} 50 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 240 0 0 {name=R1 w=1e-6 l=12.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 210 0 0 {name=l29 sig_type=std_logic lab=e2r}
 C {lab_pin.sym} 420 270 0 0 {name=l30 sig_type=std_logic lab=e2}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 860 690 0 0 {name=l43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 860 720 0 0 {name=l44 sig_type=std_logic lab=vcc}
 T {kicks na while su is low} 890 640 0 0 0.2 0.2 {}
 T {CURRENT OUTPUTS} -40 1060 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M7 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M7 l=8u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l45 sig_type=std_logic lab=vb_dac}
 C {lab_pin.sym} -20 1200 0 0 {name=l46 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 1170 0 0 {name=l47 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1200 0 0 {name=l48 sig_type=std_logic lab=vcc}
-T {about 4 uA of the CTAT branch} 50 1120 0 0 0.2 0.2 {}
+T {about 2 uA of the CTAT branch} 50 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=M8 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1230 0 0 {name=l49 sig_type=std_logic lab=ib_det}
 C {lab_pin.sym} 400 1200 0 0 {name=l50 sig_type=std_logic lab=vgp}
@@ -200,7 +200,7 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=ib_buf}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=gnd}
 T {TAIL REFERENCE} -40 3000 0 0 0.4 0.4 {}
-T {The tail needs about 13 % more current at 85 C than at -40 C and 10 % more with ss devices and wcs passives, so vb_dac takes a PTAT copy, a PTAT copy scaled by rhigh over rppd, and a small Vbe/rppd share. Every share is over rppd, like the tail's own degeneration, which leaves the rppd spread against the need.} -40 3040 0 0 0.2 0.2 {}
+T {The tail needs about 13 % more current at 85 C than at -40 C and 10 % more with ss devices and wcs passives. vb_dac takes a PTAT copy, a PTAT copy scaled once and once more by rhigh over rppd, and a small Vbe/rppd share. The rhigh scaling turns the rppd spread, which the tail's own degeneration would otherwise put against the need, into a small gain at wcs.} -40 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=M19 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l201 sig_type=std_logic lab=pc}
 C {lab_pin.sym} -20 3200 0 0 {name=l202 sig_type=std_logic lab=na}
@@ -268,12 +268,12 @@ C {lab_pin.sym} 1420 590 0 0 {name=lp37 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1380 620 0 0 {name=lp38 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1420 650 0 0 {name=lp39 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1420 620 0 0 {name=lp40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3200 0 0 {name=M21 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3200 0 0 {name=M21 l=4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3230 0 0 {name=lp41 sig_type=std_logic lab=vb_dac}
 C {lab_pin.sym} 1240 3200 0 0 {name=lp42 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1280 3170 0 0 {name=lp43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1280 3200 0 0 {name=lp44 sig_type=std_logic lab=vcc}
-T {41 uA PTAT copy into vb_dac} 1310 3120 0 0 0.2 0.2 {}
+T {31 uA PTAT copy into vb_dac} 1310 3120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3500 0 0 {name=M22 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3530 0 0 {name=lp45 sig_type=std_logic lab=vx}
 C {lab_pin.sym} -20 3500 0 0 {name=lp46 sig_type=std_logic lab=vgp}
@@ -300,11 +300,45 @@ C {lab_pin.sym} 2120 3530 0 0 {name=lp61 sig_type=std_logic lab=pi}
 C {lab_pin.sym} 2080 3500 0 0 {name=lp62 sig_type=std_logic lab=pi}
 C {lab_pin.sym} 2120 3470 0 0 {name=lp63 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2120 3500 0 0 {name=lp64 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3500 0 0 {name=M26 l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3500 0 0 {name=M26 l=8u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 3530 0 0 {name=lp65 sig_type=std_logic lab=vb_dac}
 C {lab_pin.sym} 2500 3500 0 0 {name=lp66 sig_type=std_logic lab=pi}
 C {lab_pin.sym} 2540 3470 0 0 {name=lp67 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2540 3500 0 0 {name=lp68 sig_type=std_logic lab=vcc}
-T {RHIGH-SCALED PTAT} -40 3380 0 0 0.4 0.4 {}
-T {M23 and M24 run at the same density, so vi follows vr: the copy is PTAT times rhigh over rppd, flatter with temperature and higher at wcs than a plain PTAT copy} -40 3420 0 0 0.2 0.2 {}
-T {about 100 uA into vb_dac} 2570 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3800 0 0 {name=M27 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3830 0 0 {name=lp69 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} -20 3800 0 0 {name=lp70 sig_type=std_logic lab=pi}
+C {lab_pin.sym} 20 3770 0 0 {name=lp71 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 3800 0 0 {name=lp72 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3800 0 0 {name=M28 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3770 0 0 {name=lp73 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 400 3800 0 0 {name=lp74 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 440 3830 0 0 {name=lp75 sig_type=std_logic lab=vr2}
+C {lab_pin.sym} 440 3800 0 0 {name=lp76 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 840 3800 0 0 {name=R17 w=3e-6 l=11e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 3770 0 0 {name=lp77 sig_type=std_logic lab=vr2}
+C {lab_pin.sym} 840 3830 0 0 {name=lp78 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3800 0 0 {name=M29 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3770 0 0 {name=lp79 sig_type=std_logic lab=pi2}
+C {lab_pin.sym} 1240 3800 0 0 {name=lp80 sig_type=std_logic lab=vx2}
+C {lab_pin.sym} 1280 3830 0 0 {name=lp81 sig_type=std_logic lab=vi2}
+C {lab_pin.sym} 1280 3800 0 0 {name=lp82 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1680 3800 0 0 {name=R18 w=2e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 3770 0 0 {name=lp83 sig_type=std_logic lab=vi2}
+C {lab_pin.sym} 1680 3830 0 0 {name=lp84 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3800 0 0 {name=M30 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 3830 0 0 {name=lp85 sig_type=std_logic lab=pi2}
+C {lab_pin.sym} 2080 3800 0 0 {name=lp86 sig_type=std_logic lab=pi2}
+C {lab_pin.sym} 2120 3770 0 0 {name=lp87 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2120 3800 0 0 {name=lp88 sig_type=std_logic lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3800 0 0 {name=M31 l=8u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 3830 0 0 {name=lp89 sig_type=std_logic lab=vb_dac}
+C {lab_pin.sym} 2500 3800 0 0 {name=lp90 sig_type=std_logic lab=pi2}
+C {lab_pin.sym} 2540 3770 0 0 {name=lp91 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2540 3800 0 0 {name=lp92 sig_type=std_logic lab=vcc}
+T {RHIGH SCALING} -40 3380 0 0 0.4 0.4 {}
+T {M23 and M24 run at the same density, so vi follows vr: the copy is PTAT times rhigh over rppd} -40 3420 0 0 0.2 0.2 {}
+T {about 7 uA into vb_dac} 2570 3420 0 0 0.2 0.2 {}
+T {SECOND RHIGH SCALING} -40 3680 0 0 0.4 0.4 {}
+T {same pair again from the first copy: PTAT times (rhigh over rppd) squared, about -0.1 %/K} -40 3720 0 0 0.2 0.2 {}
+T {about 100 uA into vb_dac} 2570 3720 0 0 0.2 0.2 {}
