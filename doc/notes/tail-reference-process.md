@@ -32,3 +32,15 @@ Relative to tt, the reference gave 0.85 at slow, 1.15 at fast, 1.00 at slow_hot 
 ## Attempt 2: second rhigh scaling, wider code span
 
 Fix. A second rhigh-over-rppd stage (M27 to M31) now carries most of the reference, so the sum scales about as rhigh squared over rppd cubed, which rises at wcs. RR went to 2 x 3.5 um, which brings the degeneration of the fixed segment down to 128 mV at tt and vb_dac down by about 50 mV. The units went to 5 um, for an LSB of 41 uA, so the 30 % spread that is left fits into the code range.
+
+The cal bench (schematic) with the second stage, before and after step 3 was raised by 0.14 mA at slow_hot (5.9 um in place of 8.5 um):
+
+| Run (cal, schematic) | Step 3 | Code | Amplitude | vce_run_v | vbc_run_v | Least trial amplitude |
+|---|---|---|---|---|---|---|
+| slow_hot, band 3 | 8.5 um | 29 | 1.006 V | 1.434 V | 0.180 V | 0.739 V |
+| fast, band 3 | 8.5 um | 9 | 0.997 V | 1.452 V | 0.215 V | 0.971 V |
+| fast_cold, band 3 | 8.5 um | 8 | 0.992 V | 1.427 V | 0.288 V | 0.992 V |
+| slow_hot, band 3 | 5.9 um | 26 | 1.008 V | 1.450 V | 0.203 V | 0.809 V |
+
+- At slow_hot the detector passes a trial at 0.986 V and fails one at 1.025 V, so it trips near 1.0 V there, which takes about one more code in band 3.
+- The band 3 code now spans 20 codes over the corners, against 30 in attempt 1.
