@@ -59,3 +59,19 @@ The n side repeats every line with n for p. Every device is an npn13G2 with Nx =
 
 The LSB is wider than before (41 uA against 20 uA) because the band 3 need spreads over 0.9 mA across the corners and must fit in the code range. With the band steps each band calibrates apart from the others, so band 3 can sit low in the range, where the top code keeps its start-up margin at slow_hot, and band 0 can sit high, where the top code gives the least swing at fast_cold.
 
+
+## Results
+
+Runs: `signoff sim signoff/revku.toml cal --corner C --schematic --samples 0 --at band=B`, after `make probes PROBE_VIEW=schematic`. Step 3 is on in band 3 only, so the band 0 to 2 runs made before its last change hold for the final design.
+
+| Run (cal, schematic) | Code | Amplitude | vce_run_v | vbc_run_v | Least trial amplitude | Trial drift | Cycles |
+|---|---|---|---|---|---|---|---|
+| fast, band 0 | 14 | 0.936 V | 1.446 V | 0.231 V | 0.697 V | 0.11 % | 7 |
+| fast_cold, band 0 | 15 | 0.941 V | 1.474 V | 0.242 V | 0.722 V | 0.11 % | 7 |
+| slow_hot, band 2 | 24 | 0.993 V | 1.464 V | 0.183 V | 0.805 V | 0.19 % | 7 |
+| slow_hot, band 3 | 26 | 1.008 V | 1.450 V | 0.203 V | 0.809 V | 0.13 % | 7 |
+| fast_cold, band 3 | 5 | 1.005 V | 1.434 V | 0.313 V | 0.984 V | 0.10 % | 7 |
+
+Trial drift is the largest change of a trial's amplitude over the last 2 ns before its strobe, so every trial oscillated and had settled.
+
+- fast_cold in band 3 misses the base-collector row by 13 mV, on the lower core device QLp during the search. It met the row (0.288 V) with the smaller step 3, which left slow_hot in band 3 on code 29. The two ends of band 3 are the process corners that the reference does not separate, so one step cannot serve both.
