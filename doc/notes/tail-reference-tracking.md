@@ -71,6 +71,7 @@ Runs: `signoff sim signoff/revku.toml cal --corner C --schematic --samples 0 --a
 | slow_hot, band 2 | 24 | 0.993 V | 1.464 V | 0.183 V | 0.805 V | 0.19 % | 7 |
 | slow_hot, band 3 | 26 | 1.008 V | 1.450 V | 0.203 V | 0.809 V | 0.13 % | 7 |
 | fast_cold, band 3 | 5 | 1.005 V | 1.434 V | 0.313 V | 0.984 V | 0.10 % | 7 |
+| fast, band 3 | 6 | 1.006 V | 1.462 V | 0.244 V | 0.957 V | 0.17 % | 7 |
 
 Trial drift is the largest change of a trial's amplitude over the last 2 ns before its strobe, so every trial oscillated and had settled.
 
