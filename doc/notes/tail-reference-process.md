@@ -29,11 +29,11 @@ Relative to tt, the reference gave 0.85 at slow, 1.15 at fast, 1.00 at slow_hot 
 - At fast_cold in band 3 the tail follower QFn1 reaches 0.355 V base-collector forward during start-up. The 177 mV degeneration raised vb_dac by about 75 mV over the previous design, and the follower collector drop did not move with it.
 - At fast_cold in band 0 the bit-0 unit QUp0_0 reaches 1.538 V collector-emitter during the search. This is the switching spike of an off unit under a large swing, which the first trial at code 16 gives in band 0.
 
-## Attempt 2: second rhigh scaling, wider code span
+## Attempt 2: second rhigh scaling, wider code span (kept)
 
 Fix. A second rhigh-over-rppd stage (M27 to M31) now carries most of the reference, so the sum scales about as rhigh squared over rppd cubed, which rises at wcs. RR went to 2 x 3.5 um, which brings the degeneration of the fixed segment down to 128 mV at tt and vb_dac down by about 50 mV. The units went to 5 um, for an LSB of 41 uA, so the 30 % spread that is left fits into the code range.
 
-The cal bench (schematic) with the second stage, before and after step 3 was raised by 0.14 mA at slow_hot (5.9 um in place of 8.5 um):
+The cal bench (schematic) with the second stage gave the first three rows below. Attempt 3 raised step 3 by 0.14 mA at slow_hot (5.9 um in place of 8.5 um), which gave the last three.
 
 | Run (cal, schematic) | Step 3 | Code | Amplitude | vce_run_v | vbc_run_v | Least trial amplitude |
 |---|---|---|---|---|---|---|
@@ -41,6 +41,10 @@ The cal bench (schematic) with the second stage, before and after step 3 was rai
 | fast, band 3 | 8.5 um | 9 | 0.997 V | 1.452 V | 0.215 V | 0.971 V |
 | fast_cold, band 3 | 8.5 um | 8 | 0.992 V | 1.427 V | 0.288 V | 0.992 V |
 | slow_hot, band 3 | 5.9 um | 26 | 1.008 V | 1.450 V | 0.203 V | 0.809 V |
+| fast, band 3 | 5.9 um | 6 | 1.006 V | 1.462 V | 0.244 V | 0.957 V |
+| fast_cold, band 3 | 5.9 um | 5 | 1.005 V | 1.434 V | 0.313 V | 0.984 V |
 
 - At slow_hot the detector passes a trial at 0.986 V and fails one at 1.025 V, so it trips near 1.0 V there, which takes about one more code in band 3.
 - The band 3 code now spans 20 codes over the corners, against 30 in attempt 1.
+- After attempt 3, band 3 at fast_cold misses the base-collector row by 13 mV on the lower core device QLp, where it met it with the smaller step. The point at slow_hot needs the larger step and the point at fast_cold the smaller one, so band 3 cannot meet both with this reference. Closing it needs a reference that rises about 20 % more from ff and bcs to ss and wcs, or tail segments whose degeneration does not carry the rppd spread.
+- The loop gain of the top code in band 3 at slow_hot was not measured. From the need table it is about 1.35 (3.6 mA per side in the whole circuit, which is about 2.8 mA of ideal tail), under the 1.5 that the review asks for.
