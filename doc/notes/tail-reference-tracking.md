@@ -72,7 +72,9 @@ Runs: `signoff sim signoff/revku.toml cal --corner C --schematic --samples 0 --a
 | slow_hot, band 3 | 26 | 1.008 V | 1.450 V | 0.203 V | 0.809 V | 0.13 % | 7 |
 | fast_cold, band 3 | 5 | 1.005 V | 1.434 V | 0.313 V | 0.984 V | 0.10 % | 7 |
 | fast, band 3 | 6 | 1.006 V | 1.462 V | 0.244 V | 0.957 V | 0.17 % | 7 |
+| tt, band 1 | 11 | 0.974 V | 1.473 V | 0.268 V | 0.888 V | 0.11 % | 7 |
+| slow_hot, band 1 | 21 | 0.987 V | 1.483 V | 0.190 V | 0.851 V | 0.22 % | 7 |
 
-Trial drift is the largest change of a trial's amplitude over the last 2 ns before its strobe, so every trial oscillated and had settled.
+The tt figures were read by running the bench's own post script (`python3 scripts/measure.py cal`) on the finished run's folder, because the run was stopped before its band point runs. Trial drift is the largest change of a trial's amplitude over the last 2 ns before its strobe, so every trial oscillated and had settled.
 
 - fast_cold in band 3 misses the base-collector row by 13 mV, on the lower core device QLp during the search. It met the row (0.288 V) with the smaller step 3, which left slow_hot in band 3 on code 29. The two ends of band 3 are the process corners that the reference does not separate, so one step cannot serve both.
