@@ -74,7 +74,15 @@ Runs: `signoff sim signoff/revku.toml cal --corner C --schematic --samples 0 --a
 | fast, band 3 | 6 | 1.006 V | 1.462 V | 0.244 V | 0.957 V | 0.17 % | 7 |
 | tt, band 1 | 11 | 0.974 V | 1.473 V | 0.268 V | 0.888 V | 0.11 % | 7 |
 | slow_hot, band 1 | 21 | 0.987 V | 1.483 V | 0.190 V | 0.851 V | 0.22 % | 7 |
+| fast_cold, band 2 | 7 | 0.977 V | 1.464 V | 0.299 V | 0.906 V | 0.10 % | 7 |
 
 The tt figures were read by running the bench's own post script (`python3 scripts/measure.py cal`) on the finished run's folder, because the run was stopped before its band point runs. Trial drift is the largest change of a trial's amplitude over the last 2 ns before its strobe, so every trial oscillated and had settled.
 
+- fast_cold in band 2 meets the base-collector row by under 1 mV, on the lower core device QLn.
 - fast_cold in band 3 misses the base-collector row by 13 mV, on the lower core device QLp during the search. It met the row (0.288 V) with the smaller step 3, which left slow_hot in band 3 on code 29. The two ends of band 3 are the process corners that the reference does not separate, so one step cannot serve both.
+
+## Not yet run
+
+- The cal bench on the final segments at tt in bands 0, 2 and 3, at slow in every band, at fast in bands 1 and 2, at slow_hot in band 0 and at fast_cold in band 1.
+- The startup bench, and the five mismatch samples of band 1.
+- The loop gain of the top code in band 3 at slow_hot, which no bench measures.
