@@ -52,7 +52,7 @@ The two rhigh stages each copy a current into an rhigh and buffer that voltage o
 | fixed | QXp0..3, RXp0..3 | 9.9 um each | MPp0, on_n | MNp0, L = 0.5 um | every band | 0.815 mA |
 | step 1 | QS1p0..1, RS1p0..1 | 5.2 um each | MPS1p, step1_n | MNS1p, L = 0.5 um | bands 1, 2, 3 | 0.64 mA |
 | step 2 | QS2p0, RS2p0 | 6.4 um | MPS2p, step2_n | MNS2p, L = 0.5 um | bands 2, 3 | 0.28 mA |
-| step 3 | QS3p0..1, RS3p0..1 | 5.9 um each | MPS3p, step3_n | MNS3p, L = 0.5 um | band 3 | 0.58 mA |
+| step 3 | QS3p0..1, RS3p0..1 | 5.9 um each | MPS3p, step3_n | MNS3p, L = 0.5 um | band 3 | 0.58 mA at slow_hot |
 | units | QUp0_0..QUp4_15, RUp0..4 | l = 5 um, w = 0.5 um times the bit weight | MPp1..5 | MNp1..5, L = 0.5 um | code | 41.4 uA per LSB |
 
 The n side repeats every line with n for p. Every device is an npn13G2 with Nx = 8, except the units (Nx = 1). step1_n, step2_n and step3_n come from three gates on on, band[1] and band[0] (MPS1a..c and MNS1a..c, an or-and-invert; MPS2a..b and MNS2a..b, a nand; MPS3a..c and MNS3a..c, a three-input nand). The units keep their devices and only their resistor length changes, from 11.1 um to 5 um. RR is 2 um by 3.5 um, QR1 and QR2 stay Nx = 1.
