@@ -13,27 +13,29 @@ set size {
     r_basehi    {rhigh w 0.5 l 1.8 b 0}
     r_baselo    {rppd w 1 l 0.5 b 0}
     q_ref       {npn13G2 Nx 1}
-    r_ref       {rppd w 2 l 20 b 0}
+    r_ref       {rppd w 2 l 3.5 b 0}
     c_ref       {cmim w 25.8 l 25.8}
     r_collector {rppd w 2 l 5.4 b 0}
     q_follower  {npn13G2 Nx 10}
     r_follower  {rhigh w 3 l 1 b 0}
     r_bleed     {rhigh w 0.5 l 7.4 b 0}
     q_fixed     {npn13G2 Nx 8}
-    r_fixed     {rppd w 4 l 3.5 b 0}
-    r_band3     {rppd w 4 l 1.9 b 0}
+    r_fixed     {rppd w 4 l 9.9 b 0}
+    r_step1     {rppd w 4 l 5.2 b 0}
+    r_step2     {rppd w 4 l 6.4 b 0}
+    r_step3     {rppd w 4 l 5.9 b 0}
     q_unit      {npn13G2 Nx 1 flip 1}
-    r_bit0      {rppd w 0.5 l 11.1 b 0}
-    r_bit1      {rppd w 1 l 11.1 b 0}
-    r_bit2      {rppd w 2 l 11.1 b 0}
-    r_bit3      {rppd w 4 l 11.1 b 0}
-    r_bit4      {rppd w 8 l 11.1 b 0}
+    r_bit0      {rppd w 0.5 l 5.0 b 0}
+    r_bit1      {rppd w 1 l 5.0 b 0}
+    r_bit2      {rppd w 2 l 5.0 b 0}
+    r_bit3      {rppd w 4 l 5.0 b 0}
+    r_bit4      {rppd w 8 l 5.0 b 0}
     m_p         {pmos w 2 l 0.13 ng 1}
     m_n         {nmos w 1 l 0.13 ng 1}
     m_p_long    {pmos w 2 l 0.5 ng 1}
     m_n_long    {nmos w 1 l 0.5 ng 1}
     m_switch    {pmos w 2 l 0.13 ng 1}
-    m_pulldown  {nmos w 1 l 0.13 ng 1}
+    m_pulldown  {nmos w 1 l 0.5 ng 1}
     ptap        {ptap1 w 0.78 l 2}
     ntap        {ntap1 w 1 l 2}
 }
@@ -49,17 +51,31 @@ set array_map {
 
 # Tail segments of Nx = 8 devices, each device with its own emitter resistor: name, devices a
 # side, transistor, resistor, enable and the gates that decode the enable. A segment's bases
-# follow vbl while its enable is low and are pulled to gnd otherwise. Segment B gives the nets
-# bbp and xbp0 and the devices XQBp0, XRBp0, XMPpB and XMNpB.
+# follow vbl while its enable is low and are pulled to gnd otherwise. Segment S1 gives the nets
+# bs1p and xs1p0 and the devices XQS1p0, XRS1p0, XMPpS1 and XMNpS1.
 set segments {
     {X 4 q_fixed r_fixed on_n {}}
-    {B 1 q_fixed r_band3 band3_n {
-        {XMPB1 m_p {S vddd G band[1] D band3_n}}
-        {XMPB2 m_p {S vddd G band[0] D band3_n}}
-        {XMPB3 m_p {S vddd G on D band3_n}}
-        {XMNB1 m_n {S nb1 G band[1] D band3_n}}
-        {XMNB2 m_n {S nb2 G band[0] D nb1}}
-        {XMNB3 m_n {S gnd G on D nb2}}
+    {S1 2 q_fixed r_step1 step1_n {
+        {XMPS1a m_p {S vddd G on D step1_n}}
+        {XMPS1b m_p {S vddd G band[1] D ns1}}
+        {XMPS1c m_p {S ns1 G band[0] D step1_n}}
+        {XMNS1a m_n {S nd1 G on D step1_n}}
+        {XMNS1b m_n {S gnd G band[1] D nd1}}
+        {XMNS1c m_n {S gnd G band[0] D nd1}}
+    }}
+    {S2 1 q_fixed r_step2 step2_n {
+        {XMPS2a m_p {S vddd G on D step2_n}}
+        {XMPS2b m_p {S vddd G band[1] D step2_n}}
+        {XMNS2a m_n {S nd2 G band[1] D step2_n}}
+        {XMNS2b m_n {S gnd G on D nd2}}
+    }}
+    {S3 2 q_fixed r_step3 step3_n {
+        {XMPS3a m_p {S vddd G band[1] D step3_n}}
+        {XMPS3b m_p {S vddd G band[0] D step3_n}}
+        {XMPS3c m_p {S vddd G on D step3_n}}
+        {XMNS3a m_n {S nd3 G band[1] D step3_n}}
+        {XMNS3b m_n {S nd4 G band[0] D nd3}}
+        {XMNS3c m_n {S gnd G on D nd4}}
     }}
 }
 
