@@ -19,7 +19,7 @@ set size {
     q_follower  {npn13G2 Nx 10}
     r_follower  {rhigh w 3 l 1 b 0}
     r_bleed     {rhigh w 0.5 l 7.4 b 0}
-    q_fixed     {npn13G2 Nx 8}
+    q_segment   {npn13G2 Nx 8 flip 1}
     r_fixed     {rppd w 4 l 9.9 b 0}
     r_step1     {rppd w 4 l 5.2 b 0}
     r_step2     {rppd w 4 l 6.4 b 0}
@@ -51,11 +51,11 @@ set array_map {
 
 # Tail segments of Nx = 8 devices, each device with its own emitter resistor: name, devices a
 # side, transistor, resistor, enable and the gates that decode the enable. A segment's bases
-# follow vbl while its enable is low and are pulled to gnd otherwise. Segment S1 gives the nets
-# bs1p and xs1p0 and the devices XQS1p0, XRS1p0, XMPpS1 and XMNpS1.
+# follow vbl while its enable is low and are pulled to gnd otherwise. Segment S1 gives the base
+# nets bs1p and bs1n and the base switches XMPpS1 and XMNpS1.
 set segments {
-    {X 4 q_fixed r_fixed on_n {}}
-    {S1 2 q_fixed r_step1 step1_n {
+    {X 4 q_segment r_fixed on_n {}}
+    {S1 2 q_segment r_step1 step1_n {
         {XMPS1a m_p {S vddd G on D step1_n}}
         {XMPS1b m_p {S vddd G band[1] D ns1}}
         {XMPS1c m_p {S ns1 G band[0] D step1_n}}
@@ -63,13 +63,13 @@ set segments {
         {XMNS1b m_n {S gnd G band[1] D nd1}}
         {XMNS1c m_n {S gnd G band[0] D nd1}}
     }}
-    {S2 1 q_fixed r_step2 step2_n {
+    {S2 1 q_segment r_step2 step2_n {
         {XMPS2a m_p {S vddd G on D step2_n}}
         {XMPS2b m_p {S vddd G band[1] D step2_n}}
         {XMNS2a m_n {S nd2 G band[1] D step2_n}}
         {XMNS2b m_n {S gnd G on D nd2}}
     }}
-    {S3 2 q_fixed r_step3 step3_n {
+    {S3 2 q_segment r_step3 step3_n {
         {XMPS3a m_p {S vddd G band[1] D step3_n}}
         {XMPS3b m_p {S vddd G band[0] D step3_n}}
         {XMPS3c m_p {S vddd G on D step3_n}}
@@ -635,51 +635,203 @@ set taildac_rows [list $followers \
     [tied [concat $inverters_n $switches_n] {ptap {T gnd}}] \
     [tied [concat $inverters_p $switches_p] {ntap {T vddd}}]]
 
-# unit resistors, one row a side; the reference capacitor takes the end of the second
+# unit resistors in one row beside the reference capacitor, which sets the row's height anyway
+set resistors {}
 foreach side {p n} {
-    set resistors {}
     foreach bit {0 1 2 3 4} {
         lappend resistors [list XRU$side$bit r_bit$bit [list A ue$side$bit B gnd]]
     }
-    if {$side eq "n"} { lappend resistors {XCR c_ref {T vb_dac B gnd}} }
-    lappend resistors [list TAPU$side ptap {T gnd}]
-    lappend taildac_rows $resistors
 }
+lappend resistors {XCR c_ref {T vb_dac B gnd}} {TAPU ptap {T gnd}}
+lappend taildac_rows $resistors
 
-# segment and follower resistors
+# follower, collector, bleed and reference resistors
 set resistors {}
 foreach side {p n} {
-    foreach segment $segments {
-        lassign $segment name count transistor resistor
-        for {set index 0} {$index < $count} {incr index} {
-            set emitter x[string tolower $name]$side$index
-            lappend resistors [list XR$name$side$index $resistor [list A $emitter B gnd]]
-        }
-    }
     lappend resistors [list XRF$side r_follower [list A vbl$side B gnd]]
     lappend resistors [list XRC$side r_collector [list A vcc B cf$side]]
+    lappend resistors [list XRBL$side r_bleed [list A em$side B gnd]]
 }
-lappend resistors {XRR r_ref {A ref2 B gnd}}
-foreach row [wrapped $resistors 16] {
-    lappend taildac_rows [lappend row [list TAPR[incr ties] ptap {T gnd}]]
+lappend resistors {XRR r_ref {A ref2 B gnd}} {TAPR ptap {T gnd}}
+lappend taildac_rows $resistors
+
+# SEGMENT ARRAY
+# Segment transistors abut in rows no wider than the unit array, emp and emn devices taking turns,
+# each with its emitter resistor straight above it. Two metal5 straps under a row take the
+# collectors, and metal3 rails between transistors and resistors take the bases and gnd.
+# A strap that changes height at the crossing. Rising, it jogs on metal5; falling, it passes under the
+# other strap's jog on metal4.
+proc crossover {first last crossing from to} {
+    if {$from < $to} {
+        rect m5 [expr {$first - 0.2}] [expr {$from - 0.15}] [expr {$crossing + 0.15}] [expr {$from + 0.15}]
+        rect m5 [expr {$crossing - 0.15}] [expr {$from - 0.15}] [expr {$crossing + 0.15}] [expr {$to + 0.15}]
+        rect m5 [expr {$crossing - 0.15}] [expr {$to - 0.15}] [expr {$last + 0.2}] [expr {$to + 0.15}]
+        return {}
+    }
+    set west [expr {$crossing - 0.8}]
+    set east [expr {$crossing + 0.8}]
+    rect m5 [expr {$first - 0.2}] [expr {$from - 0.15}] $west [expr {$from + 0.15}]
+    rect m4 [expr {$west - 0.15}] [expr {$to - 0.15}] [expr {$west + 0.15}] [expr {$from + 0.15}]
+    rect m4 [expr {$west - 0.15}] [expr {$to - 0.15}] $east [expr {$to + 0.15}]
+    rect m5 $east [expr {$to - 0.15}] [expr {$last + 0.2}] [expr {$to + 0.15}]
+    set cuts {}
+    foreach {x y} [list $west $from $east $to] {
+        rect {*}[square m4 $x $y 0.2]
+        rect {*}[square m5 $x $y 0.2]
+        lappend cuts [square via4 $x $y 0.1]
+    }
+    return $cuts
 }
 
-# segment transistors, rows of one side each, the bleed resistor closing the side's last row
-foreach side {p n} {
-    set transistors {}
+proc tail_segments {bottom} {
+    global dev pitch segments array_map
+    lassign [dict get $dev q_unit bbox] ux1 uy1 ux2 uy2
+    set limit [expr {([string length [lindex $array_map 0]] + 2) * ($ux2 - $ux1)}]
+
+    # devices in turn from the two sides
+    set devices {}
+    set width 0.0
+    set resistorheight 0.0
     foreach segment $segments {
-        lassign $segment name count transistor
+        lassign $segment name count transistor resistor
         set lower [string tolower $name]
+        lassign [dict get $dev $transistor bbox] x1 y1 x2 y2
+        set width [expr {max($width, $x2 - $x1)}]
+        lassign [dict get $dev $resistor bbox] x1 y1 x2 y2
+        set resistorheight [expr {max($resistorheight, $y2 - $y1)}]
         for {set index 0} {$index < $count} {incr index} {
-            lappend transistors [list XQ$name$side$index $transistor [list C em$side B b$lower$side E x$lower$side$index]]
+            foreach side {p n} {
+                lappend devices [list $side $transistor $resistor b$lower$side]
+            }
         }
     }
-    set rows [wrapped $transistors 5]
-    set last [lindex $rows end]
-    lset rows end [lappend last [list XRBL$side r_bleed [list A em$side B gnd]]]
-    foreach row $rows {
-        lappend taildac_rows [lappend row [list TAPX[incr ties] ptap {T gnd}]]
+    set columns [expr {max(1, int($limit / $width))}]
+
+    set spread 1.7
+    set cuts {}
+    set ends {}
+    set y $bottom
+    set rowindex 0
+    foreach row [wrapped $devices $columns] {
+        if {$rowindex % 2} { set row [lreverse $row] }
+        set height 0.0
+        foreach device $row {
+            lassign [dict get $dev [lindex $device 1] bbox] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        # the low strap is taken below the transistors, to keep it apart from the high one
+        set y [expr {$y + $spread}]
+        set originy [g [expr {$y - $y1}]]
+        set low [g [expr {$originy - 3.5 - $spread}]]
+        set high [g [expr {$originy - 1.8}]]
+        set straps [expr {$rowindex % 2 ? [list emp $high emn $low] : [list emp $low emn $high]}]
+
+        # the straps change places halfway along the row, so that both sides see the same surroundings
+        set half [expr {[llength $row] / 2}]
+        set crossing [g [expr {$half * $width}]]
+        set swapped [list emp [dict get $straps emn] emn [dict get $straps emp]]
+
+        # base rails, then gnd next to the resistors
+        set rails {}
+        foreach device $row { lappend rails [lindex $device 3] }
+        set rails [lsort -unique $rails]
+        lappend rails gnd
+        set railys {}
+        set index 0
+        foreach net $rails {
+            dict set railys $net [g [expr {$y + $height + 0.6 + $index * $pitch}]]
+            incr index
+        }
+        set resistory [g [expr {[dict get $railys gnd] + 0.7}]]
+
+        set taps {}
+        set column 0
+        foreach device $row {
+            lassign $device side transistor resistor base
+            lassign [dict get $dev $transistor bbox] x1
+            set originx [g [expr {$column * $width - $x1}]]
+            box $originx $originy $originx $originy
+            getcell $transistor child 0 0 parent $originx $originy
+
+            # collector tabs down to the side's strap
+            lassign [dict get $dev $transistor pins C] layer cx1 cy1 cx2 cy2
+            set sy [dict get [expr {$half > 0 && $column >= $half ? $swapped : $straps}] em$side]
+            foreach fraction {0.1 0.5 0.9} {
+                set x [g [expr {$originx + $cx1 + $fraction * ($cx2 - $cx1)}]]
+                rect m1 [expr {$x - 0.2}] [expr {$sy - 0.2}] [expr {$x + 0.2}] [expr {$originy + ($cy1 + $cy2) / 2}]
+                foreach layer {m1 m2 m3 m4 m5} { rect {*}[square $layer $x $sy 0.2] }
+                foreach cut {via1 via2 via3 via4} { lappend cuts [square $cut $x $sy 0.1] }
+                dict lappend taps em$side $x
+            }
+
+            # base tab and jumper
+            lassign [dict get $dev $transistor pins B] layer bx1 by1 bx2 by2
+            set bx [g [expr {$originx + $bx1 + 3.5}]]
+            set jy [g [expr {$originy + $by2 + 0.65}]]
+            rect m1 [expr {$bx - 0.2}] [expr {$originy + $by1 + 0.1}] [expr {$bx + 0.2}] [expr {$jy + 0.2}]
+            rect {*}[square m2 $bx $jy 0.2]
+            lappend cuts [square via1 $bx $jy 0.1]
+            set ry [dict get $railys $base]
+            rect m2 [expr {$bx - 0.15}] $jy [expr {$bx + 0.15}] $ry
+            rect {*}[square m2 $bx $ry 0.2]
+            rect {*}[square m3 $bx $ry 0.2]
+            lappend cuts [square via2 $bx $ry 0.1]
+            dict lappend taps $base $bx
+
+            # emitter straight up to its resistor, whose far end drops to gnd
+            lassign [dict get $dev $transistor pins E] layer ex1 ey1 ex2 ey2
+            lassign [dict get $dev $resistor pins A] layer ax1 ay1 ax2 ay2
+            lassign [dict get $dev $resistor pins B] layer gx1 gy1 gx2 gy2
+            set ex [g [expr {$originx + $ex1 + 0.4}]]
+            set resistorx [g [expr {$ex - ($ax1 + $ax2) / 2}]]
+            set ay [g [expr {$resistory + ($ay1 + $ay2) / 2}]]
+            box $resistorx $resistory $resistorx $resistory
+            getcell $resistor child 0 0 parent $resistorx $resistory
+            rect m2 [expr {$ex - 0.15}] [expr {$originy + ($ey1 + $ey2) / 2}] [expr {$ex + 0.15}] $ay
+            rect {*}[square m1 $ex $ay 0.2]
+            rect {*}[square m2 $ex $ay 0.2]
+            lappend cuts [square via1 $ex $ay 0.1]
+            set gx [g [expr {$resistorx + ($gx1 + $gx2) / 2}]]
+
+            if {$resistorx + [lindex [dict get $dev $resistor bbox] 2] > $originx + $x1 + $width - 0.6} {
+                error "$resistor does not fit a segment column"
+            }
+            set gy [dict get $railys gnd]
+            rect {*}[square m1 $gx $ay 0.2]
+            rect {*}[square m2 $gx $ay 0.2]
+            lappend cuts [square via1 $gx $ay 0.1]
+            rect m2 [expr {$gx - 0.15}] $gy [expr {$gx + 0.15}] $ay
+            rect {*}[square m2 $gx $gy 0.2]
+            rect {*}[square m3 $gx $gy 0.2]
+            lappend cuts [square via2 $gx $gy 0.1]
+            dict lappend taps gnd $gx
+            incr column
+        }
+
+        # rails from their first tap to their last; both straps span the whole row, to be of one length
+        set span [lsort -real [concat [dict get $taps emp] [dict get $taps emn]]]
+        dict set taps emp $span
+        dict set taps emn $span
+        dict for {net xs} $taps {
+            set xs [lsort -real $xs]
+            if {[dict exists $railys $net]} {
+                set ry [dict get $railys $net]
+                rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$ry - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ry + 0.15}]
+                lappend ends [list $net $net $ry [lindex $xs 0]]
+            } elseif {$half == 0} {
+                set sy [dict get $straps $net]
+                rect m5 [expr {[lindex $xs 0] - 0.2}] [expr {$sy - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$sy + 0.15}]
+                lappend ends [list $net $net $sy [lindex $xs end]]
+            } else {
+                lappend cuts {*}[crossover [lindex $xs 0] [lindex $xs end] $crossing [dict get $straps $net] [dict get $swapped $net]]
+                lappend ends [list $net $net [dict get $swapped $net] [lindex $xs end]]
+            }
+        }
+
+        set y [expr {$resistory + $resistorheight + 0.6}]
+        incr rowindex
     }
+    return [list 0.0 [expr {$columns * $width}] $ends $cuts $y]
 }
 
 # UNIT ARRAY
@@ -803,7 +955,14 @@ proc tail_array {bottom} {
     return [list 0.0 [expr {$columns * $width}] $ends $cuts]
 }
 
-build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd band[1] band[0]} 0 {2} right tail_array
+proc tail_blocks {bottom} {
+    lassign [tail_segments $bottom] left right ends cuts top
+    lassign [tail_array $top] arrayleft arrayright arrayends arraycuts
+    return [list [expr {min($left, $arrayleft)}] [expr {max($right, $arrayright)}] \
+        [concat $ends $arrayends] [concat $cuts $arraycuts]]
+}
+
+build taildac $taildac_rows {emp emn on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd band[1] band[0]} 0 {2} right tail_blocks
 gds write $out/taildac.gds
 
 quit -noprompt
