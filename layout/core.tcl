@@ -163,7 +163,7 @@ set gap 0.6
 
 # Tank and emitter nets take the tracks nearest the devices, each with two empty tracks on the
 # side of the others, to hold their wiring capacitance down.
-set quiet {out% em% emp emn}
+set quiet {em% out% emp emn}
 set clear 2
 
 proc g {v} { return [expr {round($v * 200) / 200.0}] }
@@ -450,13 +450,18 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
 
     # spines for nets on several channels and for ports, the two nets of a mirrored pair at equal distances
     # Quiet spines come first, nearest the cell with two empty slots either side, so that no track of
-    # another net crosses them.
+    # another net crosses them. They take the order of the quiet list, which puts emp inside emn,
+    # so emn's outer spine makes up for the extra wiring that emp has in the tail unit array.
     set spines {}
     set next {left 0 right 0}
     set near {}
     set loud {}
-    foreach key [lsort -unique [dict values $keyof]] {
-        if {[lsearch -exact $::quiet $key] >= 0} { lappend near $key } else { lappend loud $key }
+    set keys [lsort -unique [dict values $keyof]]
+    foreach key $::quiet {
+        if {[lsearch -exact $keys $key] >= 0} { lappend near $key }
+    }
+    foreach key $keys {
+        if {[lsearch -exact $::quiet $key] < 0} { lappend loud $key }
     }
     foreach key [concat $near $loud] {
         set quiet [expr {[lsearch -exact $::quiet $key] >= 0}]
