@@ -450,8 +450,8 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
 
     # spines for nets on several channels and for ports, the two nets of a mirrored pair at equal distances
     # Quiet spines come first, nearest the cell with two empty slots either side, so that no track of
-    # another net crosses them. They take the order of the quiet list, which puts emp inside emn,
-    # so emn's outer spine makes up for the extra wiring that emp has in the tail unit array.
+    # another net crosses them. They take the order of the quiet list, which puts emp inside emn
+    # in the taildac, because emp carries more wiring than emn with the spines the other way round.
     set spines {}
     set next {left 0 right 0}
     set near {}
@@ -664,8 +664,8 @@ lappend taildac_rows $resistors
 # Segment transistors abut in rows no wider than the unit array, emp and emn devices taking turns,
 # each with its emitter resistor straight above it. Two metal5 straps under a row take the
 # collectors, and metal3 rails between transistors and resistors take the bases and gnd.
-# A strap that changes height at the crossing. Rising, it jogs on metal5; falling, it passes under the
-# other strap's jog on metal4.
+# A strap that changes height at the crossing. A rising strap jogs on metal5, and a falling one passes
+# under that jog on metal4.
 proc crossover {first last crossing from to} {
     if {$from < $to} {
         rect m5 [expr {$first - 0.2}] [expr {$from - 0.15}] [expr {$crossing + 0.15}] [expr {$from + 0.15}]
@@ -813,7 +813,7 @@ proc tail_segments {bottom} {
             incr column
         }
 
-        # rails from their first tap to their last; both straps span the whole row, to be of one length
+        # rails from first tap to last, both straps over the whole row so that they are of one length
         set span [lsort -real [concat [dict get $taps emp] [dict get $taps emn]]]
         dict set taps emp $span
         dict set taps emn $span
