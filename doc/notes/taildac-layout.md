@@ -31,7 +31,7 @@ A segment resistor must fit inside its transistor's column, which holds lengths 
 | 4 | unit resistors of both sides, and CR |
 | 5 | follower, collector, bleed and reference resistors |
 
-CR (25.8 um square) sets the height of row 4 in any case, so both sides' unit resistors share that row. The row is 113 um wide at l = 5.0 um, against 130 um for the widest row (row 2). A change of the unit resistor length changes the row width ten times over, so unit resistors up to about 6.6 um leave the cell's width unchanged.
+CR (25.8 um square) sets the height of row 4 in any case, so both sides' unit resistors share that row. The row is 113 um wide at l = 5.0 um, against 130 um for the widest row (row 2). A change of the unit resistor length changes the row width ten times over, so unit resistors up to about 6.7 um leave the cell's width unchanged.
 
 The loud nets of these rows use a 0.7 um track pitch, where colpitts keeps 1.0 um. On the right side, the emp spine is placed inside the emn spine. With emp outside, emp carried 5.7 fF more wiring capacitance than emn (d2d0c46), and with emn outside 2.2 fF more.
 
