@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the plan.
 A second review of the plan added four cases (R2-1 to R2-4), a review of the first whole-circuit landing added six
 (R3-1 to R3-6), and a review of the band 3 tail segment, which changed the plan's tail, added four (R4-1 to R4-4).
+A review of the whole operating range, with the slow_hot and fast_cold corners added to the lock, added seven
+(R8-1 to R8-7).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Where a run is still missing or a case is still unmet, the item stands in ``signoff/pending``.
 
@@ -192,3 +194,77 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - None. The row is a stretch row. The band 2 and band 3 cal runs give 4.2 to 5.0 mA, recorded with the
        datasheet.
      - Recorded runs outside CI.
+   * - R8-1
+     - The tail current did not follow what the tank needs. The Vbe/rppd reference fell with temperature while the
+       core's gm per mA falls too, so code 0 spanned 0.94 to 2.04 mA over process and temperature against a DAC
+       span of 1.4, and the core did not start at slow_hot while code 0 was over the amplitude limit at fast_cold.
+     - high
+     - The reference into vb_dac is now the sum of a PTAT copy of the bias core current, that copy scaled once and
+       twice by rhigh over rppd, and a small Vbe/rppd share, so it rises with wcs passives and ss devices as the core's
+       need does. The need bench (ideal tail currents, schematic) gave the table of need at the five corners; the
+       reference follows it within 5 % over temperature and from 0.85 to 1.09 of it over process (see the notes on
+       tail reference tracking and on the reference against the process corner). The PTAT pair is split into
+       2 x Nx = 4 and 8 x Nx = 8 devices with larger mirrors, to cut its offset with area.
+     - ``cal`` code and amplitude at the five corners and the five mismatch samples at tt in CI; ``core``
+       start-up at the five corners in CI; the ``need`` and ``tail_current`` benches outside CI. The process share of
+       the reference still leaves band 3 unable to meet both its slow_hot and fast_cold points, which stays in
+       ``signoff/pending`` with three recorded attempts.
+   * - R8-2
+     - Calibration worked in bands 1 and 3 only. At slow, band 0 at vtune = vcc ended on code 0 and reached 1.540 V
+       and 0.339 V during the top-code start; in band 2 at fast the search ended on codes 28 and 31.
+     - high
+     - The band 3 segment is replaced by three thermometer steps per side (step 1 on in bands 1 to 3, step 2 in
+       bands 2 and 3, step 3 in band 3), with the unit LSB raised to about 41 uA, so every band calibrates apart from
+       the others. The fixed segment was lengthened once more after the first extracted runs, which read band 3
+       about five codes lower than the schematic.
+     - Project rows band_function (3 to 28), band_amplitude, band_vce_peak, band_vbc_forward, band_vce_run,
+       band_vbc_run and band_cal_cycles for band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, run in CI at
+       slow_hot and fast_cold, which bind each point; the other corners were run outside CI on the schematic (see the
+       note on tail reference tracking). The ``cal`` bench prints each search trial's amplitude at its strobe and
+       2 ns before it.
+   * - R8-3
+     - The stress scan read 23 of the 95 HBTs of its probe list on the extracted core, because the probe list came
+       from the schematics and the extraction renames the taildac's devices. Zero vectors never won the maximum.
+     - high
+     - The probe list is written from the netlists that signoff simulates (the extracted core and the other
+       schematics), and the scan takes its device list from the run's own deck and fails on a missing, constant or
+       stray vector. The extracted core has 81 HBTs and 46 dummies with every terminal on one net (see the note on
+       stress scan coverage).
+     - ``tests/test_hbt_probes.py`` and ``tests/test_measure.py`` (missing, constant and stray vectors fail); every
+       ``cal`` and ``disable`` run prints the count of HBTs it scanned. The stress claims of R3-3 and of the tail follower notes are read again in the README from the CI run
+       that it names.
+   * - R8-4
+     - Band 0 at its top swings most during the top-code start, and the fixed and band 3 segments were pulled down by
+       L = 0.13 um devices when on fell. At fast_cold the units' switch-off during the search reached 1.572 V and
+       Q_lo 0.404 V forward (schematic).
+     - high
+     - The pull-downs of the fixed segment and of every band step are L = 0.5 um like the units'. A ``disable``
+       bench drops en during the top bit's trial and again 10 ns after done, with every HBT scanned.
+     - ``disable`` rows disable_vce and disable_vbc at slow_hot and fast_cold in CI; the band 0 point's
+       whole-run rows in ``cal``.
+   * - R8-5
+     - The taildac routed every pin to its own channel track: 96,328 um2, 2.7 pF of wiring, and 145 fF on emp against
+       126 fF on emn.
+     - medium
+     - The unit array and the segment transistors are drawn as abutted cells on shared metal5 collector straps
+       and metal3 rails, each segment transistor with its resistor above it, and every segment size and count is an
+       entry of one table in the layout script. The taildac takes 48,012 um2 (49.8 % of before), and emp and emn
+       carry 123.8 and 121.6 fF (1.8 % apart) with nine segment devices a side (see the note on the tail DAC
+       layout).
+     - ``revku_core`` DRC, LVS and extraction in CI, with the planted fault (an unjoined bit 4 unit) caught by
+       LVS; ``core`` start-up at the five corners on the extraction.
+   * - R8-6
+     - Five corners and the band points would take about 345 core-minutes of benches, close to 3 hours on 2 cores.
+     - high
+     - reltol 3e-4 in place of 1e-4 (the default stops the cal run at slow; 3e-4 gave the 1e-4 figures at slow in
+       band 0 to the millivolt), tune transients stopped 101 periods after the kick settles (14 % fewer points), a
+       136 ns disable bench, band points at the two corners that bind them, and both configurations run one after
+       the other on every core so that each bench's time is its own.
+     - ``.ci/run`` prints each run's time and their sum against the 220 core-minute budget.
+   * - R8-7
+     - power_mw and core_ma were plain means over the time points of the final window, which crowd into the current
+       pulses (3.858 mA against a time average of 3.724 mA at tt).
+     - medium
+     - Both are the integral over the window divided by its length.
+     - ``tests/test_measure.py``: a current sampled unevenly, densely in its pulses, gives the time average and not
+       the plain mean. ``cal`` power and core_current at every corner in CI.

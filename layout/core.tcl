@@ -20,7 +20,7 @@ set size {
     r_follower  {rhigh w 3 l 1 b 0}
     r_bleed     {rhigh w 0.5 l 7.4 b 0}
     q_segment   {npn13G2 Nx 8 flip 1}
-    r_fixed     {rppd w 4 l 9.9 b 0}
+    r_fixed     {rppd w 4 l 12 b 0}
     r_step1     {rppd w 4 l 5.2 b 0}
     r_step2     {rppd w 4 l 6.4 b 0}
     r_step3     {rppd w 4 l 5.9 b 0}

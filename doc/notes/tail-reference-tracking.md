@@ -86,3 +86,14 @@ The tt figures were read by running the bench's own post script (`python3 script
 - The cal bench on the final segments at tt in bands 0, 2 and 3, at slow in every band, at fast in bands 1 and 2, at slow_hot in band 0 and at fast_cold in band 1.
 - The startup bench, and the five mismatch samples of band 1.
 - The loop gain of the top code in band 3 at slow_hot, which no bench measures.
+
+## Extracted core
+
+The first runs on the extracted core (drawn colpitts and taildac with their wiring capacitance, `signoff sim signoff/revku.toml cal --samples 0 --at band=3`) read band 3 about five codes lower than the schematic:
+
+| Run (cal, extracted, fixed segment 9.9 um) | Code | Amplitude | vce_run_v | vbc_run_v | Worst device |
+|---|---|---|---|---|---|
+| slow_hot, band 3 | 21 | 1.028 V | 1.496 V | 0.224 V | QLp (Vbc) |
+| fast_cold, band 3 | 0 | 1.020 V | 1.506 V | 0.441 V | QHp, at the top-code start |
+
+So the fixed segment resistors went from 9.9 um to 12 um, which takes about 0.14 mA (three to four codes) off every band at every corner. At fast_cold the top-code start in band 3 drives the upper core device 0.42 V base-collector forward, which the schematic did not show (0.313 V there, on QLp during the search).
