@@ -86,8 +86,8 @@ let mid = v(mid1)[last]
 * within 5 mV and 1%, which rules out a second operating point.
 let low = vector(7)
 let high = vector(7)
-compose low values 0.22 1.35 1.45 32.5e-6 13e-6 13e-6 65e-6
-compose high values 0.42 1.60 1.55 67.5e-6 27e-6 27e-6 135e-6
+compose low values 0.22 1.35 1.45 90e-6 13e-6 13e-6 65e-6
+compose high values 0.42 1.60 1.55 190e-6 27e-6 27e-6 135e-6
 compose slow values vcc-hi vcc-lo var dac det cmp buf
 compose fast values $fast
 let start_ok = 1

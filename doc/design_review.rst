@@ -207,8 +207,10 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        2 x Nx = 4 and 8 x Nx = 8 devices with larger mirrors, to cut its offset with area.
      - ``cal`` code and amplitude at the five corners and the five mismatch samples at tt in CI; ``core``
        start-up at the five corners in CI; the ``need`` and ``tail_current`` benches outside CI. The process share of
-       the reference still leaves band 3 unable to meet both its slow_hot and fast_cold points, which stays in
-       ``signoff/pending`` with three recorded attempts.
+       the reference still leaves band 3 unable to meet both its slow_hot and fast_cold points, and the wider LSB makes the
+       top-code start overdrive the core at fast_cold and slow (see the note on the top-code start), which stay in
+       ``signoff/pending`` with three recorded attempts at the reference. The tune bench's band 0 upper edge at code 3
+       no longer holds its oscillation at tt, fast and slow_hot (see the note on the tune edges), also pending.
    * - R8-2
      - Calibration worked in bands 1 and 3 only. At slow, band 0 at vtune = vcc ended on code 0 and reached 1.540 V
        and 0.339 V during the top-code start; in band 2 at fast the search ended on codes 28 and 31.

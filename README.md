@@ -24,61 +24,69 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`, 1395 s on 8 cores) of `signoff run signoff/revku.toml` and `signoff run signoff/revku_core.toml` on commit 72b2a52, 2026-12-22. Both ended in SIGNOFF PASS.
-The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics, as the plan keeps them.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit c88dd50, 2026-12-23, at the five locked corners.
+That run ended in SIGNOFF FAIL, and the whole circuit is not signed off.
+Two failures are not design misses. The bias bench still held the reference-current window of the old 50 uA reference, so bias_startup read 0 at every corner. The window was moved to the new 139 uA reference after that run, and `signoff sim signoff/revku.toml bias` then gave start_ok = 1 at all five corners with the planted start-up fault still caught. The tune bench had no figure at tt, fast and slow_hot, because its band 0 upper edge at code 3 no longer holds an oscillation (see the note on the tune edges).
+Every other miss is on the pending list: the top-code start overdrives the core at fast_cold and slow, and band 3 at fast_cold calibrates on code 0 (see the note on the top-code start).
+The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics.
 Phase noise and the model's frequency error come from the model bench, the logic rows from the rtl and flow benches, all in the same CI run.
-The datasheet, `doc/datasheet.md`, gives every row with its source and run, the phase-noise estimate, the model, the calibration Monte Carlo and the main curves.
 
-| Row | Limit | tt | slow | fast | Source | Status |
-|---|---|---|---|---|---|---|
-| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.472 | | | extracted core | met |
-| Calibrated code (function) | 1 to 30 | 18 | 14 | 16 | extracted core | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | 12.366 | 11.922 | 12.863 | extracted core | met |
-| Highest frequency (cover_high) | at least 13.8 GHz | 14.569 | 14.029 | 15.164 | extracted core | met |
-| Smallest band overlap (cover_overlap) | at least 0 MHz | 224 | 137 | 315 | extracted core | met |
-| Supply pushing (pushing) | at most 150 MHz/V | 26.2 | 23.6 | 25.8 | extracted core | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.967 | 0.970 | 0.949 | extracted core | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.938 to 1.011 | | | extracted core | met |
-| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.335 | 1.350 | 1.336 | extracted core | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.058 | 0.209 | 0.005 | extracted core | met |
-| Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | extracted core | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.98 | 99.96 | 99.99 | extracted core | met |
-| Power (power) | at most 80 mW | 57.0 | | | extracted core | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.86 | 3.91 | 3.73 | extracted core | printed |
-| Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | schematic | met |
-| Drawn core start-up (core_startup) | 1 | 1 | 1 | 1 | extracted core | met |
-| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | model | met |
-| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | model | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.597 | 0.597 | 0.579 | model | met |
-| Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | model | met |
-| Reset test, unknown outputs (logic_reset) | 0 | 0 | | | RTL | met |
-| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | routed logic | met |
-| Routing violations (flow_violations) | 0 | 0 | | | routed logic | met |
+| Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
+| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | no figure | 11.881 | no figure | no figure | 12.827 | pending |
+| Highest frequency (cover_high) | at least 13.8 GHz | no figure | 13.938 | no figure | no figure | 15.142 | pending |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | no figure | 125 | no figure | no figure | 321 | pending |
+| Supply pushing (pushing) | at most 150 MHz/V | no figure | 26.8 | no figure | no figure | 25.6 | pending |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.014 | 0.124 | 0.114 | met |
+| Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
+| Power (power) | at most 80 mW | 58.3 | | | | | met |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
+| Bias start-up (bias_startup) | 1 | 0 | 0 | 0 | 0 | 0 | bench window fixed after the run (see above) |
+| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
+| Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
+| Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
+| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | | | met |
+| Routing violations (flow_violations) | 0 | 0 | | | | | met |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.497 | 1.499 | 1.488 | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.292 | 0.322 | 0.286 | 0.152 | 0.357 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.152 | 0.357 | pending |
 
-Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the IP (vbe - vbc, and vbc), scanned over the disabled state before enable and the calibrated state after the final code.
-The same scan over the whole run after enable, which has no row of its own but must meet the same limits, gave these figures.
+Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the simulated netlist (vbe - vbc, and vbc): 97 HBTs on the extracted core, with the 46 dummies of the tail array counted apart.
+The rows after calibration read the disabled state before enable and the calibrated state after the final code. The whole-run rows read everything after enable, the top-code start and the search included.
+In the disable bench the drops themselves reached 1.381 V and 0.178 V at fast_cold and 1.429 V and 0.109 V at slow_hot; its whole-run figures come from the top-code starts.
 
-| Whole run after enable | tt | slow | fast |
-|---|---|---|---|
-| Highest Vce (vce_run_v) | 1.385 V | 1.413 V | 1.391 V |
-| Highest Vbc forward (vbc_run_v) | 0.135 V | 0.237 V | 0.102 V |
+The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, and run in CI at slow_hot and fast_cold, the corners that bind them:
 
-Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
-The five mismatch samples at tt ended on codes 24, 12, 24, 20 and 20.
-The core bench started band 3 at vtune = 0 in 10.4, 7.2 and 12.2 ns and band 0 at vtune = vcc in 6.4, 6.0 and 6.5 ns at tt, slow and fast, against 20 ns.
-In that CI run each cal run took 6.5 to 9.5 minutes, each tune run 9 to 9.5 minutes, each model run 3.5 to 4 minutes and each core run 3.5 to 5 minutes, with both configurations side by side on 8 cores.
-Designing runs outside CI, and the crossings of the ranges, are recorded in `doc/recorded-runs.md`.
-At the crossings of process and temperature the whole circuit fails: with ss devices at 85 C the core does not start, and with ff devices at −40 C calibration ends on code 0 above the amplitude limit. The tail current moves by a factor of 2.2 there, against a DAC range of 1.4 times; the fault is open and on the pending list.
+| Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
+|---|---|---|
+| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.149 V | 16, 0.919 V, 1.493 V, 0.284 V |
+| band 2, vtune = vcc/2 | 26, 1.051 V, 1.477 V, 0.174 V | 6, 0.961 V, **1.511 V**, **0.380 V** |
+| band 3, vtune = 0 | 24, 1.036 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.493 V, **0.417 V** |
+
+Every band point took 7 cycles. Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
+The five mismatch samples at tt ended on codes 12, 11, 15, 15 and 11.
+Designing runs outside CI are recorded in `doc/recorded-runs.md` and in the notes under `doc/notes/`.
+The four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives) have not been run on this design.
 
 ## Core layout
 
 The core's two leaf cells, colpitts and taildac, are drawn by one Magic script, `layout/core.tcl`, which `make layout` runs.
-The script first has KLayout write every device from the kit's PCells into `build/layout/devices.gds`, reads them into Magic unchanged, places them in rows and wires every pin down to its own track in the channel under its row.
-The tank and emitter nets run on metal5 tracks next to the devices, two empty tracks away from every other net, and their spines sit at the side where no other track crosses them.
-The other nets run on metal3 tracks, and nets that reach several channels, and the ports, run on metal4 spines at the sides, where the ports are labelled.
-colpitts is drawn as one half placed outward from the centre line and its mirror image.
-The tail units sit in a common-centroid array of 4 by 16 with the emp and emn units interleaved like a chequerboard and a ring of dummies tied to gnd.
-Device sizes are kept in one table at the top of the script.
+The script first has KLayout write every device from the kit's PCells into `build/layout/devices.gds` and reads them into Magic unchanged.
+colpitts is drawn as one half placed outward from the centre line and its mirror image, with its devices in rows and every pin wired down to its own track in the channel under its row.
+Its tank and emitter nets run on metal5 tracks next to the devices, two empty tracks away from every other net.
+In taildac the 62 units stand in a common-centroid array of 4 by 16, emp and emn interleaved, inside a ring of dummies tied to gnd, and the nine Nx = 8 segment devices of each side (fixed segment and three band steps) stand in a second array, each with its resistor above it.
+Both arrays are abutted cells on shared metal5 collector straps and metal3 base and emitter rails, so emp and emn never enter a channel. The switches, followers and reference below them are placed in rows with channels.
+Nets that reach several rows, and the ports, run on metal4 spines at the sides, where the ports are labelled.
+Device sizes, and the device count of every segment, are kept in one table at the top of the script.
 `signoff run signoff/revku_core.toml` checks both cells against the kit's KLayout deck and their schematics, and runs the core start-up row on the extracted netlists.
 `make picture` draws `doc/layout_core.png` from the built GDS.
 
