@@ -142,7 +142,8 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - rhigh follower sink with a 700 ohm collector resistor, slower unit pull-downs and code inverters
        (l = 0.5 um), buffer base at vcc - 240 mV, flatter top-code amplitude.
      - ``cal`` vce_run_v and vbc_run_v, the whole run after enable with the worst device named, at every corner
-       (at most 1.441 V and 0.272 V in CI on the extracted core).
+       (1.441 V and 0.272 V in an earlier CI run whose probe list missed most tail devices, see R8-3; 1.509 V and
+       0.357 V over all 97 HBTs at fast_cold in the CI run on c88dd50, on the pending list).
    * - R3-4
      - The top of band 0 was 13.765 GHz at slow, under 13.8 GHz.
      - high

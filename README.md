@@ -97,7 +97,7 @@ These figures come from the same CI run of `signoff run signoff/revku_core.toml`
 | Cell | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|
 | colpitts | clean | match | 12492 um² | 216 fF |
-| taildac | clean | match | 96328 um² | 2708 fF |
+| taildac | clean | match | 48012 um² | 3100 fF |
 
 The core bench holds the drawn core with the coil, the tuning block and the bias block, and the last two come from their schematics.
 The planted layout fault (one tail unit's degeneration left unjoined) is caught by LVS.

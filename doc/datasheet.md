@@ -4,7 +4,7 @@ Revku is a 13.5 GHz differential voltage-controlled oscillator for the transmit 
 Its core is a cascode Colpitts stage of two stacked npn13G2 devices on each side, which share the tank swing so that the tank can swing hard at 3.3 V.
 A 0.6 nH coil with a Q of 12, an sg13_hv MOS varactor and a 2-bit cap_cmim bank form the tank.
 At enable, a successive-approximation search in the 1.2 V logic sets a 5-bit tail DAC so that a peak detector and a latched comparator find the amplitude that vref asks for.
-The tail has a fixed segment, 31 units and a second fixed segment that is on only in band 3, where the tank needs the most current to start.
+The tail has a fixed segment, three band steps (on in bands 1 to 3, 2 and 3, and 3 alone) and 31 units of about 41 uA, so each band calibrates near the middle of the code range.
 An emitter-follower buffer drives 100 fF per side.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout.
@@ -31,8 +31,8 @@ Every figure below names the run that made it and whether it comes from the mode
 | Analog supply vcc | 3.135 to 3.465 V, 3.3 V typical |
 | Logic supply vddd | 1.08 to 1.32 V, 1.2 V typical |
 | Temperature | −40 to 85 C |
-| Corners | tt (3.3 V, 27 C), slow (ss, worst-case passives and HBTs, 3.135 V, −40 C), fast (ff, best-case passives and HBTs, 3.465 V, 85 C) |
-| Crossings | not met: with ss devices at 85 C the core does not start, and with ff devices at −40 C calibration ends on code 0 (see Known limits) |
+| Corners | tt (3.3 V, 27 C), slow (ss, worst-case passives and HBTs, 3.135 V, −40 C), fast (ff, best-case passives and HBTs, 3.465 V, 85 C), slow_hot (as slow at 85 C), fast_cold (as fast at −40 C) |
+| Crossings | slow_hot and fast_cold are locked corners; ss with bcs passives and ff with wcs passives have not been run on this design |
 | Calibration clock | 100 MHz |
 | Output load | 100 fF per side |
 
@@ -47,36 +47,47 @@ The final code and done are set at edge 7.
 
 ## Characteristics
 
-Every figure in this table comes from the clean-clone CI run of `signoff run signoff/revku.toml` and `signoff run signoff/revku_core.toml` on commit 72b2a52 (`.ci/run`, 1395 s on 8 cores).
+Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit c88dd50 (`.ci/run`), which ended in SIGNOFF FAIL. The bias_startup failure came from the bench's current window, which still held the old reference and was corrected after that run (the bias bench then gave start_ok = 1 at all five corners in `signoff sim`). The tune rows have no figure at tt, fast and slow_hot (see Known limits).
 
-| Row | Limit | tt | slow | fast | Source | Run |
-|---|---|---|---|---|---|---|
-| Frequency after calibration, band 1, vtune = vcc/2 | 13.2 to 13.8 GHz | 13.472 | | | extracted core | CI, cal |
-| Calibrated code | 1 to 30 | 18 | 14 | 16 | extracted core | CI, cal |
-| Lowest frequency | at most 13.2 GHz | 12.366 | 11.922 | 12.863 | extracted core | CI, tune |
-| Highest frequency | at least 13.8 GHz | 14.569 | 14.029 | 15.164 | extracted core | CI, tune |
-| Smallest overlap of adjacent bands | at least 0 MHz | 224 | 137 | 315 | extracted core | CI, tune |
-| Supply pushing | at most 150 MHz/V | 26.2 | 23.6 | 25.8 | extracted core | CI, tune |
-| Differential amplitude after calibration | 0.8 to 1.1 V | 0.967 | 0.970 | 0.949 | extracted core | CI, cal |
-| Amplitude, 5 fixed-seed mismatch samples | 0.8 to 1.1 V | 0.938 to 1.011 | | | extracted core | CI, cal |
-| Highest HBT Vce after calibration | at most 1.5 V | 1.335 | 1.350 | 1.336 | extracted core | CI, cal |
-| Highest HBT Vbc forward after calibration | at most 0.3 V | 0.058 | 0.209 | 0.005 | extracted core | CI, cal |
-| Cycles from enable to the final code | at most 12 | 7 | 7 | 7 | extracted core | CI, cal |
-| Amplitude 20 ns after the final code | at least 90 % | 99.98 | 99.96 | 99.99 | extracted core | CI, cal |
-| Power, both supplies | at most 80 mW | 57.0 | | | extracted core | CI, cal |
-| Core current (stretch) | at most 4 mA | 3.86 | 3.91 | 3.73 | extracted core | CI, cal |
-| Phase noise at 1 MHz offset, estimate | at most −95 dBc/Hz | −100.8 | −101.4 | −98.6 | model | CI, model |
-| Phase noise at 1 MHz offset (stretch) | at most −100 dBc/Hz | −100.8 | −101.4 | −98.6 (missed) | model | CI, model |
-| Model frequency error at three tuning points | at most 1 % | 0.597 | 0.597 | 0.579 | model against extracted core | CI, model |
-| Bias start-up from fast and slow supply ramps | 1 | 1 | 1 | 1 | schematic | CI, bias |
-| Drawn core start-up, lowest and highest band | 1 | 1 | 1 | 1 | extracted core | CI, core |
-| Logic bench around the model: failures, checks | 0, at least 1 | 0, 648 | | | model | rtl bench |
-| Reset test: unknown outputs | 0 | 0 | | | RTL | rtl bench |
-| Logic setup and hold slack, slow and fast libraries, 5 % derate | at least 0 ns | 2.810, 0.118 | | | routed logic | flow bench |
-| Logic routing, antenna and open-net violations | 0 | 0 | | | routed logic | flow bench |
+| Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
+| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | no figure | 11.881 | no figure | no figure | 12.827 | pending |
+| Highest frequency (cover_high) | at least 13.8 GHz | no figure | 13.938 | no figure | no figure | 15.142 | pending |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | no figure | 125 | no figure | no figure | 321 | pending |
+| Supply pushing (pushing) | at most 150 MHz/V | no figure | 26.8 | no figure | no figure | 25.6 | pending |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.014 | 0.124 | 0.114 | met |
+| Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
+| Power (power) | at most 80 mW | 58.3 | | | | | met |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
+| Bias start-up (bias_startup) | 1 | 0 | 0 | 0 | 0 | 0 | bench window fixed after the run (see above) |
+| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
+| Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
+| Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
+| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | | | met |
+| Routing violations (flow_violations) | 0 | 0 | | | | | met |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.497 | 1.499 | 1.488 | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.292 | 0.322 | 0.286 | 0.152 | 0.357 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.152 | 0.357 | pending |
 
-Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the IP.
-The model, rtl and flow benches ran in the same CI run. The recorded model parameters in `doc/data/` come from `make model-data` on the commit before, whose transients were 14 ns long instead of 11.5 ns; its figures differ from CI's by less than 0.001 % in f_err_pct and not at all in pn_dbc_hz.
+Band points, in CI at slow_hot and fast_cold:
+
+| Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
+|---|---|---|
+| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.149 V | 16, 0.919 V, 1.493 V, 0.284 V |
+| band 2, vtune = vcc/2 | 26, 1.051 V, 1.477 V, 0.174 V | 6, 0.961 V, **1.511 V**, **0.380 V** |
+| band 3, vtune = 0 | 24, 1.036 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.493 V, **0.417 V** |
+
+Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the simulated netlist (97 on the extracted core, with the 46 dummies of the tail array counted apart).
+The model, rtl and flow benches ran in the same CI run. The phase-noise, model and Monte Carlo sections below, and the recorded model parameters in `doc/data/`, come from the earlier design (commit 72b2a52, three corners) and were not rerun on this one.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
 
 ## Phase noise estimate
@@ -173,21 +184,21 @@ Both corners use the platform's single set of extraction rules.
 
 ## Core layout
 
-The core's two cells are drawn by `layout/core.tcl`, with the tail DAC as a 4 by 16 common-centroid array inside a ring of dummies and the Colpitts halves mirrored.
-Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`.
+The core's two cells are drawn by `layout/core.tcl`, with the tail units as a 4 by 16 common-centroid array inside a ring of dummies, the segment devices as a second array on shared straps, and the Colpitts halves mirrored.
+Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`. The taildac figures come from `signoff extract` on the layout branch's final drawing (see the note on the tail DAC layout), with the fixed segment resistors at 9.9 um; they were lengthened to 12 um after it.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
 | colpitts | 12492 um² | 216 fF |
-| taildac | 96328 um² | 2708 fF |
+| taildac | 48012 um² | 3100 fF (emp 123.8 fF, emn 121.6 fF) |
 
 ![Core layout](layout_core.png)
 
 ## Known limits
 
-- Revku works only at the corners that pair ss devices with −40 C and ff devices with 85 C. At the crossings of the process and temperature ranges the tail current moves outside what the tail DAC can correct (recorded runs, the whole circuit at the crossings on the final design): with ss devices at 85 C the core does not start even at code 31, and with ff devices at −40 C code 0 already gives 1.30 to 1.37 V, over the 1.1 V limit, with 1.64 V collector-emitter on the core upper device. This is an open design fault, on the pending list.
-- The phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
-- The model's amplitude is fitted in band 1 only.
-- Band 2 at vtune = 0 and code 0 has a loop gain of about 1.02 from rest at the fast corner, against the plan's 1.15 at code 0 in every band. A running oscillation holds 0.21 V at code 0, and band 2 calibrates at fast on code 28 (recorded runs).
-- Under mismatch at fast, the bit-0 tail unit reaches 1.497 V collector-emitter during the search (one of five samples, recorded runs, mismatch with the lower fixed segment and the detector and buffer changes), 3 mV under 1.5 V.
-- The core current exceeds the 4 mA stretch row in bands 2 and 3 (4.2 to 5.0 mA after calibration at slow and fast, recorded runs), where the tank needs more current for the same amplitude.
+- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.509 V collector-emitter and 0.357 V base-collector forward in band 1, and 1.511 V and 0.417 V in bands 2 and 3, and at slow 0.322 V forward (CI run on c88dd50). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
+- Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 24 there.
+- The tune bench's band 0 upper edge at code 3 no longer holds an oscillation at tt, fast and slow_hot, so the tuning range is not characterised at those corners on this design. At slow it is 11.881 to 13.938 GHz and at fast_cold 12.827 to 15.142 GHz.
+- At slow_hot the search trials are still growing at their strobes (23 % to 40 % over the last 2 ns).
+- The core current exceeds the 4 mA stretch row at slow_hot (4.63 mA), and the phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
+- The model's amplitude is fitted in band 1 only, and the four crossings outside the lock (ss with bcs passives, ff with wcs passives) have not been run on this design.

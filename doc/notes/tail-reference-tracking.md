@@ -97,3 +97,5 @@ The first runs on the extracted core (drawn colpitts and taildac with their wiri
 | fast_cold, band 3 | 0 | 1.020 V | 1.506 V | 0.441 V | QHp, at the top-code start |
 
 So the fixed segment resistors went from 9.9 um to 12 um, which takes about 0.14 mA (three to four codes) off every band at every corner. At fast_cold the top-code start in band 3 drives the upper core device 0.42 V base-collector forward, which the schematic did not show (0.313 V there, on QLp during the search).
+
+In the clean-clone CI run on commit c88dd50 (extracted core) the search trials at slow_hot had not settled by their strobes (see the note on the top-code start), which the schematic runs above did not show.

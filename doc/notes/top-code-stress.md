@@ -15,3 +15,7 @@ The five mismatch samples at tt reach 1.512 V and 0.331 V over the whole run. Th
 Cause. The top code must give band 3 a loop gain near 1.5 at slow_hot, while the reference follows the need over process only from 0.85 to 1.09 (see the note on the reference against the process corner). The wider LSB took up the rest of the band 3 spread, and the top code now overdrives every other corner during the first 20 ns.
 
 Fix (not yet made). Two ways are open: a start code that depends on the band (the top code only where band 3 needs it, a lower one in bands 0 to 2), which changes the calibration logic and the plan's sequence, or a reference that tracks process as well as temperature, so that the LSB can go back toward 20 uA.
+
+## Settling of the trials at slow_hot
+
+At slow_hot the amplitude is still rising at the strobe after each step down from a high code. The cal bench's trial figures in the same CI run change by 23 % to 40 % between 2 ns before the strobe and the strobe (trial_drift_pct), in every band, with band 0 at code 16 reading 0.18 V and then 0.30 V. The decisions were still right, because those trials read well under the trip, but the plan asks every trial to have settled by its strobe, so this is open too. It comes from the same low loop gain at slow_hot that the top code is there for.
