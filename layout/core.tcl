@@ -666,6 +666,14 @@ lappend taildac_rows $resistors
 # collectors, and metal3 rails between transistors and resistors take the bases and gnd.
 # A strap that changes height at the crossing. A rising strap jogs on metal5, and a falling one passes
 # under that jog on metal4.
+# Metal2 jumper from y up or down to a metal3 rail at ry; returns the via2 cut
+proc rail_drop {x y ry} {
+    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ry
+    rect {*}[square m2 $x $ry 0.2]
+    rect {*}[square m3 $x $ry 0.2]
+    return [square via2 $x $ry 0.1]
+}
+
 proc crossover {first last crossing from to} {
     if {$from < $to} {
         rect m5 [expr {$first - 0.2}] [expr {$from - 0.15}] [expr {$crossing + 0.15}] [expr {$from + 0.15}]
@@ -776,11 +784,7 @@ proc tail_segments {bottom} {
             rect m1 [expr {$bx - 0.2}] [expr {$originy + $by1 + 0.1}] [expr {$bx + 0.2}] [expr {$jy + 0.2}]
             rect {*}[square m2 $bx $jy 0.2]
             lappend cuts [square via1 $bx $jy 0.1]
-            set ry [dict get $railys $base]
-            rect m2 [expr {$bx - 0.15}] $jy [expr {$bx + 0.15}] $ry
-            rect {*}[square m2 $bx $ry 0.2]
-            rect {*}[square m3 $bx $ry 0.2]
-            lappend cuts [square via2 $bx $ry 0.1]
+            lappend cuts [rail_drop $bx $jy [dict get $railys $base]]
             dict lappend taps $base $bx
 
             # emitter straight up to its resistor, whose far end drops to gnd
@@ -930,11 +934,7 @@ proc tail_array {bottom} {
             lappend cuts [square via1 $bx [expr {$originy + 1.9}] 0.1]
 
             foreach net $nets {x jy} $jumpers {
-                set ry [dict get $railys $net]
-                rect m2 [expr {$x - 0.15}] $jy [expr {$x + 0.15}] $ry
-                rect {*}[square m2 $x $ry 0.2]
-                rect {*}[square m3 $x $ry 0.2]
-                lappend cuts [square via2 $x $ry 0.1]
+                lappend cuts [rail_drop $x $jy [dict get $railys $net]]
                 dict lappend taps $net $x
             }
             incr column
