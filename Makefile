@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: FORCE all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow model-data curves
+.PHONY: FORCE all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow model-data curves crossings
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -100,6 +100,16 @@ model-data: all
 	  cp build/model-data/spec/model/$$corner/icarus/params.svh doc/data/model-$$corner.svh; \
 	  cp build/model-data/spec/model/$$corner/points.csv doc/data/model-$$corner-points.csv; \
 	done
+
+# CROSSINGS OF PROCESS AND TEMPERATURE OUTSIDE THE LOCK, recorded outside CI
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+JOBS ?= 4
+
+crossings: all
+	python3 scripts/crossings.py build/crossings
+	signoff sim -j $(JOBS) build/crossings/revku.toml cal --corner $(CROSSINGS) --out build/crossings/cal; cal=$$?; \
+	  signoff sim -j $(JOBS) build/crossings/revku_core.toml core --corner $(CROSSINGS) --out build/crossings/core; \
+	  core=$$?; [ $$cal -eq 0 ] && [ $$core -eq 0 ]
 
 curves: scripts/curves.py doc/data/model-tt.svh
 	python3 scripts/curves.py

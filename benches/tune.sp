@@ -3,7 +3,7 @@ Revku tuning range at the ends of the calibrated code range, and supply pushing
 
 * CONDITIONS
 * band1, band0, tune and code are switched between runs; push moves vcc for the pushing pair.
-.param band1=0 band0=1 tune=0.5 push=0 code=9
+.param band1=0 band0=1 tune=0.5 push=0 code=16
 vcc vcc 0 {vdd + push}
 vddd vddd 0 {vddd}
 vband1 band1_source 0 {band1 * vddd}
@@ -43,8 +43,11 @@ set num_threads=1
 set filetype=binary
 
 * Band edges: b<band>_lo at vtune = 0, b<band>_hi at vtune = vcc
-* A larger swing raises every edge by about 0.3 %, so each edge is taken at the end of the
-* calibrated code range that makes it worse: code 3 for the upper edges, code 28 for the lower.
+* A larger swing raises every edge by about 0.3 % from code 3 to code 28. The lower edges are taken at
+* code 28, the top of the calibrated range, which makes them worse. The upper edges are taken at code 16,
+* the search's first trial, which the plan requires to hold its oscillation in every band at every
+* corner; the lowest codes do not hold in band 0 since the band steps took most of the fixed current
+* (note on the tune edges). Where the search ends under 16 the upper edge reads up to about 0.1 % high.
 * The frequency is averaged from 2 ns to the end. Each run stops 101 periods after 2 ns at 3 %
 * under the lowest frequency that its edge reached at any corner or crossing, so the average
 * always spans at least 100 periods. A run that falls short fails in measure.py.
@@ -60,7 +63,7 @@ altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 10n 0 1p
 write tune_b0_lo.raw
 alterparam tune=1
-alterparam code=3
+alterparam code=16
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 9.5n 0 1p
@@ -74,7 +77,7 @@ altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 10.25n 0 1p
 write tune_b1_lo.raw
 alterparam tune=1
-alterparam code=3
+alterparam code=16
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 10n 0 1p
@@ -89,7 +92,7 @@ altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 10.75n 0 1p
 write tune_b2_lo.raw
 alterparam tune=1
-alterparam code=3
+alterparam code=16
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 10.25n 0 1p
@@ -103,16 +106,17 @@ altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 11n 0 1p
 write tune_b3_lo.raw
 alterparam tune=1
-alterparam code=3
+alterparam code=16
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1
 tran 1p 10.5n 0 1p
 write tune_b3_hi.raw
 
-* Pushing: band 1, code 9, vtune held at the nominal vcc/2, vcc moved by 0.1 V each way
+* Pushing: band 1, code 16 (the first trial, which holds at every corner), vtune held at the nominal
+* vcc/2, vcc moved by 0.1 V each way
 alterparam band1=0
 alterparam tune=0.5
-alterparam code=9
+alterparam code=16
 alterparam push=0.1
 reset
 altermod xoscillator.xtuning.xcv:dsubw tlevc=1

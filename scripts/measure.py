@@ -24,6 +24,7 @@ START_FLOOR_V = 0.01
 DECAY_S = 10e-9
 EARLY_S = 2e-9
 HOLD_S = 5e-9
+TRIAL_END_S = 0.5e-9
 
 
 class MeasureError(Exception):
@@ -172,9 +173,11 @@ def junctions(vectors, devices):
 
 
 def search_trials(time, tank, clock, code, threshold, t_on, t_done):
-    """(code, swing at the strobe, swing EARLY_S before it) of every trial between on and done.
+    """(code, swing at the strobe, swing EARLY_S before it, swing at the end) of every trial between on and done.
 
-    A trial is applied at a rising clock edge and read by the comparator at the next falling edge.
+    A trial is applied at a rising clock edge and read by the comparator at the next falling edge. It
+    holds until the next rising edge, so its swing TRIAL_END_S before that edge, twice as long after the
+    step as the strobe, is the level that the strobe would read had the trial settled.
     """
     rising = crossings(time, clock, threshold)
     falling = crossings(time, clock, threshold, rising=False)
@@ -184,7 +187,11 @@ def search_trials(time, tank, clock, code, threshold, t_on, t_done):
         if len(later) == 0:
             raise MeasureError(f"no strobe after the trial edge at {edge:g} s")
         strobe = later[0]
-        trials.append((int(code(strobe)), swing_at(time, tank, strobe), swing_at(time, tank, strobe - EARLY_S)))
+        following = rising[rising > strobe]
+        if len(following) == 0:
+            raise MeasureError(f"no clock edge ends the trial applied at {edge:g} s")
+        trials.append((int(code(strobe)), swing_at(time, tank, strobe), swing_at(time, tank, strobe - EARLY_S),
+                       swing_at(time, tank, following[0] - TRIAL_END_S)))
     if not trials:
         raise MeasureError("no search trial between on and done")
     return trials
@@ -246,12 +253,15 @@ def cal_figures(vectors, vddd, devices):
         "idle_amp_v": float(np.abs(tank[idle_mask]).max()),
     }
     trials = search_trials(time, tank, clock, code_at, threshold, t_on, t_done)
-    for index, (code, strobe, early) in enumerate(trials, start=1):
+    for index, (code, strobe, early, end) in enumerate(trials, start=1):
         figures[f"trial{index}_code"] = code
         figures[f"trial{index}_amp_v"] = strobe
         figures[f"trial{index}_early_v"] = early
-    figures["trial_min_amp_v"] = min(strobe for _, strobe, _ in trials)
-    figures["trial_drift_pct"] = max(100 * abs(strobe - early) / strobe for _, strobe, early in trials)
+        figures[f"trial{index}_end_v"] = end
+    figures["trial_min_amp_v"] = min(strobe for _, strobe, _, _ in trials)
+    # change over the last EARLY_S before the strobe, and distance of the strobe from the trial's end level
+    figures["trial_drift_pct"] = max(100 * abs(strobe - early) / strobe for _, strobe, early, _ in trials)
+    figures["trial_settle_pct"] = max(100 * abs(strobe - end) / end for _, strobe, _, end in trials)
     notes = {"vce_max_device": vce_device, "vbc_max_device": vbc_device,
              "vce_run_device": vce_run_device, "vbc_run_device": vbc_run_device}
     return figures, notes

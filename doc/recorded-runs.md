@@ -280,6 +280,35 @@ Block benches (schematic):
 | tail kick (mV) | 2.85 | 8.67 | 6.44 | 2.20 | 10.03 | 5.72 |
 | tail error at the strobe (mV) | 0.50 | 0.31 | 0.42 | 0.55 | 0.23 | 0.07 |
 
+### Cal and core benches at the four crossings outside the lock, with the reference that tracks temperature
+
+Since the lock took in slow_hot (ss, wcs, 85 C) and fast_cold (ff, bcs, -40 C), four crossings stay outside it: ss devices with bcs passives and ff devices with wcs passives, each at -40 C and 85 C, with the supply of the device corner. `make crossings` writes their configurations with scripts/crossings.py and runs the cal bench (band 1, vtune = vcc/2, no mismatch samples) and the core bench on the extracted core. It was run once on the design of this section (the tail reference of the note on the reference against the process corner, units of 5 um, band steps, tune edges at code 16), four runs at once beside other simulations.
+
+| Cal, band 1 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|
+| f_ghz | 13.942 | 13.939 | 12.964 | 12.945 |
+| code | 10 | 12 | 12 | 20 |
+| amp_diff_v (V) | 0.953 | 0.965 | 0.939 | 0.988 |
+| vce_max_v (V) | 1.335 | 1.345 | 1.478 | 1.442 |
+| vbc_max_v (V) | 0.132 | 0.019 | 0.107 | 0.028 |
+| vce_startup_v (V) | 1.492 | 1.459 | 1.479 | **1.521** |
+| vbc_startup_v (V) | **0.332** | 0.255 | 0.296 | 0.153 |
+| vce_run_v (V) | **1.518** | 1.481 | **1.512** | **1.529** |
+| vbc_run_v (V) | **0.362** | 0.276 | **0.302** | 0.172 |
+| power_mw | 56.6 | 60.7 | 56.6 | 60.0 |
+| core_ma | 3.10 | 3.68 | 3.54 | 4.35 |
+| trial_settle_pct | 2.4 | **47.5** | 0.8 | 0.4 |
+
+Figures in bold miss the project's whole-run rows (1.5 V, 0.3 V) or, for trial_settle_pct, show a trial that had not settled at its strobe. Every locked row of the cal bench is met at the four crossings: the codes lie in 10 to 20, the amplitudes in 0.939 to 0.988 V, vce_max_v and vbc_max_v at or under 1.478 V and 0.132 V, seven cycles and 99.98 % settling. The whole-run misses come from the top-code start, as at fast_cold and slow (note on the top-code start). core_ma passes the 4 mA stretch row except at ff_wcs_hot. At ss_bcs_hot the code 8 trial, after the step down from 16, reads 0.426 V at its strobe and 0.810 V at its end (note on trial settling); the decision was still right.
+
+| Core bench (code 31, from rest) | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|
+| start_band3_ns | 4.95 | 9.52 | 5.02 | 10.56 |
+| start_band0_ns | 4.69 | 8.16 | 3.98 | 7.84 |
+| start_ok | 1 | 1 | 1 | 1 |
+
+The tune bench was not rerun at the crossings on this design.
+
 ### Band 2 at code 0 at fast
 
 Copies of the startup deck at fast (band 2, vtune = 0, 16 to 40 ns at 2 ps, run directly in ngspice) on the final design:
@@ -292,6 +321,29 @@ Copies of the startup deck at fast (band 2, vtune = 0, 16 to 40 ns at 2 ps, run 
 From rest the kick first decays while the bias settles, then the tank grows by 0.10 per ns, a loop gain of about 1.02 with the 4.87 per ns tank decay of the startup bench at fast. A running oscillation holds 0.21 V at code 0.
 
 Attempt 1: the band 3 segment switched on in band 2 as well, by wiring both bank inputs of its NAND to band[1] in a copy of the core netlist. Band 2 at code 0 then starts from rest at fast (0.827 V at 14.5 to 16 ns) and holds 0.823 V after a drop from code 31. The cal bench in band 2 (a copy of the cal deck with band 2, same copy of the core) ended on code 0 at slow, 1.058 V, vbc_run_v 0.312 V, and on code 0 at fast, 0.963 V; five slow samples all ended on code 0, at 1.017 to 1.101 V, with vbc_run_v up to 0.343 V and vce_run_v up to 1.519 V. The segment is too large for band 2, and the attempt was dropped.
+
+## Band points at every corner on the extracted core
+
+CI runs the band points at slow_hot and fast_cold only. The other corners were run once with `signoff sim signoff/revku.toml cal --corner C --at band=B --samples 0` (tt with its band points from `--corner tt`), on the design of the note on trial settling, several runs at once beside other simulations. slow_hot is from `signoff sim ... cal --corner slow_hot --samples 0` on the same design. Band 0 is at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0.
+
+| Run | f_ghz | Code | amp_diff_v (V) | vce_max_v (V) | vbc_max_v (V) | vce_run_v (V) | vbc_run_v (V) | trial_settle_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, band 0 | 14.486 | 20 | 1.029 | 1.359 | 0.068 | 1.485 | 0.229 | 0.5 |
+| tt, band 1 | 13.411 | 12 | 0.972 | 1.339 | 0.063 | 1.497 | 0.292 | 1.3 |
+| tt, band 2 | 12.943 | 10 | 0.966 | 1.338 | 0.069 | 1.499 | **0.304** | 0.9 |
+| tt, band 3 | 12.295 | 8 | 1.051 | 1.363 | 0.115 | **1.513** | **0.339** | 0.8 |
+| slow, band 0 | 13.944 | 20 | 0.973 | 1.368 | 0.210 | 1.485 | **0.318** | 0.7 |
+| slow, band 2 | 12.432 | 12 | 0.974 | 1.352 | 0.224 | 1.491 | **0.331** | 0.9 |
+| slow, band 3 | 11.849 | 6 | 0.973 | 1.353 | 0.230 | **1.505** | **0.360** | 0.8 |
+| fast, band 0 | 15.074 | 17 | 0.946 | 1.332 | 0.012 | 1.470 | 0.209 | 0.7 |
+| fast, band 2 | 13.528 | 8 | 0.962 | 1.340 | 0.023 | 1.491 | **0.302** | 1.5 |
+| fast, band 3 | 12.788 | 4 | 1.001 | 1.348 | 0.054 | **1.505** | **0.340** | 0.6 |
+| slow_hot, band 0 | 13.895 | 26 | 1.009 | 1.426 | 0.107 | 1.477 | 0.149 | **46.7** |
+| slow_hot, band 1 | 12.895 | 24 | 1.038 | 1.433 | 0.124 | 1.492 | 0.152 | **10.6** |
+| slow_hot, band 2 | 12.447 | 26 | 1.051 | 1.438 | 0.133 | 1.477 | 0.174 | **12.1** |
+| slow_hot, band 3 | 11.872 | 24 | 1.036 | 1.434 | 0.143 | 1.481 | 0.196 | **8.0** |
+
+Figures in bold miss the project's whole-run rows (1.5 V and 0.3 V), or show a trial that had not settled at its strobe (note on trial settling). Every run took seven cycles. The rows that the specification's limits hold after calibration (code 1 to 30, amplitude 0.8 to 1.1 V, 1.5 V and 0.3 V) are met in every one, and every code lies in 4 to 26. The whole-run misses all come from the top-code start (note on the top-code start); at fast_cold, in CI, they reach 1.511 V and 0.417 V. The tt values of trial_settle_pct were read again from the tt raw files with measure.py after the figure was added; every other figure is as the runs printed it.
 
 ## Start-up and range ends on the extracted core
 

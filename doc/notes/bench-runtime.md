@@ -54,3 +54,18 @@ At tt the swing of every tune transient has settled to within 0.3 % by 2 ns, so 
 The floors are the slow_hot tune run at commit 3b3c70e, where the tank rings down but still shows its frequency, and the ss_hot crossing for band 3 at vtune = 0 (11.857 GHz).
 
 `signoff sim signoff/revku.toml tune --corner tt --samples 0` on the extracted core took 19.5 minutes with 12 ns transients and 15.2 minutes with the shorter ones, each beside the runs of other work on the same machine. The transients hold 102 950 time points in all instead of 120 200 (14 % fewer).
+
+## Processor time against wall-clock time
+
+The clean-clone CI run on c88dd50 summed 532 minutes over the wall-clock times of its runs, with eight runs at once on eight cores. With every core busy each ngspice run gets about 70 to 90 % of a core (top, during this session's runs), and memory traffic slows each one further, so the summed wall-clock times overstate the cores used. The core bench at tt took 241 s of wall clock beside seven other simulations and 176 s of processor time (GNU time around `signoff sim`, which counts the ngspice runs that signoff waits for). `.ci/run` now measures each sign-off run's processor time the same way and compares the sum with the 220 core-minute budget; it still prints each run's wall-clock time and their sum.
+
+Two more levers were measured on one tune transient (band 1, vtune = vcc, code 16, 10 ns at 1 ps, 10 020 time points and 31 844 iterations, run beside seven other simulations):
+
+| Deck | Analysis time | Matrix load | Matrix solve |
+|---|---|---|---|
+| as signoff writes it | 80.2 s | 51.0 s | 5.0 s |
+| `.options sparse` | 79.6 s | 50.7 s | 4.8 s |
+| `.options klu` | 54.9 s | 39.5 s | 2.3 s |
+| the 46 dummy HBTs of the extracted taildac removed | 62.6 s, against 64.7 s for the same deck with them, run side by side | | |
+
+The solve takes 5 s of 80 s, so the solver cannot save much. The model evaluation does not depend on the solver, so the 12 s lower load time of the KLU run most likely came from the changing load of the other runs on the machine; KLU was not taken on the evidence of one run. The dummies cost about 3 %. The time goes into evaluating the MOS and HBT models three times a time point, as the profile above found.
