@@ -52,7 +52,9 @@ setplot noise1
 set noise_nv = $&onoise_spectrum
 
 * FAST RAMP
-tran 10n 120u 0 100n
+* A 1 ns output step sets ngspice's first time step: with 10 ns the ramp of a bias that starts late
+* stopped on a time step too small at slow_hot, and a run that stops gives no figure at all.
+tran 1n 120u 0 100n
 let last = length(time) - 1
 let drop_hi = v(vcc)[last] - v(vb_hi)[last]
 let drop_lo = v(vcc)[last] - v(vb_lo)[last]
@@ -66,7 +68,7 @@ set fast = ( $&drop_hi $&drop_lo $&var $&dac $&det $&cmp $&buf )
 * SLOW RAMP
 alterparam trise=10u
 reset
-tran 10n 120u 0 100n
+tran 1n 120u 0 100n
 let last = length(time) - 1
 let hi = v(vb_hi)[last]
 let lo = v(vb_lo)[last]
