@@ -94,9 +94,9 @@ flow:
 # model-data records the model bench at the three corners (about 5 minutes of 3 cores);
 # curves draws the model with those parameters and needs matplotlib.
 model-data: all
-	signoff sim -j 3 signoff/revku.toml model --corner tt,slow,fast --out build/model-data
+	signoff sim -j 5 signoff/revku.toml model --corner tt,slow,fast,slow_hot,fast_cold --out build/model-data
 	@mkdir -p doc/data
-	for corner in tt slow fast; do \
+	for corner in tt slow fast slow_hot fast_cold; do \
 	  cp build/model-data/spec/model/$$corner/icarus/params.svh doc/data/model-$$corner.svh; \
 	  cp build/model-data/spec/model/$$corner/points.csv doc/data/model-$$corner-points.csv; \
 	done

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "doc/data"
 BUILD = ROOT / "build/curves"
-CORNERS = {"tt": 3.3, "slow": 3.135, "fast": 3.465}
+CORNERS = {"tt": 3.3, "slow": 3.135, "fast": 3.465, "slow_hot": 3.135, "fast_cold": 3.465}
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 
 
@@ -51,7 +51,7 @@ def main():
     curves = {corner: model_curves(corner, vdd) for corner, vdd in CORNERS.items()}
 
     # FREQUENCY AGAINST VTUNE
-    figure, axes = plt.subplots(1, 3, figsize=(10, 3.4), sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(3.3 * len(CORNERS), 3.4), sharey=True)
     for axis, (corner, vdd) in zip(axes, CORNERS.items()):
         for band in range(4):
             rows = [row for row in curves[corner]["frequency"] if row[0] == band]

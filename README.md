@@ -24,10 +24,9 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit c88dd50, 2026-12-23, at the five locked corners.
-That run ended in SIGNOFF FAIL, and the whole circuit is not signed off.
-Two failures are not design misses. The bias bench still held the reference-current window of the old 50 uA reference, so bias_startup read 0 at every corner. The window was moved to the new 139 uA reference after that run, and `signoff sim signoff/revku.toml bias` then gave start_ok = 1 at all five corners with the planted start-up fault still caught. The tune bench had no figure at tt, fast and slow_hot, because its band 0 upper edge at code 3 no longer holds an oscillation (see the note on the tune edges).
-Every other miss is on the pending list: the top-code start overdrives the core at fast_cold and slow, and band 3 at fast_cold calibrates on code 0 (see the note on the top-code start).
+Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 2a72ee0, 2026-12-23, at the five locked corners.
+In that run the spec check ended OPEN: every failed row is on the pending list. The faults check failed, because the planted bias start-up fault's fast supply ramp at slow_hot stopped on a time step too small, so that row gave no figure although the faulted bias failed at tt, slow and fast_cold. The bias bench now takes a finer first step, and on a copy with the fault applied it gives start_ok = 0 at tt, slow and fast_cold with no run stopped (see the note on the bias start-up); so revku ended in SIGNOFF FAIL and is not signed off.
+The pending misses all come from the top-code start, which overdrives the core at fast_cold and slow, and from band 3 at fast_cold, which calibrates on code 0 (see the note on the top-code start).
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics.
 Phase noise and the model's frequency error come from the model bench, the logic rows from the rtl and flow benches, all in the same CI run.
 
@@ -35,10 +34,10 @@ Phase noise and the model's frequency error come from the model bench, the logic
 |---|---|---|---|---|---|---|---|
 | Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
 | Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | no figure | 11.881 | no figure | no figure | 12.827 | pending |
-| Highest frequency (cover_high) | at least 13.8 GHz | no figure | 13.938 | no figure | no figure | 15.142 | pending |
-| Smallest band overlap (cover_overlap) | at least 0 MHz | no figure | 125 | no figure | no figure | 321 | pending |
-| Supply pushing (pushing) | at most 150 MHz/V | no figure | 26.8 | no figure | no figure | 25.6 | pending |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.328 | 11.881 | 12.828 | 11.892 | 12.827 | met |
+| Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.8 | 27.5 | 21.2 | 24.6 | 25.7 | met |
 | Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
 | Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
 | Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
@@ -47,7 +46,7 @@ Phase noise and the model's frequency error come from the model bench, the logic
 | Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
 | Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
-| Bias start-up (bias_startup) | 1 | 0 | 0 | 0 | 0 | 0 | bench window fixed after the run (see above) |
+| Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
 | Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
 | Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
@@ -62,6 +61,7 @@ Phase noise and the model's frequency error come from the model bench, the logic
 
 Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the simulated netlist (vbe - vbc, and vbc): 97 HBTs on the extracted core, with the 46 dummies of the tail array counted apart.
 The rows after calibration read the disabled state before enable and the calibrated state after the final code. The whole-run rows read everything after enable, the top-code start and the search included.
+The tune bench takes each band's upper edge at code 16, the search's first trial, and its lower edge at code 28 (see the note on the tune edges).
 In the disable bench the drops themselves reached 1.381 V and 0.178 V at fast_cold and 1.429 V and 0.109 V at slow_hot; its whole-run figures come from the top-code starts.
 
 The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, and run in CI at slow_hot and fast_cold, the corners that bind them:
@@ -75,7 +75,8 @@ The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0
 Every band point took 7 cycles. Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
 The five mismatch samples at tt ended on codes 12, 11, 15, 15 and 11.
 Designing runs outside CI are recorded in `doc/recorded-runs.md` and in the notes under `doc/notes/`.
-The four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives) have not been run on this design.
+The band points at tt, slow and fast, and the four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives, `make crossings`), were run once outside CI on this design and are recorded there: every row that the specification's limits hold after calibration is met at each of them, and the whole-run stress misses there come from the same top-code start.
+Each search trial's swing is printed at its strobe, 2 ns before it and at its end; at slow_hot and after the step down to code 8 at the ss_bcs_hot crossing the trials had not settled by the strobe (see the note on trial settling), which stays on the pending list.
 
 ## Core layout
 

@@ -47,16 +47,16 @@ The final code and done are set at edge 7.
 
 ## Characteristics
 
-Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit c88dd50 (`.ci/run`), which ended in SIGNOFF FAIL. The bias_startup failure came from the bench's current window, which still held the old reference and was corrected after that run (the bias bench then gave start_ok = 1 at all five corners in `signoff sim`). The tune rows have no figure at tt, fast and slow_hot (see Known limits).
+Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit 2a72ee0 (`.ci/run`). Its spec check ended OPEN, with every failed row on the pending list; revku was not signed off, because the faults check failed on a run of the planted bias fault that stopped (see Known limits).
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
 | Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | no figure | 11.881 | no figure | no figure | 12.827 | pending |
-| Highest frequency (cover_high) | at least 13.8 GHz | no figure | 13.938 | no figure | no figure | 15.142 | pending |
-| Smallest band overlap (cover_overlap) | at least 0 MHz | no figure | 125 | no figure | no figure | 321 | pending |
-| Supply pushing (pushing) | at most 150 MHz/V | no figure | 26.8 | no figure | no figure | 25.6 | pending |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.328 | 11.881 | 12.828 | 11.892 | 12.827 | met |
+| Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.8 | 27.5 | 21.2 | 24.6 | 25.7 | met |
 | Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
 | Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
 | Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
@@ -65,7 +65,7 @@ Every figure in these tables comes from the clean-clone CI run of `signoff run s
 | Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
 | Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
-| Bias start-up (bias_startup) | 1 | 0 | 0 | 0 | 0 | 0 | bench window fixed after the run (see above) |
+| Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
 | Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
 | Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
@@ -86,8 +86,17 @@ Band points, in CI at slow_hot and fast_cold:
 | band 2, vtune = vcc/2 | 26, 1.051 V, 1.477 V, 0.174 V | 6, 0.961 V, **1.511 V**, **0.380 V** |
 | band 3, vtune = 0 | 24, 1.036 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.493 V, **0.417 V** |
 
+Calibrated code and amplitude in every band at every corner (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on the same design (recorded runs).
+
+| Band | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| band 0 | 20, 1.029 V | 20, 0.973 V | 17, 0.946 V | 26, 1.009 V | 16, 0.918 V |
+| band 1 | 12, 0.972 V | 13, 0.957 V | 10, 0.959 V | 24, 1.038 V | 8, 0.924 V |
+| band 2 | 10, 0.966 V | 12, 0.974 V | 8, 0.962 V | 26, 1.051 V | 6, 0.961 V |
+| band 3 | 8, 1.051 V | 6, 0.973 V | 4, 1.001 V | 24, 1.036 V | **0**, 0.961 V |
+
 Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the simulated netlist (97 on the extracted core, with the 46 dummies of the tail array counted apart).
-The model, rtl and flow benches ran in the same CI run. The phase-noise, model and Monte Carlo sections below, and the recorded model parameters in `doc/data/`, come from the earlier design (commit 72b2a52, three corners) and were not rerun on this one.
+The model, rtl and flow benches ran in the same CI run. The phase-noise and model sections below and the recorded parameters in `doc/data/` come from `make model-data` on this design; the Monte Carlo section comes from the earlier design (commit 72b2a52) and was not rerun, because its mismatch spreads and its band 1 tail current predate the band steps.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
 
 ## Phase noise estimate
@@ -105,17 +114,19 @@ L(Δf) = 10·log[(2·F·k·T/Ps)·(f0/(2·Q·Δf))² + K²·Sv/(2·Δf²)], with
 - A and f0 are the model's amplitude and frequency after its own calibration at band 1, vtune = vcc/2, vref = 2.88 V.
 - The bench checks that the kit's rhigh, rppd and rsil resistors make their thermal noise in .noise (within 5 % of 4kTR).
 
-| Figure (model bench) | tt | slow | fast |
-|---|---|---|---|
-| Loaded Q | 9.07 | 9.00 | 9.28 |
-| R_p, differential | 466 Ω | 444 Ω | 498 Ω |
-| Noise factor F | 10.9 dB | 12.0 dB | 12.3 dB |
-| Varactor bias noise √Sv at 1 MHz | 12.7 nV/√Hz | 13.2 nV/√Hz | 11.7 nV/√Hz |
-| Tuning gain K | 567 MHz/V | 490 MHz/V | 653 MHz/V |
-| Calibrated code and amplitude (model) | 17, 0.951 V | 13, 0.955 V | 16, 0.945 V |
-| Tank term at 1 MHz | −102.4 dBc/Hz | −102.9 dBc/Hz | −99.6 dBc/Hz |
-| Varactor term at 1 MHz | −105.9 dBc/Hz | −106.8 dBc/Hz | −105.4 dBc/Hz |
-| Estimate at 1 MHz | −100.8 dBc/Hz | −101.4 dBc/Hz | −98.6 dBc/Hz |
+| Figure (model bench) | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| Loaded Q | 9.06 | 8.98 | 9.27 | 8.79 | 9.53 |
+| R_p, differential | 464 Ω | 442 Ω | 496 Ω | 433 Ω | 510 Ω |
+| Noise factor F | 11.0 dB | 12.0 dB | 12.4 dB | 11.4 dB | 11.2 dB |
+| Varactor bias noise √Sv at 1 MHz | 12.6 nV/√Hz | 13.2 nV/√Hz | 11.6 nV/√Hz | 14.3 nV/√Hz | 10.5 nV/√Hz |
+| Tuning gain K | 560 MHz/V | 484 MHz/V | 648 MHz/V | 427 MHz/V | 730 MHz/V |
+| Calibrated code and amplitude (model) | 12, 0.958 V | 13, 0.948 V | 10, 0.939 V | 20, 0.912 V | 9, 0.950 V |
+| Tank term at 1 MHz | −102.4 dBc/Hz | −102.8 dBc/Hz | −99.5 dBc/Hz | −101.2 dBc/Hz | −102.9 dBc/Hz |
+| Varactor term at 1 MHz | −106.0 dBc/Hz | −106.9 dBc/Hz | −105.5 dBc/Hz | −107.3 dBc/Hz | −105.3 dBc/Hz |
+| Estimate at 1 MHz | −100.8 dBc/Hz | −101.4 dBc/Hz | −98.6 dBc/Hz | −100.2 dBc/Hz | −100.9 dBc/Hz |
+
+These are the model bench's own figures from `make model-data` on this design (the same estimates as the CI run), and the two terms are computed from its recorded parameters with the expression above. The model calibrates on code 20 at slow_hot, where the transistors end on 24, because its amplitude law is fitted to two band 1 points.
 
 A per-device listing of one .noise run at tt (code 12, outside the bench) puts most of S_i in the colpitts devices (88 % of the listed contributions), with 5 % in the varactor and 4 % in the tail DAC.
 
@@ -136,26 +147,25 @@ The model bench (`scripts/model.py`, one command bench at each corner) sets ever
 It then compares the model's frequency with transistor transients at three tuning points that no parameter came from (band 0 at 0.8·vcc, band 2 at 0.3·vcc and band 3 at 0.6·vcc, code 12).
 The transients use a 1 ps trapezoidal step and average about 100 periods or more.
 
-| Check point (model bench) | tt model / transistors (GHz) | slow | fast |
-|---|---|---|---|
-| band 0, vtune = 0.8·vcc | 14.533 / 14.467 | 13.986 / 13.925 | 15.153 / 15.087 |
-| band 2, vtune = 0.3·vcc | 12.754 / 12.800 | 12.300 / 12.340 | 13.271 / 13.321 |
-| band 3, vtune = 0.6·vcc | 12.658 / 12.734 | 12.137 / 12.210 | 13.257 / 13.334 |
-| Largest error | 0.60 % | 0.60 % | 0.58 % |
+| Check point (model bench) | tt model / transistors (GHz) | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| band 0, vtune = 0.8·vcc | 14.481 / 14.395 | 13.929 / 13.851 | 15.103 / 15.018 | 13.879 / 13.805 | 15.154 / 15.064 |
+| band 2, vtune = 0.3·vcc | 12.720 / 12.763 | 12.259 / 12.299 | 13.242 / 13.286 | 12.259 / 12.309 | 13.233 / 13.275 |
+| band 3, vtune = 0.6·vcc | 12.614 / 12.688 | 12.094 / 12.163 | 13.208 / 13.287 | 12.085 / 12.172 | 13.233 / 13.298 |
+| Largest error | 0.59 % | 0.57 % | 0.59 % | 0.71 % | 0.60 % |
 
-The model's amplitude law is fitted in band 1 and carries no band dependence.
-At code 12 the transistors give 1.17 to 1.21 V in band 0 and 0.61 to 0.77 V in band 2, against the model's 0.86 V at tt, so the model's amplitude is only meant for band 1. Band 3 takes the current of its own tail segment in the model too.
+The model's amplitude law is fitted in band 1, and each band adds only its own step current. At code 12 the transistors give 0.26 to 0.76 V in band 0, 0.53 to 1.02 V in band 2 and 0.88 to 1.41 V in band 3 over the five corners, against the model's 0.46 V, 1.17 V and 1.62 V at tt, so the model's amplitude is only meant for band 1.
 The recorded parameters of each corner are in `doc/data/model-CORNER.svh`, written by the model bench, and the transistor points beside them.
 
 ![Frequency against vtune for the four bands at the calibrated code; lines are the model, circles the transistor transients of the model bench](frequency_vtune.png)
 
 ![Amplitude against tail code in band 1, model](amplitude_code.png)
 
-`make model-data` reruns the model bench at the three corners and records its parameters and points, and `make curves` draws these plots from them (it needs matplotlib).
+`make model-data` reruns the model bench at the five corners and records its parameters and points in `doc/data/`, and `make curves` draws these plots from them (it needs matplotlib); both were run on this design.
 
 ## Amplitude after calibration under mismatch
 
-`make mc` runs 1,000 calibrations of the model with `revku_cal` (fixed seed 20261) at band 1, vtune = 1.65 V and vref = 2.88 V, and `make mc MODEL_PARAMS=doc/data/model-CORNER.svh` does the same with another corner's parameters.
+The table below comes from the earlier design (commit 72b2a52) and its recorded parameters, and was not rerun on this one: its DAC spread was measured on the old tail, and its model carried no band step current. `make mc` runs 1,000 calibrations of the model with `revku_cal` (fixed seed 20261) at band 1, vtune = 1.65 V and vref = 2.88 V, and `make mc MODEL_PARAMS=doc/data/model-CORNER.svh` does the same with another corner's parameters.
 Each draw sets a common error of the whole tail DAC, with a sigma that gives the 4.6-code spread of the recorded operating-point mismatch run of the tail current, an independent error of each unit, and a comparator offset drawn from the 30-sample trip run at tt (trip amplitude 0.9561 V mean, 16.6 mV standard deviation, differential at the tank).
 The amplitude error is the final amplitude less the nominal trip amplitude of 0.9619 V.
 
@@ -196,9 +206,10 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`. T
 
 ## Known limits
 
-- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.509 V collector-emitter and 0.357 V base-collector forward in band 1, and 1.511 V and 0.417 V in bands 2 and 3, and at slow 0.322 V forward (CI run on c88dd50). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
+- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.509 V collector-emitter and 0.357 V base-collector forward in band 1, and 1.511 V and 0.417 V in bands 2 and 3, and at slow 0.322 V forward (CI run on 2a72ee0); at tt band 3 reaches 1.513 V and 0.339 V, and at the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
 - Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 24 there.
-- The tune bench's band 0 upper edge at code 3 no longer holds an oscillation at tt, fast and slow_hot, so the tuning range is not characterised at those corners on this design. At slow it is 11.881 to 13.938 GHz and at fast_cold 12.827 to 15.142 GHz.
-- At slow_hot the search trials are still growing at their strobes (23 % to 40 % over the last 2 ns).
+- The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
+- At slow_hot the first search trial is still part of the slow start at its strobe (band 0: 0.303 V against 0.569 V at the trial's end), and after a step down from code 16 to 8 the swing dips to about half and recovers over 4 to 5 ns, which at the ss_bcs_hot crossing is still unfinished at the strobe (0.426 V against 0.810 V). The decisions were right in every run. The unit switches break before they make (see the note on trial settling); open, on the pending list.
 - The core current exceeds the 4 mA stretch row at slow_hot (4.63 mA), and the phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
-- The model's amplitude is fitted in band 1 only, and the four crossings outside the lock (ss with bcs passives, ff with wcs passives) have not been run on this design.
+- The model's amplitude is fitted in band 1 only.
+- The clean-clone CI run on 2a72ee0 failed its faults check: the planted bias start-up fault's fast ramp at slow_hot stopped on a time step too small, so that row gave no figure. The bias bench's first step is finer since (commit 8127a24), and the faulted bias then gives start_ok = 0 at tt, slow and fast_cold in `signoff sim` with no run stopped.
