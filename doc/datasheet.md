@@ -165,7 +165,7 @@ The recorded parameters of each corner are in `doc/data/model-CORNER.svh`, writt
 
 ## Amplitude after calibration under mismatch
 
-The table below comes from the earlier design (commit 72b2a52) and its recorded parameters, and was not rerun on this one: its DAC spread was measured on the old tail, and its model carried no band step current. `make mc` runs 1,000 calibrations of the model with `revku_cal` (fixed seed 20261) at band 1, vtune = 1.65 V and vref = 2.88 V, and `make mc MODEL_PARAMS=doc/data/model-CORNER.svh` does the same with another corner's parameters.
+The table below comes from the earlier design (commit 72b2a52) and its recorded parameters, and was not rerun on this one: its DAC spread was measured on the old tail DAC, and its model had no band step in band 1. `make mc` runs 1,000 calibrations of the model with `revku_cal` (fixed seed 20261) at band 1, vtune = 1.65 V and vref = 2.88 V, and `make mc MODEL_PARAMS=doc/data/model-CORNER.svh` does the same with another corner's parameters.
 Each draw sets a common error of the whole tail DAC, with a sigma that gives the 4.6-code spread of the recorded operating-point mismatch run of the tail current, an independent error of each unit, and a comparator offset drawn from the 30-sample trip run at tt (trip amplitude 0.9561 V mean, 16.6 mV standard deviation, differential at the tank).
 The amplitude error is the final amplitude less the nominal trip amplitude of 0.9619 V.
 
