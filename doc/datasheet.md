@@ -32,7 +32,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | Logic supply vddd | 1.08 to 1.32 V, 1.2 V typical |
 | Temperature | −40 to 85 C |
 | Corners | tt (3.3 V, 27 C), slow (ss, worst-case passives and HBTs, 3.135 V, −40 C), fast (ff, best-case passives and HBTs, 3.465 V, 85 C), slow_hot (as slow at 85 C), fast_cold (as fast at −40 C) |
-| Crossings | slow_hot and fast_cold are locked corners; ss with bcs passives and ff with wcs passives have not been run on this design |
+| Crossings | slow_hot and fast_cold are locked corners; ss with bcs passives and ff with wcs passives, at −40 and 85 C, were run once outside CI with the cal and core benches (`make crossings`, recorded runs) |
 | Calibration clock | 100 MHz |
 | Output load | 100 fF per side |
 

@@ -43,6 +43,19 @@ A copy of the tune deck at tt (band 1, vtune = vcc/2, extracted core) ran code 1
 | every unit switch PMOS w = 6 um | 1.528 V | 0.776 V | 11.75 ns |
 | unit switch PMOS w = 2, 2, 4, 8 and 16 um for bits 0 to 4 | 1.731 V | 0.800 V | 11.75 ns |
 
-The turn-off needs only the first 0.1 V of the base to fall, the turn-on the whole 0.88 V to rise, so break comes before make. Wider switch PMOS only shorten the gap at the price of an overlap: the turn-on then beats the slow code inverter of the bit that turns off, both bits conduct and the swing overshoots, to 1.73 V with the widest switches, which would break the stress rows. The pull-downs and code inverters are slow on purpose (L = 0.5 um, note on tail unit switching). These widths were edits of the extracted netlist in a copy of the run, not design changes, and none was taken.
+The turn-off needs only the first 0.1 V of the base to fall, the turn-on the whole 0.88 V to rise, so break comes before make. Wider switch PMOS alone only shorten the gap at the price of an overlap: the turn-on then beats the slow code inverter (L = 0.5 um) of the bit that turns off, both bits conduct and the swing overshoots, to 1.73 V with the widest switches, which would break the stress rows. Slowing that inverter's PMOS further (L = 2 um, three more rows of the same step deck) only moved the break later and made the overlap worse (1.59 V).
 
-Fix (not yet made). Make and break must be matched rather than both sped up: an off level of the unit bases near the turn-on voltage instead of ground, so that a unit turns on from a small step, or a turn-off delayed to meet the turn-on. Either is a change of the tail DAC's switches and layout, and has to be checked against the stress rows at every corner and the disable edge. search_settling stays on the pending list.
+## Fix
+
+The break cannot be matched to the slow make by a delay, because it is abrupt whenever it comes. It can come early instead: with the code inverters' PMOS at L = 0.13 um, code_n rises within about 0.5 ns and the bit turns off before the next one starts to conduct. The dip is then as deep as before but starts and ends 1 ns earlier, and it has recovered 3 ns after the step instead of 5 ns. The NMOS of those inverters, which set the falling gate edge of a bit that turns on, stay at L = 0.5 um, and so do the unit pull-downs (note on tail unit switching).
+
+Copies of the cal decks of the clean-clone CI run on 2a72ee0, with their extracted netlist edited the same way and run directly in ngspice, gave:
+
+| Run (cal, extracted core) | as drawn | inverter PMOS L = 0.13 um | and unit switch PMOS w = 4 um | and unit switch PMOS w = 6 um |
+|---|---|---|---|---|
+| tt: trial_settle_pct, vce_run_v, vbc_run_v | 1.35, 1.497 V, 0.292 V | 0.51, 1.495 V, 0.291 V | 0.91, 1.499 V, 0.296 V | 0.97, 1.502 V, 0.298 V |
+| slow | 0.78, 1.499 V, 0.322 V | 0.52, 1.497 V, 0.308 V | 1.14, 1.503 V, 0.312 V | 0.94, 1.505 V, 0.311 V |
+| fast_cold | 0.59, 1.509 V, 0.357 V | 0.38, 1.506 V, 0.350 V | 0.28, 1.511 V, 0.355 V | 0.30, 1.515 V, 0.367 V |
+| slow_hot, band 0: trial_settle_pct, code, amp_diff_v | 46.7, 26, 1.009 V | 31.7, 26, 1.009 V | 2.8, 24, 0.943 V | 1.1, 24, 0.947 V |
+
+At tt, slow and fast_cold the code stayed, and the amplitude and the rows after calibration moved by less than 2 mV. At slow_hot in band 0 the shorter inverter PMOS raised vbc_max_v after calibration from 0.107 V to 0.120 V. The shorter inverter PMOS is taken: it settles the trials at tt, slow and fast_cold and lowers every whole-run figure a little. The wider switches also settle the first trial at slow_hot, because the top code's bases charge faster and the start is further along at the MSB trial, and there the unsettled trial had cost two codes (26 against 24, 1.009 V against 0.943 V, both inside the amplitude row). But they make the top-code start itself faster and raise its overshoot, and so the whole-run stress by 2 to 6 mV at every corner, on rows that the top-code start already misses (note on the top-code start), so they were not taken. The first trial at slow_hot stays on the pending list with the start-up margin there.
