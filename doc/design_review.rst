@@ -229,9 +229,10 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        slow_hot and fast_cold, which bind each point; tt, slow and fast were run once outside CI in every band point on
        the extracted core (recorded runs, band points at every corner). The ``cal`` bench prints each search trial's
        amplitude at its strobe, 2 ns before it and at the end of the trial, and trial_settle_pct; each step down of
-       the search left the tail short for about 2 ns, because a bit broke before the next one made, so the code
-       inverters' PMOS are now at L = 0.13 um and the dip has recovered by the strobe; the first trial at
-       slow_hot is still part of the slow start (note on trial settling, search_settling on the pending list).
+       the search leaves the tail short for about 2 ns, because a bit breaks before the next one makes; the trials
+       settle within 2.2 % by the strobe at tt, slow, fast and fast_cold, but not at slow_hot or at the ss_bcs_hot
+       crossing. An earlier break (code inverter PMOS at L = 0.13 um) kicked the tail followers to 1.545 V at a
+       crossing and was reverted (note on trial settling, search_settling on the pending list).
    * - R8-3
      - The stress scan read 23 of the 95 HBTs of its probe list on the extracted core, because the probe list came
        from the schematics and the extraction renames the taildac's devices. Zero vectors never won the maximum.

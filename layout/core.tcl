@@ -32,6 +32,7 @@ set size {
     r_bit4      {rppd w 8 l 5.0 b 0}
     m_p         {pmos w 2 l 0.13 ng 1}
     m_n         {nmos w 1 l 0.13 ng 1}
+    m_p_long    {pmos w 2 l 0.5 ng 1}
     m_n_long    {nmos w 1 l 0.5 ng 1}
     m_switch    {pmos w 2 l 0.13 ng 1}
     m_pulldown  {nmos w 1 l 0.5 ng 1}
@@ -598,11 +599,9 @@ set inverters_p {}
 set inverters_n {}
 set switches_p {}
 set switches_n {}
-# The code inverters' NMOS are long (slow falling gate edge, small kick into the unit bases) and their
-# PMOS short (a bit turns off within about 0.5 ns of its code edge), as in the schematic.
 foreach {index input output} {0 on on_n 1 code[0] code0_n 2 code[1] code1_n 3 code[2] code2_n 4 code[3] code3_n 5 code[4] code4_n} {
     set long [expr {$index > 0 ? "_long" : ""}]
-    lappend inverters_p [list XMPI$index m_p [list S vddd G $input D $output]]
+    lappend inverters_p [list XMPI$index m_p$long [list S vddd G $input D $output]]
     lappend inverters_n [list XMNI$index m_n$long [list S gnd G $input D $output]]
 }
 foreach side {p n} {

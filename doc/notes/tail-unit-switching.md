@@ -10,4 +10,4 @@ Short runs stepping 31, 16, 8 and 12 (fast) and 31, 16, 24 and 20 (slow) then ga
 Over the whole cal run after enable (schematic) the worst junctions are now 1.443 V collector-emitter (QUn0_0 at fast, at the MSB trial) and 0.252 V base-collector (QUp0_0 at slow, at the same edge).
 The trials still settle before the strobe: in the same cal runs the tank envelope changes by less than 0.03 % over the last nanosecond before each strobe.
 
-Later the PMOS of the code inverters went back to L = 0.13 um, while their NMOS and the unit pull-downs stay at 0.5 um: a slow turn-off left every step down of the search about 2 ns short of tail current, and the swing had not recovered by the strobe at slow_hot (note on trial settling). In copies of the cal runs at tt, slow and fast_cold this lowered the whole-run figures by 2 to 14 mV and left the rows after calibration within 2 mV.
+Later the PMOS of the code inverters were tried at L = 0.13 um again, to turn a bit off sooner after its code edge (note on trial settling). At the ff_wcs_cold crossing the fast gate edges kicked the tail followers to 1.545 V collector-emitter, so they went back to 0.5 um.

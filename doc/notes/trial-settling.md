@@ -45,9 +45,9 @@ A copy of the tune deck at tt (band 1, vtune = vcc/2, extracted core) ran code 1
 
 The turn-off needs only the first 0.1 V of the base to fall, the turn-on the whole 0.88 V to rise, so break comes before make. Wider switch PMOS alone only shorten the gap at the price of an overlap: the turn-on then beats the slow code inverter (L = 0.5 um) of the bit that turns off, both bits conduct and the swing overshoots, to 1.73 V with the widest switches, which would break the stress rows. Slowing that inverter's PMOS further (L = 2 um, three more rows of the same step deck) only moved the break later and made the overlap worse (1.59 V).
 
-## Fix
+## Attempt 1: an early break (reverted)
 
-The break cannot be matched to the slow make by a delay, because it is abrupt whenever it comes. It can come early instead: with the code inverters' PMOS at L = 0.13 um, code_n rises within about 0.5 ns and the bit turns off before the next one starts to conduct. The dip is then as deep as before but starts and ends 1 ns earlier, and it has recovered 3 ns after the step instead of 5 ns. The NMOS of those inverters, which set the falling gate edge of a bit that turns on, stay at L = 0.5 um, and so do the unit pull-downs (note on tail unit switching).
+The break cannot be matched to the slow make by a delay, because it is abrupt whenever it comes. It can come early instead: with the code inverters' PMOS at L = 0.13 um, code_n rises within about 0.5 ns and the bit turns off before the next one starts to conduct. The dip is then as deep as before but starts and ends 1 ns earlier, and it has recovered 3 ns after the step instead of 5 ns. The NMOS of those inverters and the unit pull-downs stayed at L = 0.5 um (note on tail unit switching).
 
 Copies of the cal decks of the clean-clone CI run on 2a72ee0, with their extracted netlist edited the same way and run directly in ngspice, gave:
 
@@ -58,4 +58,8 @@ Copies of the cal decks of the clean-clone CI run on 2a72ee0, with their extract
 | fast_cold | 0.59, 1.509 V, 0.357 V | 0.38, 1.506 V, 0.350 V | 0.28, 1.511 V, 0.355 V | 0.30, 1.515 V, 0.367 V |
 | slow_hot, band 0: trial_settle_pct, code, amp_diff_v | 46.7, 26, 1.009 V | 31.7, 26, 1.009 V | 2.8, 24, 0.943 V | 1.1, 24, 0.947 V |
 
-At tt, slow and fast_cold the code stayed, and the amplitude and the rows after calibration moved by less than 2 mV. At slow_hot in band 0 the shorter inverter PMOS raised vbc_max_v after calibration from 0.107 V to 0.120 V. The shorter inverter PMOS is taken: it settles the trials at tt, slow and fast_cold and lowers every whole-run figure a little. The wider switches also settle the first trial at slow_hot, because the top code's bases charge faster and the start is further along at the MSB trial, and there the unsettled trial had cost two codes (26 against 24, 1.009 V against 0.943 V, both inside the amplitude row). But they make the top-code start itself faster and raise its overshoot, and so the whole-run stress by 2 to 6 mV at every corner, on rows that the top-code start already misses (note on the top-code start), so they were not taken. The first trial at slow_hot stays on the pending list with the start-up margin there.
+At tt, slow and fast_cold the code stayed, and the amplitude and the rows after calibration moved by less than 2 mV. At slow_hot in band 0 the shorter inverter PMOS raised vbc_max_v after calibration from 0.107 V to 0.120 V. The wider switches also settle the first trial at slow_hot, because the top code's bases charge faster and the start is further along at the MSB trial; there the unsettled trial had cost two codes (26 against 24, 1.009 V against 0.943 V, both inside the amplitude row). But they make the top-code start itself faster and raise its overshoot, and so the whole-run stress by 2 to 6 mV at every corner, on rows that the top-code start already misses, so only the shorter inverter PMOS was drawn (schematic and layout table, commit a80d821; DRC, LVS and core start-up passed).
+
+Its clean-clone CI run ended in SIGNOFF OPEN with every row after calibration met, trial_settle_pct at 0.5 % to 1.5 % at tt, slow, fast and fast_cold, 3.1 % to 4.9 % at slow_hot in bands 1 to 3, but still 31.8 % at slow_hot in band 0. The cal bench at the four crossings on that design then showed a new fault: at ff_wcs_cold the tail followers (Nx = 10, collector on cfp) reached 1.545 V collector-emitter at the MSB trial's edge, where code 31 steps to 16, and 1.492 V at the final code's edge, inside the window of the row after calibration, against 1.512 V and 1.478 V before (on whichever device read highest; the earlier crossing run was not kept). The likely path, not checked in a run of its own: the fast rising gates of the switches that open at once couple into the base line through the switch PMOS, the followers briefly carry less current, and their collector rises towards vcc. The code 8 trial at ss_bcs_hot still read 47.3 %. A change that trades a settling figure for a new stress excursion is not a fix, so the inverters went back to L = 0.5 um.
+
+Fix (not yet made). Make and break must be matched rather than both sped up, without fast gate edges on the base line: an off level of the unit bases near the turn-on voltage instead of ground, so that a unit turns on from a small step, or a steered tail whose units never turn off. Either is a change of the tail DAC's switches and layout, and has to be checked against the stress rows at every corner, the crossings and the disable edge. search_settling stays on the pending list.
