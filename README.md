@@ -24,56 +24,56 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit a80d821, 2026-12-23, at the five locked corners.
-That run ended in SIGNOFF OPEN: every check passed but spec, and every row that spec failed is on the pending list. So the whole circuit is not signed off.
-The pending misses all come from the top-code start, which overdrives the core at fast_cold, and from band 3 at fast_cold, which calibrates on code 0 (see the note on the top-code start).
+Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 31321c4, 2026-12-23, at the five locked corners.
+That run ended in SIGNOFF OPEN: every check passed but spec, and every row that spec failed is on the pending list, so the whole circuit is not signed off.
+The pending misses all come from the top-code start, which overdrives the core at fast_cold and slow, and from band 3 at fast_cold, which calibrates on code 0 (see the note on the top-code start).
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics.
 Phase noise and the model's frequency error come from the model bench, the logic rows from the rtl and flow benches, all in the same CI run.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
-| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 9 | met |
+| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
 | Lowest frequency (cover_low) | at most 13.2 GHz | 12.328 | 11.881 | 12.828 | 11.892 | 12.827 | met |
 | Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
 | Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
 | Supply pushing (pushing) | at most 150 MHz/V | 26.8 | 27.5 | 21.2 | 24.6 | 25.7 | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.954 | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.944 to 0.977 | | | | | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
 | Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.015 | 0.136 | 0.113 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.014 | 0.124 | 0.114 | met |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.94 | 99.99 | 100.00 | 100.00 | 99.98 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 3.01 | printed, missed at slow_hot |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
 | Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.590 | 0.712 | 0.597 | met |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
 | Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | | | met |
 | Routing violations (flow_violations) | 0 | 0 | | | | | met |
-| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.495 | 1.498 | 1.486 | 1.491 | 1.506 | pending |
-| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.291 | 0.309 | 0.285 | 0.176 | 0.349 | pending |
-| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.506 | pending |
-| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.183 | 0.352 | pending |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.497 | 1.499 | 1.488 | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.292 | 0.322 | 0.286 | 0.152 | 0.357 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.152 | 0.357 | pending |
 
 Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the simulated netlist (vbe - vbc, and vbc): 97 HBTs on the extracted core, with the 46 dummies of the tail array counted apart.
 The rows after calibration read the disabled state before enable and the calibrated state after the final code. The whole-run rows read everything after enable, the top-code start and the search included.
 The tune bench takes each band's upper edge at code 16, the search's first trial, and its lower edge at code 28 (see the note on the tune edges).
-In the disable bench the drops themselves reached 1.386 V and 0.174 V at fast_cold and 1.429 V and 0.112 V at slow_hot; its whole-run figures come from the top-code starts.
+In the disable bench the drops themselves reached 1.381 V and 0.178 V at fast_cold and 1.429 V and 0.109 V at slow_hot; its whole-run figures come from the top-code starts.
 
 The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, and run in CI at slow_hot and fast_cold, the corners that bind them:
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|
-| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.163 V | 16, 0.918 V, 1.485 V, 0.278 V |
-| band 2, vtune = vcc/2 | 24, 0.993 V, 1.475 V, 0.184 V | 6, 0.961 V, **1.503 V**, **0.375 V** |
-| band 3, vtune = 0 | 24, 1.036 V, 1.480 V, 0.200 V | **0**, 0.961 V, 1.491 V, **0.410 V** |
+| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.149 V | 16, 0.919 V, 1.493 V, 0.284 V |
+| band 2, vtune = vcc/2 | 26, 1.051 V, 1.477 V, 0.174 V | 6, 0.961 V, **1.511 V**, **0.380 V** |
+| band 3, vtune = 0 | 24, 1.036 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.493 V, **0.417 V** |
 
 Every band point took 7 cycles. Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
-The five mismatch samples at tt ended on codes 12, 12, 15, 14 and 11.
+The five mismatch samples at tt ended on codes 12, 11, 15, 15 and 11.
 Designing runs outside CI are recorded in `doc/recorded-runs.md` and in the notes under `doc/notes/`.
 The band points at tt, slow and fast, and the four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives, `make crossings`), were run once outside CI on this design and are recorded there: every row that the specification's limits hold after calibration is met at each of them, and the whole-run stress misses there come from the same top-code start.
 Each search trial's swing is printed at its strobe, 2 ns before it and at its end; at slow_hot and after the step down to code 8 at the ss_bcs_hot crossing the trials had not settled by the strobe (see the note on trial settling), which stays on the pending list.
@@ -93,7 +93,7 @@ Device sizes, and the device count of every segment, are kept in one table at th
 
 ![Core layout](doc/layout_core.png)
 
-The taildac figures come from `signoff run signoff/revku_core.toml` and `signoff extract` on the final drawing of the layout work (see the note on the tail DAC layout), before the fixed segment resistors went from 9.9 um to 12 um, and the colpitts figures from the earlier CI run on 72b2a52. On a80d821 the CI run's revku_core sign-off passed DRC, LVS, core start-up at the five corners (bench runs of 172 to 232 s) and the planted fault, with the taildac at 48012 um².
+The taildac figures come from `signoff run signoff/revku_core.toml` and `signoff extract` on the final drawing of the layout work (see the note on the tail DAC layout), before the fixed segment resistors went from 9.9 um to 12 um, and the colpitts figures from the earlier CI run on 72b2a52. On 31321c4 the CI run's revku_core sign-off passed DRC, LVS, core start-up at the five corners (bench runs of 160 to 225 s) and the planted fault, with the taildac at 48012 um².
 
 | Cell | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|
@@ -145,7 +145,8 @@ Other targets, outside CI, whose results are recorded in the datasheet and in `d
 | `make rtl-bench` | the logic benches around the model |
 | `make flow` | the OpenROAD flow of `revku_cal` and its timing |
 | `make mc` | 1,000 calibrations of the model under tail DAC mismatch and comparator offset (`MODEL_PARAMS=doc/data/model-slow.svh` for another corner) |
-| `make model-data` | the model bench at the three corners, recording its parameters and transistor points in `doc/data/` |
+| `make model-data` | the model bench at the five corners, recording its parameters and transistor points in `doc/data/` |
+| `make crossings` | the cal and core benches at the four crossings of process and passives outside the lock (`scripts/crossings.py` writes their configurations) |
 | `make curves` | the datasheet's plots from `doc/data/`, with matplotlib |
 | `make picture` | the picture of the core layout |
 

@@ -47,44 +47,44 @@ The final code and done are set at edge 7.
 
 ## Characteristics
 
-Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit a80d821 (`.ci/run`), which ended in SIGNOFF OPEN: every failed row is on the pending list, and the circuit is not signed off.
+Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit 31321c4 (`.ci/run`), which ended in SIGNOFF OPEN: every failed row is on the pending list, and the circuit is not signed off.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
-| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 9 | met |
+| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
 | Lowest frequency (cover_low) | at most 13.2 GHz | 12.328 | 11.881 | 12.828 | 11.892 | 12.827 | met |
 | Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
 | Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
 | Supply pushing (pushing) | at most 150 MHz/V | 26.8 | 27.5 | 21.2 | 24.6 | 25.7 | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.954 | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.944 to 0.977 | | | | | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
 | Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.015 | 0.136 | 0.113 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.014 | 0.124 | 0.114 | met |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.94 | 99.99 | 100.00 | 100.00 | 99.98 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 3.01 | printed, missed at slow_hot |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
 | Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.590 | 0.712 | 0.597 | met |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
 | Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | | | met |
 | Routing violations (flow_violations) | 0 | 0 | | | | | met |
-| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.495 | 1.498 | 1.486 | 1.491 | 1.506 | pending |
-| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.291 | 0.309 | 0.285 | 0.176 | 0.349 | pending |
-| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.506 | pending |
-| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.183 | 0.352 | pending |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.497 | 1.499 | 1.488 | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.292 | 0.322 | 0.286 | 0.152 | 0.357 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.509 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.152 | 0.357 | pending |
 
 Band points, in CI at slow_hot and fast_cold:
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|
-| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.163 V | 16, 0.918 V, 1.485 V, 0.278 V |
-| band 2, vtune = vcc/2 | 24, 0.993 V, 1.475 V, 0.184 V | 6, 0.961 V, **1.503 V**, **0.375 V** |
-| band 3, vtune = 0 | 24, 1.036 V, 1.480 V, 0.200 V | **0**, 0.961 V, 1.491 V, **0.410 V** |
+| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.149 V | 16, 0.919 V, 1.493 V, 0.284 V |
+| band 2, vtune = vcc/2 | 26, 1.051 V, 1.477 V, 0.174 V | 6, 0.961 V, **1.511 V**, **0.380 V** |
+| band 3, vtune = 0 | 24, 1.036 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.493 V, **0.417 V** |
 
 Calibrated code and amplitude in every band at every corner (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on the same design (recorded runs).
 
@@ -206,9 +206,9 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`. T
 
 ## Known limits
 
-- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.509 V collector-emitter and 0.357 V base-collector forward in band 1, and 1.511 V and 0.417 V in bands 2 and 3, and at slow 0.322 V forward (CI run on 2a72ee0); at tt band 3 reaches 1.513 V and 0.339 V, and at the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
+- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.509 V collector-emitter and 0.357 V base-collector forward in band 1, and 1.511 V and 0.417 V in bands 2 and 3, and at slow 0.322 V forward (CI run on 31321c4); at tt band 3 reaches 1.513 V and 0.339 V, and at the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
 - Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 24 there.
 - The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
-- At slow_hot the first search trial is still part of the slow start at its strobe (band 0: 0.303 V against 0.569 V at the trial's end), and after a step down from code 16 to 8 the swing dips to about half and recovers over 4 to 5 ns, which at the ss_bcs_hot crossing is still unfinished at the strobe (0.426 V against 0.810 V). The decisions were right in every run. The unit switches break before they make (see the note on trial settling); open, on the pending list.
+- At slow_hot the first search trial is still part of the slow start at its strobe (band 0: 0.303 V against 0.569 V at the trial's end), and after a step down from code 16 to 8 the swing dips to about half and recovers over 4 to 5 ns, which at the ss_bcs_hot crossing is still unfinished at the strobe (0.426 V against 0.810 V). The decisions were right in every run. The unit switches break before they make; an earlier break settled the locked corners but kicked the tail followers to 1.545 V at a crossing and was reverted (see the note on trial settling). Open, on the pending list.
 - The core current exceeds the 4 mA stretch row at slow_hot (4.63 mA), and the phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
 - The model's amplitude is fitted in band 1 only.
