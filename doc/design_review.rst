@@ -271,7 +271,9 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        band 0 to the millivolt), tune transients stopped 101 periods after the kick settles (14 % fewer points), a
        136 ns disable bench, band points at the two corners that bind them, and both configurations run one after
        the other on every core so that each bench's time is its own.
-     - ``.ci/run`` prints each run's time and their sum against the 220 core-minute budget.
+     - ``.ci/run`` prints each run's time and the processor time of each sign-off run against the 220
+       core-minute budget: 203.7, 208.2 and 220.3 core-minutes in three clean-clone CI runs of the same benches, so
+       ci_bench_time stays on the pending list (note on bench run time).
    * - R8-7
      - power_mw and core_ma were plain means over the time points of the final window, which crowd into the current
        pulses (3.858 mA against a time average of 3.724 mA at tt).
