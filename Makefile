@@ -91,7 +91,7 @@ flow:
 	bash flow/run.sh
 
 # DATASHEET CURVES
-# model-data records the model bench at the three corners (about 5 minutes of 3 cores);
+# model-data records the model bench at the five corners (about 5 minutes of 5 cores);
 # curves draws the model with those parameters and needs matplotlib.
 model-data: all
 	signoff sim -j 5 signoff/revku.toml model --corner tt,slow,fast,slow_hot,fast_cold --out build/model-data

@@ -11,11 +11,11 @@ import sys
 from pathlib import Path
 
 CROSSINGS = [
-    # name, process, supply, logic supply, temperature, passives and HBT card
-    ("ss_bcs_cold", "ss", 3.135, 1.08, -40, "bcs"),
-    ("ss_bcs_hot", "ss", 3.135, 1.08, 85, "bcs"),
-    ("ff_wcs_cold", "ff", 3.465, 1.32, -40, "wcs"),
-    ("ff_wcs_hot", "ff", 3.465, 1.32, 85, "wcs"),
+    # name, the locked corner whose devices and supplies it keeps, temperature, passives and HBT card
+    ("ss_bcs_cold", "slow", -40, "bcs"),
+    ("ss_bcs_hot", "slow", 85, "bcs"),
+    ("ff_wcs_cold", "fast", -40, "wcs"),
+    ("ff_wcs_hot", "fast", 85, "wcs"),
 ]
 
 # The rows of the cal and core benches that hold at every corner.
@@ -25,13 +25,20 @@ ROWS = {
 }
 
 
-def corners():
-    # signoff asks for the typical corner in every configuration; make crossings runs only the four.
-    text = '\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\nparams = {vddd = 1.2}\n'
-
-    for name, process, vdd, vddd, temp, card in CROSSINGS:
-        text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
-                 f'res = "{card}"\ncap = "{card}"\nhbt = "{card}"\nparams = {{vddd = {vddd}}}\n')
+def corners(locked):
+    """The locked tt corner, which signoff asks every configuration to have, and the four crossings, each
+    a copy of a locked corner with its name, temperature and cards changed; make crossings runs only the four."""
+    # a table's text runs to the next one, so it ends with the comments that head the next
+    table = {name_of(corner): re.sub(r"(?m)^#.*\n", "", corner) for corner in tables(locked, "corner")}
+    missing = [name for name in ["tt"] + [base for _, base, _, _ in CROSSINGS] if name not in table]
+    if missing:
+        raise SystemExit(f"crossings: the lock has no corner {', '.join(missing)}")
+    text = "\n" + table["tt"]
+    for name, base, temp, card in CROSSINGS:
+        corner = re.sub(r'(?m)^name = "[^"]+"', f'name = "{name}"', table[base])
+        corner = re.sub(r"(?m)^temp = \S+", f"temp = {temp}", corner)
+        corner = re.sub(r'(?m)^(res|cap|hbt) = "\w+"', rf'\1 = "{card}"', corner)
+        text += "\n" + corner
     return text
 
 
@@ -67,7 +74,7 @@ def write(config, bench, out):
     # [library], [[cell]] and [spice] as the project has them
     keep = "".join(part for part in re.split(r"(?m)^(?=\[)", project)
                    if re.match(r"\[(library|spice)\]|\[\[cell\]\]", part))
-    body = head + corners() + "\n" + keep + benches[0] + "".join(rows[name] for name in ROWS[config])
+    body = head + corners(locked) + "\n" + keep + benches[0] + "".join(rows[name] for name in ROWS[config])
     out.write_text(f"# Written by scripts/crossings.py from {source} and {limits}.\n" + body)
 
 
