@@ -73,3 +73,4 @@ The solve takes 5 s of 80 s, so the solver cannot save much. The model evaluatio
 The clean-clone CI run on commit 2a72ee0 (tune edges at code 16, so every tune run held) took 2513 s on eight cores. Its sign-off runs used 203.7 core-minutes of processor time against the 220 budget, and their wall-clock times summed to 217.1 minutes, of which 13.4 minutes were the model fault's own folder counted a second time over its five model runs; `.ci/run` now prints such a folder's span without adding it. Per run, beside seven others: cal 285 to 390 s, disable 372 and 466 s, tune 446 to 476 s, model 255 to 298 s and the model fault's model runs 249 to 280 s, core 169 to 236 s, flow 120 s, rtl 11 s, bias 2 s.
 
 Two more clean-clone CI runs followed, with the same benches: 208.2 core-minutes on a80d821 and 220.3 on 31321c4 (2698 s), against 203.7 on 2a72ee0. The cal run at tt took 313 s, 341 s and 350 s of wall clock in the three. The sum is at the budget, with no margin for the spread between runs, so ci_bench_time is back on the pending list.
+A fourth run, on ef14257 (2498 s), used 205.5 core-minutes.
