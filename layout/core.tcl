@@ -345,6 +345,8 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
         foreach key [concat $loud $near] {
             set quiet [expr {[lsearch -exact $::quiet $key] >= 0}]
             incr index [expr {$quiet * $::clear}]
+            # an empty slot before each tail unit base track, which moves 0.8 V when its bit switches
+            if {[regexp {^ub[pn][0-9]+$} $key]} { incr index }
             dict set slots $key $index
             incr index
         }
@@ -472,7 +474,7 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
                 && ![dict exists $reach $net]} { continue }
             foreach side {left right} {
                 if {![dict exists $sides $net $side]} { continue }
-                set index [expr {[dict get $next $side] + $quiet * $::clear}]
+                set index [expr {[dict get $next $side] + $quiet * $::clear + [regexp {^ub[pn][0-9]+$} $net]}]
                 if {[dict exists $taken $side]} { set index [expr {[dict get $taken $side] + 1 + 2 * $quiet * $::clear}] }
                 dict set taken $side $index
                 if {$side eq "left"} {
@@ -482,7 +484,7 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
                 }
             }
         }
-        dict for {side index} $taken { dict set next $side [expr {$index + 1 + $quiet * $::clear}] }
+        dict for {side index} $taken { dict set next $side [expr {$index + 1 + $quiet * $::clear + [regexp {^ub[pn][0-9]+$} $key]}] }
     }
 
     # tracks, one piece per net
@@ -896,9 +898,15 @@ proc tail_array {bottom} {
                 if {[lsearch -exact $rails $net] < 0} { lappend rails $net }
             }
         }
+        # An empty slot on either side of every base rail. A switching base would otherwise pull
+        # its neighbours' bases, or an emitter below ground, with it.
         set railys {}
         set index 0
+        set after 0
         foreach net [lsort $rails] {
+            set base [regexp {^ub} $net]
+            if {$base || $after} { incr index }
+            set after $base
             dict set railys $net [g [expr {$y + $height + 0.6 + $index * $pitch}]]
             incr index
         }

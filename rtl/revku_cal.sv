@@ -23,6 +23,7 @@ module revku_cal (
   logic [4:0] code_q;
   logic       on_q;
   logic       done_q;
+  logic [4:0] lead;  // next trial bit, made after the strobe
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -63,8 +64,18 @@ module revku_cal (
     end
   end
 
+  // MAKE BEFORE BREAK
+  // A tail bit needs about 4 ns to turn on and under 1.5 ns to turn off. The next trial's bit is
+  // therefore switched on at the strobe, half a cycle early, so that a cleared bit never leaves
+  // the tail short while its successor comes up.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) lead <= '0;
+    else if (en && state == SEARCH) lead <= trial >> 1;
+    else lead <= '0;
+  end
+
   // en gates the outputs so that they fall with it, not at the next edge.
   assign on   = on_q & en;
-  assign code = code_q & {5{en}};
+  assign code = (code_q | lead) & {5{en}};
   assign done = done_q & en;
 endmodule

@@ -24,7 +24,7 @@ START_FLOOR_V = 0.01
 DECAY_S = 10e-9
 EARLY_S = 2e-9
 HOLD_S = 5e-9
-TRIAL_END_S = 0.5e-9
+LATE_S = 1e-9
 
 
 class MeasureError(Exception):
@@ -173,11 +173,11 @@ def junctions(vectors, devices):
 
 
 def search_trials(time, tank, clock, code, threshold, t_on, t_done):
-    """(code, swing at the strobe, swing EARLY_S before it, swing at the end) of every trial between on and done.
+    """(code, swing at the strobe, EARLY_S before it, LATE_S before it) of every trial between on and done.
 
-    A trial is applied at a rising clock edge and read by the comparator at the next falling edge. It
-    holds until the next rising edge, so its swing TRIAL_END_S before that edge, twice as long after the
-    step as the strobe, is the level that the strobe would read had the trial settled.
+    A trial is applied at a rising clock edge and read by the comparator at the next falling edge, where
+    the logic already switches on the next trial's bit. So the trial is read between its edge and its
+    strobe, and its settling from the swing over the last LATE_S before the strobe.
     """
     rising = crossings(time, clock, threshold)
     falling = crossings(time, clock, threshold, rising=False)
@@ -187,11 +187,8 @@ def search_trials(time, tank, clock, code, threshold, t_on, t_done):
         if len(later) == 0:
             raise MeasureError(f"no strobe after the trial edge at {edge:g} s")
         strobe = later[0]
-        following = rising[rising > strobe]
-        if len(following) == 0:
-            raise MeasureError(f"no clock edge ends the trial applied at {edge:g} s")
-        trials.append((int(code(strobe)), swing_at(time, tank, strobe), swing_at(time, tank, strobe - EARLY_S),
-                       swing_at(time, tank, following[0] - TRIAL_END_S)))
+        trials.append((int(code((edge + strobe) / 2)), swing_at(time, tank, strobe),
+                       swing_at(time, tank, strobe - EARLY_S), swing_at(time, tank, strobe - LATE_S)))
     if not trials:
         raise MeasureError("no search trial between on and done")
     return trials
@@ -253,15 +250,15 @@ def cal_figures(vectors, vddd, devices):
         "idle_amp_v": float(np.abs(tank[idle_mask]).max()),
     }
     trials = search_trials(time, tank, clock, code_at, threshold, t_on, t_done)
-    for index, (code, strobe, early, end) in enumerate(trials, start=1):
+    for index, (code, strobe, early, late) in enumerate(trials, start=1):
         figures[f"trial{index}_code"] = code
         figures[f"trial{index}_amp_v"] = strobe
         figures[f"trial{index}_early_v"] = early
-        figures[f"trial{index}_end_v"] = end
+        figures[f"trial{index}_late_v"] = late
     figures["trial_min_amp_v"] = min(strobe for _, strobe, _, _ in trials)
-    # change over the last EARLY_S before the strobe, and distance of the strobe from the trial's end level
+    # change over the last EARLY_S and over the last LATE_S before the strobe
     figures["trial_drift_pct"] = max(100 * abs(strobe - early) / strobe for _, strobe, early, _ in trials)
-    figures["trial_settle_pct"] = max(100 * abs(strobe - end) / end for _, strobe, _, end in trials)
+    figures["trial_final_drift_pct"] = max(100 * abs(strobe - late) / strobe for _, strobe, _, late in trials)
     notes = {"vce_max_device": vce_device, "vbc_max_device": vbc_device,
              "vce_run_device": vce_run_device, "vbc_run_device": vbc_run_device}
     return figures, notes

@@ -446,24 +446,26 @@ def test_cal_core_current_is_averaged_over_time():
 
 # SEARCH TRIALS
 
-# code, swing at the strobe, 2 ns before it and at the end of the trial
-TRIALS = [(16, 0.40, 0.44, 0.40), (24, 0.52, 0.50, 0.54), (20, 0.47, 0.47, 0.47), (18, 0.45, 0.46, 0.36),
+# code, swing at the strobe, 2 ns before it and 1 ns before it
+TRIALS = [(16, 0.40, 0.44, 0.41), (24, 0.52, 0.50, 0.52), (20, 0.47, 0.47, 0.47), (18, 0.45, 0.46, 0.36),
           (19, 0.46, 0.43, 0.46)]
 
 
 def trial_vectors(trials):
-    """cal_vectors with a code and a tank swing of its own in each trial: the early level up to 1 ns before
-    the strobe, the strobe level to 2 ns after it, and the end level to the next trial."""
+    """cal_vectors with a code and a tank swing of its own in each trial: the early level up to 1.5 ns
+    before the strobe, the late level to 0.5 ns before it, then the strobe level. From the strobe on, the
+    code already holds the next trial's bit."""
     vectors = cal_vectors(code=trials[-1][0])
     time = vectors["time"]
     envelope = np.where(time < 12.2e-9, 0.0, 0.45)
     codes = np.zeros_like(time, dtype=int)
-    for index, (code, strobe, early, end) in enumerate(trials):
+    for index, (code, strobe, early, late) in enumerate(trials):
         edge = 32e-9 + 10e-9 * index
-        envelope = np.where((time >= edge) & (time < edge + 4e-9), early / 2, envelope)
-        envelope = np.where((time >= edge + 4e-9) & (time < edge + 7e-9), strobe / 2, envelope)
-        envelope = np.where((time >= edge + 7e-9) & (time < edge + 10e-9), end / 2, envelope)
+        envelope = np.where((time >= edge) & (time < edge + 3.5e-9), early / 2, envelope)
+        envelope = np.where((time >= edge + 3.5e-9) & (time < edge + 4.5e-9), late / 2, envelope)
+        envelope = np.where((time >= edge + 4.5e-9) & (time < edge + 10e-9), strobe / 2, envelope)
         codes = np.where(time >= edge, code, codes)
+        codes = np.where(time >= edge + 5.2e-9, code | 1, codes)
     codes = np.where(time >= 82.2e-9, trials[-1][0], codes)
     tank = envelope * np.sin(2 * np.pi * 13.5e9 * time)
     vectors["v(xdut.outp)"], vectors["v(xdut.outn)"] = 3.3 + tank, 3.3 - tank
@@ -475,22 +477,22 @@ def trial_vectors(trials):
 @pytest.mark.parametrize("trials", [TRIALS, TRIALS[::-1]])
 def test_cal_trials_known_answers(trials):
     figures, _ = measure.cal_figures(trial_vectors(trials), 1.2, DEVICES)
-    for index, (code, strobe, early, end) in enumerate(trials, start=1):
+    for index, (code, strobe, early, late) in enumerate(trials, start=1):
         assert figures[f"trial{index}_code"] == code
         assert figures[f"trial{index}_amp_v"] == pytest.approx(strobe, rel=0.01)
         assert figures[f"trial{index}_early_v"] == pytest.approx(early, rel=0.01)
-        assert figures[f"trial{index}_end_v"] == pytest.approx(end, rel=0.01)
+        assert figures[f"trial{index}_late_v"] == pytest.approx(late, rel=0.01)
     assert figures["trial_min_amp_v"] == pytest.approx(0.40, rel=0.01)
     assert figures["trial_drift_pct"] == pytest.approx(100 * 0.04 / 0.40, rel=0.02)
-    # the trial at 18 reads 0.45 V at its strobe and ends at 0.36 V
-    assert figures["trial_settle_pct"] == pytest.approx(100 * 0.09 / 0.36, rel=0.02)
+    # the trial at 18 reads 0.45 V at its strobe and 0.36 V 1 ns before it
+    assert figures["trial_final_drift_pct"] == pytest.approx(100 * 0.09 / 0.45, rel=0.02)
     assert "trial6_code" not in figures
 
 
-def test_trial_without_an_ending_edge_fails():
-    # one trial applied at the rising edge at 12 ns and strobed at 17 ns; the clock never rises again
+def test_trial_without_a_strobe_fails():
+    # one trial applied at the rising edge at 12 ns; the clock never falls again
     time = np.arange(0, 30e-9, STEP)
-    clock = np.where((time >= 12e-9) & (time < 17e-9), 1.2, 0.0)
+    clock = np.where(time >= 12e-9, 1.2, 0.0)
     tank = 0.2 * np.sin(2 * np.pi * 13.5e9 * time)
     with pytest.raises(MeasureError):
         measure.search_trials(time, tank, clock, lambda moment: 16, 0.6, 0.0, 29e-9)

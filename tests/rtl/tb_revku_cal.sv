@@ -49,6 +49,13 @@ module tb_revku_cal;
     return {1'b1, 5'((t & (31 << p)) | (1 << (p - 1))), 1'b0};
   endfunction
 
+  // Between the strobe of trial e and the next rising edge the next trial's bit is already on.
+  function automatic logic [6:0] expected_after_strobe(input int t, input int e);
+    logic [6:0] want = expected(t, e);
+    if (e >= 2 && e <= 5) want[5:1] |= 5'(1 << (5 - e));
+    return want;
+  endfunction
+
   task automatic raise_en();
     @(negedge clk);
     en = 1'b1;
@@ -62,6 +69,13 @@ module tb_revku_cal;
       edge_n();
       check({on, code, done} === want,
             $sformatf("threshold %0d edge %0d: want code=%0d done=%b", t, e, want[5:1], want[0]));
+      if (e < last) begin
+        want = expected_after_strobe(t, e);
+        @(negedge clk);
+        #1;
+        check({on, code, done} === want,
+              $sformatf("threshold %0d after strobe %0d: want code=%0d done=%b", t, e, want[5:1], want[0]));
+      end
     end
   endtask
 
