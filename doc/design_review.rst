@@ -228,11 +228,14 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        band_vbc_run and band_cal_cycles for band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, run in CI at
        slow_hot and fast_cold, which bind each point; tt, slow and fast were run once outside CI in every band point on
        the extracted core (recorded runs, band points at every corner). The ``cal`` bench prints each search trial's
-       amplitude at its strobe, 2 ns before it and at the end of the trial, and trial_settle_pct; each step down of
-       the search leaves the tail short for about 2 ns, because a bit breaks before the next one makes; the trials
-       settle within 2.2 % by the strobe at tt, slow, fast and fast_cold, but not at slow_hot or at the ss_bcs_hot
-       crossing. An earlier break (code inverter PMOS at L = 0.13 um) kicked the tail followers to 1.545 V at a
-       crossing and was reverted (note on trial settling, search_settling on the pending list).
+       amplitude at its strobe, 1 ns and 2 ns before it, and trial_final_drift_pct. On the extracted core each step
+       down of the search left the tail short, because a bit broke before the next one made and because the base
+       lines of neighbouring bits coupled by 42 to 83 fF. The logic now makes the next trial's bit at the strobe and
+       the layout spaces the base lines; the trials are flat to 0.3 % over the last nanosecond at tt and fast_cold
+       (``signoff sim`` on c604780), but not the first trial at slow_hot in band 0 (10.3 %) or code 8 at the
+       ss_bcs_hot crossing (4.7 %). An earlier break (code inverter PMOS at L = 0.13 um) kicked the tail followers
+       to 1.545 V at a crossing and was reverted (note on trial settling, search_settling on the pending list).
+       The plan applies each trial whole at its rising edge; the make before break departs from that by design.
    * - R8-3
      - The stress scan read 23 of the 95 HBTs of its probe list on the extracted core, because the probe list came
        from the schematics and the extraction renames the taildac's devices. Zero vectors never won the maximum.
@@ -261,7 +264,9 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        and metal3 rails, each segment transistor with its resistor above it, and every segment size and count is an
        entry of one table in the layout script. The taildac takes 48,012 um2 (49.8 % of before), and emp and emn
        carry 123.8 and 121.6 fF (1.8 % apart) with nine segment devices a side (see the note on the tail DAC
-       layout).
+       layout). The unit base lines then got empty slots either side to cut their coupling (note on trial
+       settling), which takes the taildac to 58,491 um2 (61 % of before, short of the aim of half), with emp and
+       emn at 124.7 and 121.8 fF (2.4 % apart).
      - ``revku_core`` DRC, LVS and extraction in CI, with the planted fault (an unjoined bit 4 unit) caught by
        LVS; ``core`` start-up at the five corners on the extraction.
    * - R8-6

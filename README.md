@@ -76,7 +76,7 @@ Every band point took 7 cycles. Frequency and amplitude are taken from the tank'
 The five mismatch samples at tt ended on codes 12, 11, 15, 15 and 11.
 Designing runs outside CI are recorded in `doc/recorded-runs.md` and in the notes under `doc/notes/`.
 The band points at tt, slow and fast, and the four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives, `make crossings`), were run once outside CI on this design and are recorded there: every row that the specification's limits hold after calibration is met at each of them, and the whole-run stress misses there come from the same top-code start.
-Each search trial's swing is printed at its strobe, 2 ns before it and at its end; at slow_hot and after the step down to code 8 at the ss_bcs_hot crossing the trials had not settled by the strobe (see the note on trial settling), which stays on the pending list.
+Each search trial's swing is printed at its strobe, 1 ns and 2 ns before it. The first trial at slow_hot in band 0 and code 8 at the ss_bcs_hot crossing are still moving at their strobes (see the note on trial settling), which stays on the pending list.
 
 ## Core layout
 

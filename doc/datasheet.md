@@ -42,6 +42,7 @@ While en is low or rst_n is asserted, on and code are 0, so the tail and its fix
 At the first rising clock edge with en high (edge 0) the logic sets on and code 31, and the core starts from its loop gain at the top code.
 The MSB trial is applied at edge 2, after 20 ns of start-up, and trials run at edges 2 to 6.
 Each trial is applied at a rising edge, the comparator is strobed at the falling edge, and the logic reads cmp at the next rising edge.
+At each strobe the logic already switches on the next trial's bit, so that a bit which the comparator clears turns off only after its successor conducts (a tail bit takes about 4 ns to turn on and under 1.5 ns to turn off). Between a strobe and the next rising edge the code is therefore the trial code with the next bit set.
 A trial bit is kept when the amplitude reads below the threshold, so the search ends on the largest code below it.
 The final code and done are set at edge 7.
 
@@ -209,6 +210,6 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`. T
 - The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.509 V collector-emitter and 0.357 V base-collector forward in band 1, and 1.511 V and 0.417 V in bands 2 and 3, and at slow 0.322 V forward (CI run on 31321c4); at tt band 3 reaches 1.513 V and 0.339 V, and at the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
 - Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 24 there.
 - The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
-- At slow_hot the first search trial is still part of the slow start at its strobe (band 0: 0.303 V against 0.569 V at the trial's end), and after a step down from code 16 to 8 the swing dips to about half and recovers over 4 to 5 ns, which at the ss_bcs_hot crossing is still unfinished at the strobe (0.426 V against 0.810 V). The decisions were right in every run. The unit switches break before they make; an earlier break settled the locked corners but kicked the tail followers to 1.545 V at a crossing and was reverted (see the note on trial settling). Open, on the pending list.
+- Two search trials are still moving at their strobes: the first trial at slow_hot in band 0, which regrows slowly after the step down from the top code (10.3 % over the last nanosecond), and code 8 at the ss_bcs_hot crossing (4.7 %). Elsewhere the trials are flat to 0.3 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.
 - The core current exceeds the 4 mA stretch row at slow_hot (4.63 mA), and the phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
 - The model's amplitude is fitted in band 1 only.

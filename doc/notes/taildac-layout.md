@@ -9,7 +9,8 @@ The 64 units stand in the common-centroid map `array_map` (4 rows of 16, emp and
 - Two metal5 straps under each row take the collectors, one for emp and one for emn. They change places from row to row, so that both nets see the same surroundings.
 - A band of metal3 rails over each row holds one base rail and one emitter rail for every bit present in that row, and gnd for the dummies. Each unit reaches its rails with two short metal2 jumpers.
 - A dummy joins its collector, base and emitter to the gnd rail.
-- Straps and rails run out to metal4 spines at the sides of the cell. The emn side's unit nets take the right side, so that no rail has to cross the whole array.
+- Straps and rails run out to metal4 spines at the sides of the cell.
+- Every unit base rail, channel track and spine has an empty slot on either side, and the emitter rails lie apart from the base rails. Side by side on the 0.7 um pitch, the base lines of neighbouring bits coupled by 42 to 83 fF, and a bit that switched off pulled the bases of the bits that stayed on down with it (note on trial settling). With the slots the coupling is 12 to 27 fF, for 10479 um² more area. The emn side's unit nets take the right side, so that no rail has to cross the whole array.
 
 ## Segment array
 
@@ -52,16 +53,18 @@ A change of a resistor length is an edit of its entry in the size table. For the
 
 Every build comes from `make layout`. The areas are the bounding boxes of `build/layout/taildac.gds`. The wiring capacitance comes from `signoff extract signoff/revku.toml colpitts taildac`: for each net we summed every capacitor in `build/extracted/taildac.spice` that has the net at either terminal, and the total is the sum of all of them.
 
-| | 3b3c70e | f5a761d | c1cf754 | fe838a2 |
-|---|---|---|---|---|
-| Schematic | band 3 segment | band 3 segment | three steps | three steps |
-| Segment transistors | in rows | in rows | in rows | segment array |
-| Size | 298.0 by 323.3 um | 169.2 by 257.4 um | 234.6 by 314.9 um | 176.7 by 271.7 um |
-| Area | 96328 um² | 43550 um² | 73865 um² | 48012 um² |
-| Wiring capacitance, all nets | 2708 fF | 2602 fF | 3970 fF | 3100 fF |
-| emp | 144.6 fF | 81.2 fF | 124.8 fF | 123.8 fF |
-| emn | 126.4 fF | 78.5 fF | 120.8 fF | 121.6 fF |
-| emp to emn | | about 18 fF | 26.3 fF | 31.3 fF |
+| | 3b3c70e | f5a761d | c1cf754 | fe838a2 | c604780 |
+|---|---|---|---|---|---|
+| Schematic | band 3 segment | band 3 segment | three steps | three steps | three steps |
+| Segment transistors | in rows | in rows | in rows | segment array | segment array, spaced unit base lines |
+| Size | 298.0 by 323.3 um | 169.2 by 257.4 um | 234.6 by 314.9 um | 176.7 by 271.7 um | 190.7 by 306.7 um |
+| Area | 96328 um² | 43550 um² | 73865 um² | 48012 um² | 58491 um² |
+| Wiring capacitance, all nets | 2708 fF | 2602 fF | 3970 fF | 3100 fF | 2981 fF |
+| emp | 144.6 fF | 81.2 fF | 124.8 fF | 123.8 fF | 124.7 fF |
+| emn | 126.4 fF | 78.5 fF | 120.8 fF | 121.6 fF | 121.8 fF |
+| emp to emn | | about 18 fF | 26.3 fF | 31.3 fF | 31.5 fF |
+
+On c604780 the spaced base lines take the area to 58491 um², 61 % of 3b3c70e, which misses the review's aim of half; emp and emn still differ by 2.4 %.
 
 The three steps bring nine segment devices a side where the band 3 segment left five, each with a resistor of its own. Drawn in rows as before (c1cf754), their resistors widened the cell to 234.6 um. The segment array brings the area back to 50 % of 3b3c70e, and the total wiring 22 % below c1cf754. emp and emn carry about 43 fF more each than on f5a761d, 13 fF of it as added emp to emn coupling, and now differ by 1.8 %.
 

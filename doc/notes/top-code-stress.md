@@ -19,3 +19,5 @@ Fix (not yet made). Two ways are open: a start code that depends on the band (th
 ## Settling of the trials at slow_hot
 
 At slow_hot the amplitude is still rising at the strobe after each step down from a high code. The cal bench's trial figures in the same CI run change by 23 % to 40 % between 2 ns before the strobe and the strobe (trial_drift_pct), in every band, with band 0 at code 16 reading 0.18 V and then 0.30 V. The decisions were still right, because those trials read well under the trip, but the plan asks every trial to have settled by its strobe, so this is open too. It comes from the same low loop gain at slow_hot that the top code is there for.
+
+Later runs traced most of this to the tail DAC: a bit that switched off pulled the bases of the bits that stayed on down with it through the layout, and the next bit made only after the last one broke. Both are mended, and what remains is in the note on trial settling.

@@ -1,40 +1,20 @@
 # Settling of the search trials
 
-The plan asks every code that the search applies to settle by its strobe. The cal bench printed each trial's swing at its strobe and 2 ns before it, and trial_drift_pct, the largest change between the two. That figure read 19 % to 47 % at every corner and band point on the extracted core, tt included, which looked like trials still moving at their strobes.
+The plan asks every code that the search applies to settle by its strobe. A trial is applied at a rising edge and strobed at the next falling edge, 5 ns later. On the extracted core the swing dipped after every step down of the search, to about half after the step from 16 to 8, and recovered over 4 to 5 ns. At slow_hot in band 0 it fell from 1.26 V to 0.19 V after the step from 31 to 16.
 
-## What the figure measured
+## Design now
 
-A trial lasts a whole clock period: it is applied at a rising edge, strobed 5 ns later and replaced at the next rising edge. The swing at the end of the trial (0.5 ns before that edge, twice as long after the step as the strobe) is the level that the strobe would read had the trial settled. measure.py now prints it as trialN_end_v, and trial_settle_pct, the largest distance of a strobe reading from its trial's end level. At tt in band 1 (cal bench, extracted core, `signoff sim` on this design):
+- The logic switches the next trial's bit on at the strobe, half a cycle before the trial itself is applied (make before break). A bit that the comparator clears then turns off with its successor already conducting. The code outputs between a strobe and the next rising edge are the trial code with the next bit set, and the project's logic test checks them after every strobe.
+- In the tail DAC layout, every base track of the units has an empty slot on either side, in the array's rail bands, in the switch rows' channels and among the spines. The coupling between the base lines of neighbouring bits fell from 42 to 83 fF to 10 to 27 fF (table below).
 
-| Trial | Code | 2 ns before the strobe | Strobe | End |
-|---|---|---|---|---|
-| 1 | 16 | 1.004 V | 1.094 V | 1.087 V |
-| 2 | 8 | 0.522 V | 0.826 V | 0.841 V |
-| 3 | 12 | 0.984 V | 0.976 V | 0.973 V |
-| 4 | 14 | 1.042 V | 1.038 V | 1.036 V |
-| 5 | 13 | 1.002 V | 1.009 V | 1.006 V |
-
-The 37 % drift is trial 2 recovering from a dip. By its strobe it is within 1.8 % of its end level, and the trials near the trip within 0.4 %. trial_settle_pct on this design:
-
-| Run (cal, extracted core) | trial_drift_pct | trial_settle_pct | Trial that sets it |
-|---|---|---|---|
-| tt, band 1 | 36.8 | 1.3 | code 8 |
-| tt, bands 0, 2 and 3 | 46.3, 30.5, 21.7 | 0.5, 0.9, 0.8 | |
-| tt, mismatch samples 1 to 5 | 36.0 to 39.0 | 1.1, 1.1, 5.4, 3.1, 1.4 | code 8 (sample 3: 0.695 V against 0.735 V) |
-| slow, bands 0, 2 and 3 | 47.3, 25.9, 19.1 | 0.7, 0.9, 0.8 | |
-| fast, bands 0, 2 and 3 | 41.1, 31.8, 22.1 | 0.7, 1.5, 0.6 | |
-| slow_hot, band 1 | 37.7 | 10.6 | code 16, the first trial |
-| slow_hot, band 0 | 39.8 | 46.7 | code 16: 0.303 V at the strobe, 0.569 V at the end |
-| crossings ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot | 27.2, 40.9, 5.5, 27.6 | 2.4, 47.5, 0.8, 0.4 | ss_bcs_hot: code 8, 0.426 V against 0.810 V |
-
-Every decision in these runs was right: the unsettled trials read far under the trip and settle under it too. Two cases stay open against the plan's rule:
-
-- At slow_hot the first trial (code 16) is still part of the start: the top code's 20 ns do not bring the swing up with ss devices at 85 C, and code 16 keeps growing through its trial. This comes from the same tail reference as the top-code stress (note on the reference against the process corner).
-- After a step down from a high code (16 to 8 in these runs) the swing dips to about half and recovers over 4 to 5 ns, longer at ss_bcs_hot, where code 8 has the least excess gain.
+The cal bench prints each trial's swing at its strobe, 1 ns before it (trialN_late_v) and 2 ns before it (trialN_early_v). trial_final_drift_pct is the largest change over the final nanosecond, and trial_drift_pct over the final 2 ns. The swing at the end of the trial no longer shows the trial's own level, because the next bit is already on then, so the earlier trialN_end_v and trial_settle_pct are gone.
 
 ## Cause of the dip
 
-A copy of the tune deck at tt (band 1, vtune = vcc/2, extracted core) ran code 16 and stepped it to code 8 at 8 ns, with the base line, emitter node and switch gate of bits 3 and 4 saved. Bit 4's current is gone 1.5 ns after the step, but bit 3's base line charges from 0 V to the follower line (0.88 V) through the 2 um switch PMOS with a time constant of about 2 ns, and its current reaches 90 % of its value only about 4 ns after the step. Bit 3's gate moves first, so both bits briefly conduct (core current 2.11 mA against 1.99 mA before), and then for about 2 ns the core current falls to 1.24 mA, under the 1.67 mA of code 8 and under the 1.34 mA that code 0 would give (eight LSBs less), while bit 3 is still turning on:
+Two causes were found, both on the extracted core.
+
+- Base-line coupling. The base rails of the five bits ran side by side on a 0.7 um pitch in every rail band, channel and spine group. The extracted taildac had 42, 63, 62 and 83 fF between the base lines of bits 0 and 1, 1 and 2, 2 and 3, and 3 and 4, against 76 fF of wiring in all on bit 0's line. A cal run at the ss_bcs_hot crossing with the base lines saved showed the step from code 15 to 13 pulling bit 0's and bit 2's bases from 0.795 V down to 0.704 V and 0.680 V, while their supply line moved by 2 mV. The whole tail then stalled for about 1.5 ns, and the swing fell from 1.08 V to 0.85 V for a 2 LSB step. Each on-base recovers through its 2 um switch PMOS.
+- Break before make. Bit 4's current is gone 1.5 ns after a step from 16 to 8, but bit 3's base charges from 0 V to the follower line (0.88 V) through its switch PMOS with a time constant of about 2 ns. Its current reaches 90 % only about 4 ns after the step. A copy of the tune deck at tt (band 1, vtune = vcc/2, extracted core, code 16 stepped to 8 at 8 ns) gave:
 
 | Deck (step 16 to 8 at 8 ns, tt) | Swing peak after the step | Least swing | Within 1 % of its final swing from |
 |---|---|---|---|
@@ -43,13 +23,13 @@ A copy of the tune deck at tt (band 1, vtune = vcc/2, extracted core) ran code 1
 | every unit switch PMOS w = 6 um | 1.528 V | 0.776 V | 11.75 ns |
 | unit switch PMOS w = 2, 2, 4, 8 and 16 um for bits 0 to 4 | 1.731 V | 0.800 V | 11.75 ns |
 
-The turn-off needs only the first 0.1 V of the base to fall, the turn-on the whole 0.88 V to rise, so break comes before make. Wider switch PMOS alone only shorten the gap at the price of an overlap: the turn-on then beats the slow code inverter (L = 0.5 um) of the bit that turns off, both bits conduct and the swing overshoots, to 1.73 V with the widest switches, which would break the stress rows. Slowing that inverter's PMOS further (L = 2 um, three more rows of the same step deck) only moved the break later and made the overlap worse (1.59 V).
+The turn-off needs only the first 0.1 V of the base to fall, the turn-on the whole 0.88 V to rise. Wider switch PMOS only shorten the gap at the price of an overlap, and the swing overshoots. Slowing the code inverters' PMOS (L = 2 um) only moved the break later and made the overlap worse (1.59 V).
 
 ## Attempt 1: an early break (reverted)
 
 The break cannot be matched to the slow make by a delay, because it is abrupt whenever it comes. It can come early instead: with the code inverters' PMOS at L = 0.13 um, code_n rises within about 0.5 ns and the bit turns off before the next one starts to conduct. The dip is then as deep as before but starts and ends 1 ns earlier, and it has recovered 3 ns after the step instead of 5 ns. The NMOS of those inverters and the unit pull-downs stayed at L = 0.5 um (note on tail unit switching).
 
-Copies of the cal decks of the clean-clone CI run on 2a72ee0, with their extracted netlist edited the same way and run directly in ngspice, gave:
+Copies of the cal decks of the clean-clone CI run on 2a72ee0, with their extracted netlist edited the same way and run directly in ngspice, gave the figures below. trial_settle_pct was the figure printed then: the largest distance of a strobe reading from the swing 0.5 ns before the trial's next edge.
 
 | Run (cal, extracted core) | as drawn | inverter PMOS L = 0.13 um | and unit switch PMOS w = 4 um | and unit switch PMOS w = 6 um |
 |---|---|---|---|---|
@@ -62,4 +42,41 @@ At tt, slow and fast_cold the code stayed, and the amplitude and the rows after 
 
 Its clean-clone CI run ended in SIGNOFF OPEN with every row after calibration met, trial_settle_pct at 0.5 % to 1.5 % at tt, slow, fast and fast_cold, 3.1 % to 4.9 % at slow_hot in bands 1 to 3, but still 31.8 % at slow_hot in band 0. The cal bench at the four crossings on that design then showed a new fault: at ff_wcs_cold the tail followers (Nx = 10, collector on cfp) reached 1.545 V collector-emitter at the MSB trial's edge, where code 31 steps to 16, and 1.492 V at the final code's edge, inside the window of the row after calibration, against 1.512 V and 1.478 V before (on whichever device read highest; the earlier crossing run was not kept). The likely path, not checked in a run of its own: the fast rising gates of the switches that open at once couple into the base line through the switch PMOS, the followers briefly carry less current, and their collector rises towards vcc. The code 8 trial at ss_bcs_hot still read 47.3 %. A change that trades a settling figure for a new stress excursion is not a fix, so the inverters went back to L = 0.5 um.
 
-Fix (not yet made). Make and break must be matched rather than both sped up, without fast gate edges on the base line: an off level of the unit bases near the turn-on voltage instead of ground, so that a unit turns on from a small step, or a steered tail whose units never turn off. Either is a change of the tail DAC's switches and layout, and has to be checked against the stress rows at every corner, the crossings and the disable edge. search_settling stays on the pending list.
+## Attempt 2: make before break and spaced base lines
+
+Three layouts were tried, each extracted with `signoff extract` and checked for DRC and LVS with `signoff run signoff/revku_core.toml --only drc,lvs,pex`. Coupling is the sum of the extracted capacitors between two nets.
+
+| Layout | Base to base, bits 0-1, 1-2, 2-3, 3-4 (p side) | Base of bit 1 to emitters of bits 0 and 1 | taildac area |
+|---|---|---|---|
+| as drawn (30dc94f) | 42, 63, 62, 83 fF | small | 48012 um² |
+| rails and spines in base, emitter order | 19, 21, 22, 23 fF | 20, 41 fF | 48012 um² |
+| and an empty slot before each base track of the switch rows | 8.7, 9.2, 9.7, 10.3 fF | 20, 41 fF | 50486 um² |
+| empty slots around every base rail, track and spine, emitter rails apart | 12.4, 19.6, 19.5, 27.1 fF | under 4 fF | 58491 um² |
+
+The base and emitter interleave cut the base coupling most, but put each emitter rail beside the next bit's base. At fast_cold with the make before break, the step from 31 to 16 then pulled bit 0's emitter to -0.215 V while the core emitter peaked at 1.39 V, and QUp0_0 reached 1.554 V collector-emitter over the whole run, against 1.509 V as drawn. The last layout keeps the emitter rails away from the bases and was drawn.
+
+The runs as drawn are the clean-clone CI run on ef14257, read again with the new figures. The others are `signoff sim` of the cal bench on the drawn design (extracted core, outside CI):
+
+| Run | Code | trial_final_drift_pct | vce_run_v | vbc_run_v | Slowest trial at its strobe, 1 ns and 2 ns before it |
+|---|---|---|---|---|---|
+| as drawn (clean-clone CI on ef14257): tt, band 1 | 12 | 16.3 | 1.497 V | 0.292 V | code 8: 0.826, 0.692, 0.522 V |
+| as drawn: fast_cold, band 1 | 8 | 0.7 | 1.509 V | 0.357 V | |
+| as drawn: slow_hot, band 0 | 26 | 35.0 | 1.477 V | 0.149 V | code 16: 0.303, 0.197, 0.182 V |
+| tt, band 1 | 12 | 0.29 | 1.499 V | 0.294 V | code 8: 0.837, 0.836, 0.815 V |
+| fast_cold, band 1 | 9 | 0.07 | 1.511 V | 0.360 V | |
+| slow_hot, band 0 | 25 | 10.3 | 1.477 V | 0.143 V | code 16: 0.538, 0.483, 0.425 V |
+| ss_bcs_hot crossing, band 1 | 12 | 4.7 | 1.480 V | 0.279 V | code 8: 0.802, 0.764, 0.719 V |
+| ff_wcs_cold crossing, band 1 | 12 | 0.06 | 1.518 V | 0.305 V | |
+
+The same layout without the make before break (a worktree of 30dc94f with only the interleaved layout) settled tt, fast_cold and ff_wcs_cold as well, but at ss_bcs_hot its code 8 trial read 0.536 V at the strobe against 0.819 V at the trial's end. So both parts are needed. At ss_bcs_hot the code 8 trial is now within about 2 % of that level at its strobe.
+
+Two trials stay short of settled:
+
+- slow_hot, band 0, code 16, the first trial. After the step from 31 the swing still collapses, to about 0.45 V, because the core's emitter bias has to relax from the top code's current, and code 16 has little excess gain in band 0 at slow_hot, so it grows back slowly. It reads 0.538 V at its strobe.
+- ss_bcs_hot, code 8, after the step down from 16. It reads 0.802 V, still rising by 4.7 % over the last nanosecond.
+
+The decisions were right in both, because those trials read far under the trip. The whole-run stress moved by at most 2 mV at the locked corners and 6 mV at ff_wcs_cold, on rows that the top-code start already misses.
+
+A slower break was tried on copies of the same runs, with the unit pull-down NMOS of bits 0 to 3 at L = 3, 2, 1.2 and 0.8 um, which left the settling as it was (10.9 % at slow_hot band 0, 4.6 % at ss_bcs_hot). Stress got worse (tt 1.507 V and 0.307 V, fast_cold 0.379 V), so the pull-downs stay at L = 0.5 um.
+
+search_settling stays on the pending list with these two trials.
