@@ -20,6 +20,7 @@ rtune tune_source vtune 1k
 ven en_source 0 pwl(0 0 2.5n 0 2.6n {vddd})
 ren en_source en 50
 
+.options klu
 .save v(xdut.outp) v(xdut.outn) v(xdut.on) v(clk) v(en) v(done) v(code[4]) v(code[3]) v(code[2]) v(code[1]) v(code[0])
 .save v(vcc) v(vddd) i(vcc) i(vddd)
 .save @q.xdut.xcore.xcolpitts.xqhp.qnpn13g2[ic] @q.xdut.xcore.xcolpitts.xqhn.qnpn13g2[ic]

@@ -41,6 +41,7 @@ xloadbuf ib_buf ib_buf 0 0 npn13G2 Nx=10
 * 1 uA for 10 ps into one side leaves about 100 uV, so the start is set by the loop gain.
 iseed 0 outp pulse(0 1u 2.5n 1p 1p 10p 1)
 
+.options klu
 .save v(outp) v(outn) v(on)
 
 .control

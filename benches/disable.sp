@@ -18,6 +18,7 @@ rtune tune_source vtune 1k
 ven en_source 0 pwl(0 0 2.5n 0 2.6n {vddd} 27.5n {vddd} 27.6n 0 37.5n 0 37.6n {vddd} 125n {vddd} 125.1n 0)
 ren en_source en 50
 
+.options klu
 .save v(xdut.outp) v(xdut.outn) v(en) v(done) v(code[4]) v(code[3]) v(code[2]) v(code[1]) v(code[0])
 
 .control

@@ -36,6 +36,7 @@ xoscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc 
 * A 100 fC differential kick starts the oscillation within 2 ns.
 ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 
+.options klu
 .save v(outp) v(outn)
 
 .control
