@@ -74,3 +74,27 @@ The clean-clone CI run on commit 2a72ee0 (tune edges at code 16, so every tune r
 
 Two more clean-clone CI runs followed, with the same benches: 208.2 core-minutes on a80d821 and 220.3 on 31321c4 (2698 s), against 203.7 on 2a72ee0. The cal run at tt took 313 s, 341 s and 350 s of wall clock in the three. The sum is at the budget, with no margin for the spread between runs, so ci_bench_time is back on the pending list.
 A fourth run, on ef14257 (2498 s), used 205.5 core-minutes.
+
+## KLU on the transient benches
+
+The cal, disable, tune and core decks and the model bench's transient deck select ngspice's KLU solver with `.options klu`. The Newton iterations and time points stay the same (31 344 iterations over 10 020 points in the band 0 tune transient with either solver), and the matrix factor and solve take a third to 40 % less time. ngspice runs no .noise analysis under KLU, so the option is kept out of [spice] options and the model bench's resistor, noise and gate noise decks and the bias bench stay on Sparse.
+
+Each pair below ran side by side, with GNU time around `signoff sim`:
+
+| Run | Sparse | KLU | Figures |
+|---|---|---|---|
+| cal at tt, band 1 | 341.7 s | 287.9 s | code, f_ghz and amp_diff_v unchanged, vce_run_v 0.7 mV and vbc_run_v 0.4 mV lower |
+| tune at tt | 404.8 s | 335.3 s | edges within 30 Hz, pushing_mhz_v 0.006 higher |
+| model at slow | 271.1 s | 229.3 s | every printed figure unchanged |
+
+At slow (cal) and slow_hot (tune) the KLU runs took 274.1 s and 328.0 s against 354.2 s and 434.0 s for Sparse runs made earlier under a heavier load, with the same figures (vce_run_v 0.5 mV higher at slow, pushing 0.003 MHz/V higher at slow_hot).
+
+## Tolerance per bench
+
+We ran tune at tt and slow_hot and model at tt and slow with the default reltol of 1e-3 beside runs at 3e-4. The tune runs took 404.0 s and 434.4 s against 411.9 s and 434.0 s, and the model runs 249.5 s and 336.9 s against 255.0 s and 342.5 s. Every figure held (edges within 5 kHz, pushing within 0.003 MHz/V, model figures as printed). With the time step held at 1 ps the Newton iterations drop by only 2.4 %, so a looser tolerance buys about 2 % on these benches, and all benches stay at 3e-4.
+
+## The cal stop at the default reltol
+
+At slow with the default reltol the cal run in band 1 stops at 30.000 ns with a time step of 2.5e-24 s (trouble at the varactor well xdut.xtuning.xcv.w1), and band 0 stops at the same moment on vddd#branch. Band 2 converges. 30 ns is a breakpoint of the clock source, the start of its falling edge. With that edge moved 1 ps earlier the run stops at 25.000 ns instead, at the start of the rising edge, again on vddd#branch. The Newton iteration fails at the first step after a clock breakpoint and never recovers as the step shrinks, most likely because the branch current of the ideal vddd source picks up the capacitive currents of every device on that rail.
+
+A 0.5 ohm source resistance on vddd (the value that the bias bench puts in series with vcc) lets band 1 at slow run through at the default reltol. The cal run then took 335.0 s against 354.2 s at slow and 312.8 s against 341.7 s at tt, with the same codes, amp_diff_v within 0.3 mV, every trial amplitude within 1.7 mV and every stress peak within 1.9 mV. The frequency at tt moved by -1.12 MHz, however, so we kept the ideal vddd source and 3e-4.
