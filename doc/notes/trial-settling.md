@@ -77,6 +77,18 @@ Two trials stay short of settled:
 
 The decisions were right in both, because those trials read far under the trip. The whole-run stress moved by at most 2 mV at the locked corners and 6 mV at ff_wcs_cold, on rows that the top-code start already misses.
 
-A slower break was tried on copies of the same runs, with the unit pull-down NMOS of bits 0 to 3 at L = 3, 2, 1.2 and 0.8 um, which left the settling as it was (10.9 % at slow_hot band 0, 4.6 % at ss_bcs_hot). Stress got worse (tt 1.507 V and 0.307 V, fast_cold 0.379 V), so the pull-downs stay at L = 0.5 um.
+## Attempt 3: a slower break (not drawn)
 
-search_settling stays on the pending list with these two trials.
+With the next bit already on, a bit could turn off slowly, so that the core's emitter bias follows the tail down instead of relaxing after a step. Copies of the attempt 2 cal runs (tt, fast_cold, slow_hot band 0 and the ss_bcs_hot and ff_wcs_cold crossings), with the unit pull-down NMOS of bits 0 to 3 at L = 3, 2, 1.2 and 0.8 um in their extracted netlists and run directly in ngspice, gave:
+
+| Run | trial_final_drift_pct | vce_run_v | vbc_run_v |
+|---|---|---|---|
+| tt | 0.11 | 1.507 V | 0.307 V |
+| fast_cold | 0.12 | 1.526 V | 0.379 V |
+| slow_hot, band 0 | 10.9 | 1.484 V | 0.187 V |
+| ss_bcs_hot | 4.6 | 1.492 V | 0.293 V |
+| ff_wcs_cold | 0.05 | 1.516 V | 0.317 V |
+
+The two open trials stayed as they were, and the whole-run stress rose by 8 mV to 19 mV, past 1.5 V and 0.3 V at tt. The pull-downs stay at L = 0.5 um.
+
+search_settling stays on the pending list with the two trials of attempt 2.
