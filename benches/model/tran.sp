@@ -45,7 +45,6 @@ xloadcmp ib_cmp ib_cmp 0 0 npn13G2 Nx=1
 * A 100 fC differential kick starts the oscillation within 2 ns.
 ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 
-.options klu
 .save v(outp) v(outn)
 
 .control
