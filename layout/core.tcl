@@ -317,6 +317,9 @@ proc sideof {key quietside} {
 
 # A block command, when given, draws above the rows and returns {left right ends cuts}, each end
 # {net key y x} being a rail that the net's spine must reach, and its cuts still to be painted.
+# A tail unit's base net, which moves 0.8 V when its bit switches, keeps an empty slot either side
+proc unit_base {net} { return [regexp {^ub[pn][0-9]+$} $net] }
+
 proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
     global dev pitch gap
     load $cell
@@ -345,8 +348,7 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
         foreach key [concat $loud $near] {
             set quiet [expr {[lsearch -exact $::quiet $key] >= 0}]
             incr index [expr {$quiet * $::clear}]
-            # an empty slot before each tail unit base track, which moves 0.8 V when its bit switches
-            if {[regexp {^ub[pn][0-9]+$} $key]} { incr index }
+            if {[unit_base $key]} { incr index }
             dict set slots $key $index
             incr index
         }
@@ -474,7 +476,7 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
                 && ![dict exists $reach $net]} { continue }
             foreach side {left right} {
                 if {![dict exists $sides $net $side]} { continue }
-                set index [expr {[dict get $next $side] + $quiet * $::clear + [regexp {^ub[pn][0-9]+$} $net]}]
+                set index [expr {[dict get $next $side] + $quiet * $::clear + [unit_base $net]}]
                 if {[dict exists $taken $side]} { set index [expr {[dict get $taken $side] + 1 + 2 * $quiet * $::clear}] }
                 dict set taken $side $index
                 if {$side eq "left"} {
@@ -484,7 +486,7 @@ proc build {cell rows ports mirrored {wells {}} {quietside left} {block {}}} {
                 }
             }
         }
-        dict for {side index} $taken { dict set next $side [expr {$index + 1 + $quiet * $::clear + [regexp {^ub[pn][0-9]+$} $key]}] }
+        dict for {side index} $taken { dict set next $side [expr {$index + 1 + $quiet * $::clear + [unit_base $key]}] }
     }
 
     # tracks, one piece per net
@@ -898,13 +900,12 @@ proc tail_array {bottom} {
                 if {[lsearch -exact $rails $net] < 0} { lappend rails $net }
             }
         }
-        # An empty slot on either side of every base rail. A switching base would otherwise pull
-        # its neighbours' bases, or an emitter below ground, with it.
+        # A switching base would otherwise pull its neighbours' bases, or an emitter below ground, with it
         set railys {}
         set index 0
         set after 0
         foreach net [lsort $rails] {
-            set base [regexp {^ub} $net]
+            set base [unit_base $net]
             if {$base || $after} { incr index }
             set after $base
             dict set railys $net [g [expr {$y + $height + 0.6 + $index * $pitch}]]

@@ -77,7 +77,7 @@ A fourth run, on ef14257 (2498 s), used 205.5 core-minutes.
 
 ## KLU on the transient benches
 
-The cal, disable, tune and core decks and the model bench's transient deck select ngspice's KLU solver with `.options klu`. The Newton iterations and time points stay the same (31 344 iterations over 10 020 points in the band 0 tune transient with either solver), and the matrix factor and solve take a third to 40 % less time. ngspice runs no .noise analysis under KLU, so the option is kept out of [spice] options and the model bench's resistor, noise and gate noise decks and the bias bench stay on Sparse.
+The cal, disable, tune and core decks select ngspice's KLU solver with `.options klu`. The Newton iterations and time points stay the same (31 344 iterations over 10 020 points in the band 0 tune transient with either solver), and the matrix factor and solve take a third to 40 % less time. ngspice runs no .noise analysis under KLU, so the option is kept out of [spice] options and the model bench's resistor, noise and gate noise decks and the bias bench stay on Sparse.
 
 Each pair below ran side by side, with GNU time around `signoff sim`:
 
@@ -88,6 +88,8 @@ Each pair below ran side by side, with GNU time around `signoff sim`:
 | model at slow | 271.1 s | 229.3 s | every printed figure unchanged |
 
 At slow (cal) and slow_hot (tune) the KLU runs took 274.1 s and 328.0 s against 354.2 s and 434.0 s for Sparse runs made earlier under a heavier load, with the same figures (vce_run_v 0.5 mV higher at slow, pushing 0.003 MHz/V higher at slow_hot).
+
+The model bench's transient deck was on KLU too, until the clean-clone CI run on 86c7b57. There the planted bias filter fault's model run at slow_hot stopped at the operating point (time step too small at the bias device xbias.xq5), so phase_noise gave no value and the faults check failed, while the same bench without the fault converged at every corner. The model bench went back to the default solver (e1017c8), as in the CI runs where that fault was caught. The model runs at slow in the table above were made on KLU before this was seen.
 
 ## Tolerance per bench
 
