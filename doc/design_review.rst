@@ -231,9 +231,10 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        amplitude at its strobe, 1 ns and 2 ns before it, and trial_final_drift_pct. On the extracted core each step
        down of the search left the tail short, because a bit broke before the next one made and because the base
        lines of neighbouring bits coupled by 42 to 83 fF. The logic now makes the next trial's bit at the strobe and
-       the layout spaces the base lines; the trials are flat to 0.3 % over the last nanosecond at tt and fast_cold
-       (``signoff sim`` on c604780), but not the first trial at slow_hot in band 0 (10.3 %) or code 8 at the
-       ss_bcs_hot crossing (4.7 %). An earlier break (code inverter PMOS at L = 0.13 um) kicked the tail followers
+       the layout spaces the base lines; the trials are flat to 0.3 % over the last nanosecond at tt, slow, fast
+       and fast_cold and in the fast_cold band points (clean-clone CI on 01fd9ad), but not at slow_hot (4.1 % to
+       5.0 % in bands 1 to 3, 10.3 % in band 0's first trial) or in code 8 at the ss_bcs_hot crossing (4.7 %,
+       ``signoff sim`` outside CI). An earlier break (code inverter PMOS at L = 0.13 um) kicked the tail followers
        to 1.545 V at a crossing and was reverted (note on trial settling, search_settling on the pending list).
        The plan applies each trial whole at its rising edge; the make before break departs from that by design.
    * - R8-3
@@ -275,10 +276,12 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - reltol 3e-4 in place of 1e-4 (the default stops the cal run at slow; 3e-4 gave the 1e-4 figures at slow in
        band 0 to the millivolt), tune transients stopped 101 periods after the kick settles (14 % fewer points), a
        136 ns disable bench, band points at the two corners that bind them, and both configurations run one after
-       the other on every core so that each bench's time is its own.
+       the other on every core so that each bench's time is its own. The cal, disable, tune and core decks then
+       moved to the KLU solver, about 15 % less time with the same figures; the model bench stays on the default
+       solver, because under KLU the planted bias filter fault's operating point failed at slow_hot.
      - ``.ci/run`` prints each run's time and the processor time of each sign-off run against the 220
-       core-minute budget: 203.7, 208.2 and 220.3 core-minutes in three clean-clone CI runs of the same benches, so
-       ci_bench_time stays on the pending list (note on bench run time).
+       core-minute budget: 203.7, 208.2, 220.3 and 205.5 core-minutes in four clean-clone CI runs before KLU, and
+       160.9 in the clean-clone CI run on 01fd9ad (note on bench run time).
    * - R8-7
      - power_mw and core_ma were plain means over the time points of the final window, which crowd into the current
        pulses (3.858 mA against a time average of 3.724 mA at tt).

@@ -24,7 +24,7 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 31321c4, 2026-12-23, at the five locked corners.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 01fd9ad, 2026-12-23, at the five locked corners.
 That run ended in SIGNOFF OPEN: every check passed but spec, and every row that spec failed is on the pending list, so the whole circuit is not signed off.
 The pending misses all come from the top-code start, which overdrives the core at fast_cold and slow, and from band 3 at fast_cold, which calibrates on code 0 (see the note on the top-code start).
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics.
@@ -33,50 +33,50 @@ Phase noise and the model's frequency error come from the model bench, the logic
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
-| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | 12.328 | 11.881 | 12.828 | 11.892 | 12.827 | met |
+| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 22 | 9 | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.329 | 11.882 | 12.829 | 11.893 | 12.827 | met |
 | Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
 | Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
-| Supply pushing (pushing) | at most 150 MHz/V | 26.8 | 27.5 | 21.2 | 24.6 | 25.7 | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
-| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.014 | 0.124 | 0.114 | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.7 | 27.3 | 21.1 | 24.4 | 25.6 | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.971 | 0.956 | 0.958 | 0.976 | 0.953 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.919 to 0.987 | | | | | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.340 | 1.343 | 1.338 | 1.418 | 1.369 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.064 | 0.201 | 0.015 | 0.130 | 0.113 | met |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 100.00 | 99.99 | 99.99 | 99.98 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.47 | 3.02 | printed, missed at slow_hot |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
-| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
+| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | printed, missed at fast |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.593 | 0.570 | 0.588 | 0.711 | 0.597 | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
-| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | | | met |
+| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 1.786, 0.113, 5 | | | | | met |
 | Routing violations (flow_violations) | 0 | 0 | | | | | met |
-| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.497 | 1.499 | 1.488 | 1.492 | 1.509 | pending |
-| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.292 | 0.322 | 0.286 | 0.152 | 0.357 | pending |
-| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.509 | pending |
-| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.152 | 0.357 | pending |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.498 | 1.499 | 1.490 | 1.493 | 1.511 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.293 | 0.308 | 0.286 | 0.162 | 0.360 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.493 | 1.511 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.162 | 0.360 | pending |
 
 Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the simulated netlist (vbe - vbc, and vbc): 97 HBTs on the extracted core, with the 46 dummies of the tail array counted apart.
 The rows after calibration read the disabled state before enable and the calibrated state after the final code. The whole-run rows read everything after enable, the top-code start and the search included.
 The tune bench takes each band's upper edge at code 16, the search's first trial, and its lower edge at code 28 (see the note on the tune edges).
-In the disable bench the drops themselves reached 1.381 V and 0.178 V at fast_cold and 1.429 V and 0.109 V at slow_hot; its whole-run figures come from the top-code starts.
+In the disable bench the drops themselves reached 1.382 V and 0.181 V at fast_cold and 1.415 V and 0.128 V at slow_hot; its whole-run figures come from the top-code starts.
 
 The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, and run in CI at slow_hot and fast_cold, the corners that bind them:
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|
-| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.149 V | 16, 0.919 V, 1.493 V, 0.284 V |
-| band 2, vtune = vcc/2 | 26, 1.051 V, 1.477 V, 0.174 V | 6, 0.961 V, **1.511 V**, **0.380 V** |
-| band 3, vtune = 0 | 24, 1.036 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.493 V, **0.417 V** |
+| band 0, vtune = vcc | 25, 0.968 V, 1.477 V, 0.143 V | 16, 0.916 V, 1.494 V, 0.289 V |
+| band 2, vtune = vcc/2 | 24, 0.990 V, 1.477 V, 0.167 V | 6, 0.961 V, **1.511 V**, **0.383 V** |
+| band 3, vtune = 0 | 22, 0.986 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.496 V, **0.418 V** |
 
 Every band point took 7 cycles. Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
-The five mismatch samples at tt ended on codes 12, 11, 15, 15 and 11.
+The five mismatch samples at tt ended on codes 12, 10, 15, 15 and 13. Their whole-run figures, which no row judges, reached 1.518 V and 0.316 V (samples 2 and 1), from the same top-code start.
 Designing runs outside CI are recorded in `doc/recorded-runs.md` and in the notes under `doc/notes/`.
-The band points at tt, slow and fast, and the four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives, `make crossings`), were run once outside CI on this design and are recorded there: every row that the specification's limits hold after calibration is met at each of them, and the whole-run stress misses there come from the same top-code start.
-Each search trial's swing is printed at its strobe, 1 ns and 2 ns before it. The first trial at slow_hot in band 0 and code 8 at the ss_bcs_hot crossing are still moving at their strobes (see the note on trial settling), which stays on the pending list.
+The band points at tt, slow and fast, and the four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives, `make crossings`), were run once outside CI on the earlier design (before the make before break and the spaced base lines) and are recorded there: every row that the specification's limits hold after calibration is met at each of them, and the whole-run stress misses there come from the same top-code start.
+Each search trial's swing is printed at its strobe, 1 ns and 2 ns before it. Over the last nanosecond before each strobe the swing moves by at most 0.3 % at tt, slow, fast and fast_cold, in the band points at fast_cold and in the mismatch samples, but by 4.1 % to 5.0 % at slow_hot in bands 1 to 3 and 10.3 % in band 0 (trial_final_drift_pct), and by 4.7 % at the ss_bcs_hot crossing outside CI. Those trials have not settled by the strobe (see the note on trial settling), which stays on the pending list.
 
 ## Core layout
 
@@ -93,12 +93,12 @@ Device sizes, and the device count of every segment, are kept in one table at th
 
 ![Core layout](doc/layout_core.png)
 
-The taildac figures come from `signoff run signoff/revku_core.toml` and `signoff extract` on the final drawing of the layout work (see the note on the tail DAC layout), before the fixed segment resistors went from 9.9 um to 12 um, and the colpitts figures from the earlier CI run on 72b2a52. On 31321c4 the CI run's revku_core sign-off passed DRC, LVS, core start-up at the five corners (bench runs of 160 to 225 s) and the planted fault, with the taildac at 48012 um².
+The figures come from the clean-clone CI run on 01fd9ad, whose revku_core sign-off passed DRC, LVS, core start-up at the five corners and the planted fault, and the wiring capacitance from `signoff extract` of the same layout, summed over every extracted capacitor. The unit base lines of the taildac keep an empty slot either side, which takes the cell from 48012 um² to 58491 um² (see the notes on the tail DAC layout and on trial settling).
 
 | Cell | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|
 | colpitts | clean | match | 12492 um² | 216 fF |
-| taildac | clean | match | 48012 um² | 3100 fF |
+| taildac | clean | match | 58491 um² | 2981 fF |
 
 The core bench holds the drawn core with the coil, the tuning block and the bias block, and the last two come from their schematics.
 The planted layout fault (one tail unit's degeneration left unjoined) is caught by LVS.

@@ -48,56 +48,56 @@ The final code and done are set at edge 7.
 
 ## Characteristics
 
-Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit 31321c4 (`.ci/run`), which ended in SIGNOFF OPEN: every failed row is on the pending list, and the circuit is not signed off.
+Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit 01fd9ad (`.ci/run`), which ended in SIGNOFF OPEN: every failed row is on the pending list, and the circuit is not signed off.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
-| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 24 | 8 | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | 12.328 | 11.881 | 12.828 | 11.892 | 12.827 | met |
+| Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 22 | 9 | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.329 | 11.882 | 12.829 | 11.893 | 12.827 | met |
 | Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
 | Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
-| Supply pushing (pushing) | at most 150 MHz/V | 26.8 | 27.5 | 21.2 | 24.6 | 25.7 | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.972 | 0.957 | 0.959 | 1.038 | 0.924 | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.934 to 0.984 | | | | | met |
-| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.339 | 1.343 | 1.338 | 1.433 | 1.369 | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.063 | 0.199 | 0.014 | 0.124 | 0.114 | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.7 | 27.3 | 21.1 | 24.4 | 25.6 | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.971 | 0.956 | 0.958 | 0.976 | 0.953 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.919 to 0.987 | | | | | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.340 | 1.343 | 1.338 | 1.418 | 1.369 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.064 | 0.201 | 0.015 | 0.130 | 0.113 | met |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.99 | 100.00 | 99.99 | 100.00 | 100.00 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 100.00 | 99.99 | 99.99 | 99.98 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.63 | 2.95 | printed, missed at slow_hot |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.47 | 3.02 | printed, missed at slow_hot |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | met |
-| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.2 | -100.9 | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.592 | 0.570 | 0.589 | 0.712 | 0.597 | met |
+| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | printed, missed at fast |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.593 | 0.570 | 0.588 | 0.711 | 0.597 | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
-| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 2.810, 0.118, 5 | | | | | met |
+| Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 1.786, 0.113, 5 | | | | | met |
 | Routing violations (flow_violations) | 0 | 0 | | | | | met |
-| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.497 | 1.499 | 1.488 | 1.492 | 1.509 | pending |
-| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.292 | 0.322 | 0.286 | 0.152 | 0.357 | pending |
-| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.492 | 1.509 | pending |
-| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.152 | 0.357 | pending |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.498 | 1.499 | 1.490 | 1.493 | 1.511 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.293 | 0.308 | 0.286 | 0.162 | 0.360 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.493 | 1.511 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.162 | 0.360 | pending |
 
 Band points, in CI at slow_hot and fast_cold:
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|
-| band 0, vtune = vcc | 26, 1.009 V, 1.477 V, 0.149 V | 16, 0.919 V, 1.493 V, 0.284 V |
-| band 2, vtune = vcc/2 | 26, 1.051 V, 1.477 V, 0.174 V | 6, 0.961 V, **1.511 V**, **0.380 V** |
-| band 3, vtune = 0 | 24, 1.036 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.493 V, **0.417 V** |
+| band 0, vtune = vcc | 25, 0.968 V, 1.477 V, 0.143 V | 16, 0.916 V, 1.494 V, 0.289 V |
+| band 2, vtune = vcc/2 | 24, 0.990 V, 1.477 V, 0.167 V | 6, 0.961 V, **1.511 V**, **0.383 V** |
+| band 3, vtune = 0 | 22, 0.986 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.496 V, **0.418 V** |
 
-Calibrated code and amplitude in every band at every corner (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on the same design (recorded runs).
+Calibrated code and amplitude in every band at every corner (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on the earlier design (commit 2a72ee0, recorded runs), before the make before break and the spaced base lines, and were not rerun. On the locked points the change moved codes by up to two (slow_hot in bands 0 to 3, fast_cold in band 1).
 
 | Band | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| band 0 | 20, 1.029 V | 20, 0.973 V | 17, 0.946 V | 26, 1.009 V | 16, 0.918 V |
-| band 1 | 12, 0.972 V | 13, 0.957 V | 10, 0.959 V | 24, 1.038 V | 8, 0.924 V |
-| band 2 | 10, 0.966 V | 12, 0.974 V | 8, 0.962 V | 26, 1.051 V | 6, 0.961 V |
-| band 3 | 8, 1.051 V | 6, 0.973 V | 4, 1.001 V | 24, 1.036 V | **0**, 0.961 V |
+| band 0 | 20, 1.029 V | 20, 0.973 V | 17, 0.946 V | 25, 0.968 V | 16, 0.916 V |
+| band 1 | 12, 0.971 V | 13, 0.956 V | 10, 0.958 V | 22, 0.976 V | 9, 0.953 V |
+| band 2 | 10, 0.966 V | 12, 0.974 V | 8, 0.962 V | 24, 0.990 V | 6, 0.961 V |
+| band 3 | 8, 1.051 V | 6, 0.973 V | 4, 1.001 V | 22, 0.986 V | **0**, 0.961 V |
 
 Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the simulated netlist (97 on the extracted core, with the 46 dummies of the tail array counted apart).
-The model, rtl and flow benches ran in the same CI run. The phase-noise and model sections below and the recorded parameters in `doc/data/` come from `make model-data` on this design; the Monte Carlo section comes from the earlier design (commit 72b2a52) and was not rerun, because its mismatch spreads and its band 1 tail current predate the band steps.
+The model, rtl and flow benches ran in the same CI run. The phase-noise and model sections below and the recorded parameters in `doc/data/` come from `make model-data` on commit 9d20454, before the make before break and the spaced base lines, and were not rerun; the CI run's own model figures above differ from that run's by at most 0.3 dB in phase noise; the Monte Carlo section comes from the earlier design (commit 72b2a52) and was not rerun, because its mismatch spreads and its band 1 tail current predate the band steps.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
 
 ## Phase noise estimate
@@ -184,32 +184,32 @@ The draws at slow and fast reuse the tt spreads of the tail DAC and the comparat
 
 ## Logic
 
-`revku_cal` is 77 cells (16 flip-flops) after synthesis and 96 after placement and repair, in a core of 4226 um².
+`revku_cal` is 89 cells (20 flip-flops) after synthesis and 114 after placement and repair, in a core of 5240 um² (flow bench of the CI run above).
 It goes through the kit's stock OpenROAD flow by `flow/run.sh` at a 10 ns clock, and the routed block is timed at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries with a 5 % derate early and late.
 Both corners use the platform's single set of extraction rules.
 
 | Flow bench | slow | fast |
 |---|---|---|
-| Worst setup slack | 2.810 ns | 3.103 ns |
-| Worst hold slack | 0.127 ns | 0.118 ns |
+| Worst setup slack | 1.786 ns | 2.374 ns |
+| Worst hold slack | 0.192 ns | 0.113 ns |
 
 ## Core layout
 
 The core's two cells are drawn by `layout/core.tcl`, with the tail units as a 4 by 16 common-centroid array inside a ring of dummies, the segment devices as a second array on shared straps, and the Colpitts halves mirrored.
-Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml`. The taildac figures come from `signoff extract` on the layout branch's final drawing (see the note on the tail DAC layout), with the fixed segment resistors at 9.9 um; they were lengthened to 12 um after it.
+Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml` (CI run above). The areas and wiring capacitance come from that layout and `signoff extract` of it. Every unit base line keeps an empty slot either side, which cost 10479 um² of the taildac (see the notes on the tail DAC layout and on trial settling).
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
 | colpitts | 12492 um² | 216 fF |
-| taildac | 48012 um² | 3100 fF (emp 123.8 fF, emn 121.6 fF) |
+| taildac | 58491 um² | 2981 fF (emp 124.7 fF, emn 121.8 fF) |
 
 ![Core layout](layout_core.png)
 
 ## Known limits
 
-- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.509 V collector-emitter and 0.357 V base-collector forward in band 1, and 1.511 V and 0.417 V in bands 2 and 3, and at slow 0.322 V forward (CI run on 31321c4); at tt band 3 reaches 1.513 V and 0.339 V, and at the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
-- Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 24 there.
+- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.511 V collector-emitter and 0.360 V base-collector forward in band 1, and 1.511 V and 0.418 V in bands 2 and 3, and at slow 0.308 V forward (CI run on 01fd9ad); the mismatch samples at tt reach 1.518 V and 0.316 V, which no row judges; on the earlier design, at tt band 3 reached 1.513 V and 0.339 V, and the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
+- Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 22 there.
 - The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
-- Two search trials are still moving at their strobes: the first trial at slow_hot in band 0, which regrows slowly after the step down from the top code (10.3 % over the last nanosecond), and code 8 at the ss_bcs_hot crossing (4.7 %). Elsewhere the trials are flat to 0.3 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.
-- The core current exceeds the 4 mA stretch row at slow_hot (4.63 mA), and the phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
+- Trials are still moving at their strobes at slow_hot: 4.1 % to 5.0 % over the last nanosecond in bands 1 to 3, and 10.3 % in band 0, where the first trial regrows slowly after the step down from the top code (CI run on 01fd9ad), and 4.7 % at the ss_bcs_hot crossing (outside CI). At the other locked corners and band points the trials are flat to 0.3 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.
+- The core current exceeds the 4 mA stretch row at slow_hot (4.47 mA), and the phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
 - The model's amplitude is fitted in band 1 only.

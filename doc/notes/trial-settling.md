@@ -70,7 +70,9 @@ The runs as drawn are the clean-clone CI run on ef14257, read again with the new
 
 The same layout without the make before break (a worktree of 30dc94f with only the interleaved layout) settled tt, fast_cold and ff_wcs_cold as well, but at ss_bcs_hot its code 8 trial read 0.536 V at the strobe against 0.819 V at the trial's end. So both parts are needed. At ss_bcs_hot the code 8 trial is now within about 2 % of that level at its strobe.
 
-Two trials stay short of settled:
+The clean-clone CI run on 01fd9ad (the same design) gave trial_final_drift_pct of 0.26 at tt, 0.30 at slow, 0.08 at fast, 0.07 at fast_cold, 0.10 to 0.14 in the fast_cold band points and 0.09 to 0.22 in the five mismatch samples at tt. At slow_hot it read 5.0 in band 1, 4.8 in band 2, 4.1 in band 3 and 10.3 in band 0.
+
+Trials stay short of settled at slow_hot and at the ss_bcs_hot crossing, for example:
 
 - slow_hot, band 0, code 16, the first trial. After the step from 31 the swing still collapses, to about 0.45 V, because the core's emitter bias has to relax from the top code's current, and code 16 has little excess gain in band 0 at slow_hot, so it grows back slowly. It reads 0.538 V at its strobe.
 - ss_bcs_hot, code 8, after the step down from 16. It reads 0.802 V, still rising by 4.7 % over the last nanosecond.
@@ -91,4 +93,4 @@ With the next bit already on, a bit could turn off slowly, so that the core's em
 
 The two open trials stayed as they were, and the whole-run stress rose by 8 mV to 19 mV, past 1.5 V and 0.3 V at tt. The pull-downs stay at L = 0.5 um.
 
-search_settling stays on the pending list with the two trials of attempt 2.
+search_settling stays on the pending list with the slow_hot trials and the ss_bcs_hot trial of attempt 2.
