@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: FORCE all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc flow model-data curves crossings
+.PHONY: FORCE all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc mc-table flow model-data curves crossings
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -79,19 +79,59 @@ rtl-bench:
 	@awk '/^(failures|unknown_outputs) = / && $$3 != 0 { bad = 1 } END { exit bad }' build/rtl/figures.txt
 
 # MODEL_PARAMS names a file of defparam lines on dut, such as doc/data/model-slow.svh.
+# BAND, VDD and CORNER set the calibration point and the corner whose measured spreads are drawn.
+BAND ?= 1
+VDD ?= 3.3
+MC_SEED ?= 20261
+MC_ARGS = +draws=$(DRAWS) +seed=$(MC_SEED) +band=$(BAND) +vdd=$(VDD) $(if $(CORNER),+corner=$(CORNER))
+
 mc:
 	@mkdir -p build/mc
 	iverilog -g2012 -Wall -s tb_mc $(if $(MODEL_PARAMS),-DMODEL_PARAMS='"$(abspath $(MODEL_PARAMS))"') \
 	  -o build/mc/tb_mc.vvp benches/rtl/tb_mc.sv $(CAL_RTL) $(MODEL_RTL)
-	vvp -N build/mc/tb_mc.vvp +draws=$(DRAWS) > build/mc/mc.log || { cat build/mc/mc.log; exit 1; }
+	vvp -N build/mc/tb_mc.vvp $(MC_ARGS) > build/mc/mc.log || { cat build/mc/mc.log; exit 1; }
 	@cat build/mc/mc.log
+
+# CALIBRATION MONTE CARLO TABLE
+# Four bands at each corner's calibration point, with the model parameters of the corner. A run of
+# 1000 draws takes several minutes of one core, so use make -j to run several at once.
+MC_CORNERS := tt slow fast slow_hot fast_cold
+MC_BANDS := 0 1 2 3
+vdd_tt := 3.3
+vdd_slow := 3.135
+vdd_fast := 3.465
+vdd_slow_hot := 3.135
+vdd_fast_cold := 3.465
+MC_RUNS := build/mc-table/draws$(DRAWS)-seed$(MC_SEED)
+MC_LOGS := $(foreach corner,$(MC_CORNERS),$(foreach band,$(MC_BANDS),$(MC_RUNS)/band$(band)-$(corner).log))
+
+mc-table: doc/data/mc-table.csv
+
+doc/data/mc-table.csv: scripts/mc_table.py $(MC_LOGS)
+	python3 scripts/mc_table.py -o $@ \
+	  --command "make mc-table$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES)), work tree on top of $(shell git rev-parse --short HEAD)" $(MC_LOGS)
+
+build/mc-table/tb_mc-%.vvp: benches/rtl/tb_mc.sv $(CAL_RTL) $(MODEL_RTL) doc/data/model-%.svh
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s tb_mc -DMODEL_PARAMS='"$(abspath doc/data/model-$*.svh)"' -o $@ \
+	  benches/rtl/tb_mc.sv $(CAL_RTL) $(MODEL_RTL)
+
+# The logs of each count of draws and seed are kept apart. A failed run leaves only its .part log.
+define mc_run
+$(MC_RUNS)/band$(1)-$(2).log: build/mc-table/tb_mc-$(2).vvp
+	@mkdir -p $$(@D)
+	vvp -N $$< +draws=$$(DRAWS) +seed=$$(MC_SEED) +band=$(1) +vdd=$$(vdd_$(2)) +corner=$(2) > $$@.part \
+	  || { tail -n 20 $$@.part; exit 1; }
+	mv $$@.part $$@
+endef
+$(foreach corner,$(MC_CORNERS),$(foreach band,$(MC_BANDS),$(eval $(call mc_run,$(band),$(corner)))))
 
 # LOGIC FLOW
 flow:
 	bash flow/run.sh
 
 # DATASHEET CURVES
-# model-data records the model bench at the five corners (about 5 minutes of 5 cores);
+# model-data records the model bench at the five corners (about 12 minutes of 5 cores);
 # curves draws the model with those parameters and needs matplotlib.
 model-data: all
 	signoff sim -j 5 signoff/revku.toml model --corner tt,slow,fast,slow_hot,fast_cold --out build/model-data
@@ -99,6 +139,7 @@ model-data: all
 	for corner in tt slow fast slow_hot fast_cold; do \
 	  cp build/model-data/spec/model/$$corner/icarus/params.svh doc/data/model-$$corner.svh; \
 	  cp build/model-data/spec/model/$$corner/points.csv doc/data/model-$$corner-points.csv; \
+	  cp build/model-data/spec/model/$$corner/estimate.txt doc/data/model-$$corner-estimate.txt; \
 	done
 
 # CROSSINGS OF PROCESS AND TEMPERATURE OUTSIDE THE LOCK, recorded outside CI

@@ -30,12 +30,16 @@ def model_curves(corner, vdd):
     out = subprocess.run(["vvp", "-N", str(folder / "tb.vvp"), f"+vdd={vdd}", "+vref=2.88", "+curves"], check=True, capture_output=True,
                          text=True).stdout
     curves = {"noise": [], "amplitude": [], "frequency": []}
+    found = {}
     for line in out.splitlines():
         fields = line.split()
         if fields and fields[0] in curves:
             curves[fields[0]].append([float(field) for field in fields[1:]])
-    if not all(curves.values()):
-        raise SystemExit(f"curves: the model bench printed no curve at {corner}")
+        elif len(fields) == 3 and fields[1] == "=":
+            found[fields[0]] = float(fields[2])
+    if not all(curves.values()) or "pn_band" not in found or "pn_vtune_v" not in found:
+        raise SystemExit(f"curves: the model bench printed no curve or no worst point at {corner}")
+    curves["worst"] = (int(found["pn_band"]), found["pn_vtune_v"])
     return curves
 
 
@@ -70,29 +74,42 @@ def main():
     figure.tight_layout()
     figure.savefig(ROOT / "doc/frequency_vtune.png", dpi=80)
 
-    # AMPLITUDE AGAINST CODE
-    figure, axis = plt.subplots(figsize=(5, 3.4))
-    for corner in CORNERS:
-        rows = curves[corner]["amplitude"]
-        axis.plot([row[0] for row in rows], [row[1] for row in rows], label=corner)
-    axis.axhspan(0.8, 1.1, color="0.9", zorder=0)
-    axis.set_xlabel("tail code")
-    axis.set_ylabel("differential amplitude (V)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    # AMPLITUDE AGAINST CODE, a panel for each band
+    figure, axes = plt.subplots(1, 4, figsize=(13, 3.4), sharey=True)
+    for band, axis in enumerate(axes):
+        for index, corner in enumerate(CORNERS):
+            rows = [row for row in curves[corner]["amplitude"] if row[0] == band]
+            colour = f"C{index}"
+            axis.plot([row[1] for row in rows], [row[2] for row in rows], color=colour, label=corner)
+            for point in transistor_points(corner):
+                if int(point["band"]) == band:
+                    axis.plot(int(point["code"]), float(point["transistor_amp_v"]), "o", color=colour,
+                              markerfacecolor="none")
+        axis.axhspan(0.8, 1.1, color="0.9", zorder=0)
+        axis.set_title(f"band {band}")
+        axis.set_xlabel("tail code")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("differential amplitude (V)")
+    axes[0].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/amplitude_code.png", dpi=80)
 
-    # PHASE NOISE
-    figure, axis = plt.subplots(figsize=(5, 3.4))
-    for corner in CORNERS:
+    # PHASE NOISE AGAINST OFFSET at each corner's worst point, with its three terms
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(3.3 * len(CORNERS), 3.4), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
         rows = curves[corner]["noise"]
-        axis.semilogx([row[0] for row in rows], [row[1] for row in rows], label=corner)
-    axis.axhline(-95, color="0.5", linestyle="--")
-    axis.set_xlabel("offset (Hz)")
-    axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
+        offsets = [row[0] for row in rows]
+        for column, label, style in ((1, "tank", ":"), (2, "varactor bias", "--"), (3, "tail current", "-.")):
+            axis.semilogx(offsets, [row[column] for row in rows], style, label=label)
+        axis.semilogx(offsets, [row[4] for row in rows], "k", label="total")
+        axis.axhline(-95, color="0.5", linewidth=0.8)
+        worst = curves[corner]["worst"]
+        axis.set_title(f"{corner}: band {worst[0]}, {worst[1]:.2f} V", fontsize=9)
+        axis.set_xlabel("offset (Hz)")
+        axis.set_ylim(-160, -40)
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("phase noise (dBc/Hz)")
+    axes[0].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/phase_noise.png", dpi=80)
 

@@ -19,11 +19,16 @@ RESISTOR_NOISE_TOLERANCE = 0.05
 REFERENCE_V = 2.88
 MIN_SWING_V = 0.05
 
-# Tuning points: (band, vtune as a share of vcc, code)
-# The two calibration transients fix the rest capacitance and the amplitude law; the three check
-# points lie in other bands and at other vtune, and none of the parameters comes from them.
-CALIBRATION_POINTS = [(1, 0.5, 4), (1, 0.5, 20)]
-CHECK_POINTS = [(0, 0.8, 12), (2, 0.3, 12), (3, 0.6, 12)]
+# Band points: (band, vtune as a share of vcc), where each band calibrates. Every point runs a transient
+# at LOW_CODE and a shorter one at HIGH_CODE, whose frequency agrees with a full-length run within a few
+# ppm (tt, band 0). The band 1 pair fixes the rest capacitance, and each pair
+# fixes its band's amplitude law and the slope of the rest capacitance against tail current. The LOW_CODE
+# runs of bands 0, 2 and 3 are the frequency check points.
+BAND_POINTS = [(0, 1.0), (1, 0.5), (2, 0.5), (3, 0.0)]
+REFERENCE_BAND = 1
+LOW_CODE, HIGH_CODE = 12, 24
+FULL_STOP_S, SHORT_STOP_S = 11.5e-9, 8e-9
+SHORT_PERIODS = 50
 
 
 # ECHOED FIGURES
@@ -104,6 +109,18 @@ def swing_capacitance(p, v, a, points=32):
     return 2 * np.sum(varactor_curve(p, v + a * np.cos(theta)) * np.sin(theta) ** 2) / points
 
 
+# THERMAL NOISE
+
+def thermal_ratio(density, resistance, kelvin, name):
+    """Noise voltage density over sqrt(4kTR); fails outside RESISTOR_NOISE_TOLERANCE of 1."""
+    if not resistance > 0 or not density > 0:
+        raise MeasureError(f"{name}: no resistance or no noise")
+    ratio = density / math.sqrt(4 * BOLTZMANN * kelvin * resistance)
+    if abs(ratio - 1) > RESISTOR_NOISE_TOLERANCE:
+        raise MeasureError(f"{name} makes {ratio:.3f} of its thermal noise in .noise")
+    return ratio
+
+
 # TANK
 
 def tank_loss(hertz, impedance):
@@ -165,7 +182,7 @@ class Bench:
         self.folder = folder
         self.root = Path.cwd()
 
-    def spice(self, deck, point=None, tag=None):
+    def spice(self, deck, point=None, tag=None, extra=""):
         """Run a deck of benches/model in its own folder and return its standard output."""
         folder = self.folder / (tag or deck)
         folder.mkdir(exist_ok=True)
@@ -175,24 +192,27 @@ class Bench:
         if point is not None:
             band, share, code = point
             (folder / "point.spice").write_text(
-                f".param band1={band // 2} band0={band % 2} tune={share} code={code}\n")
+                f".param band1={band // 2} band0={band % 2} tune={share} code={code}\n{extra}")
         result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "ngspice.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or re.search(r"(?m)^(Error|ERROR)", result.stdout + result.stderr):
             raise MeasureError(f"ngspice failed on {deck} in {folder}")
         return result.stdout, folder
 
-    def oscillation(self, point, tag):
-        _, folder = self.spice("tran", point, tag)
+    def oscillation(self, point, tag, short=False):
+        stop = SHORT_STOP_S if short else FULL_STOP_S
+        _, folder = self.spice("tran", point, tag, f".csparam stop={stop:g}\n")
         vectors = read_raw(folder / "tran.raw")
         time = vector(vectors, "time")
         tank = vector(vectors, "v(outp)") - vector(vectors, "v(outn)")
         swing = amplitude(time, tank, time[-1] - 2e-9, time[-1])
         if swing < MIN_SWING_V:
             raise MeasureError(f"the core does not oscillate at {point}: {swing:.3g} V at the end of the run")
-        return frequency(time, tank, TRAN_START_S, time[-1]), swing
+        periods = {"min_periods": SHORT_PERIODS} if short else {}
+        return frequency(time, tank, TRAN_START_S, time[-1], **periods), swing
 
     def icarus(self, parameters, vdd, points):
+        """Figures and the raw output of the logic bench around the model."""
         folder = self.folder / "icarus"
         folder.mkdir(exist_ok=True)
         (folder / "params.svh").write_text(
@@ -209,11 +229,11 @@ class Bench:
             raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
         result = subprocess.run(["vvp", "-N", str(folder / "tb_model.vvp")] + plusargs, capture_output=True, text=True)
         (folder / "vvp.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
+        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             raise MeasureError("the model bench failed in vvp")
         found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
         try:
-            return {name: float(value) for name, value in found.items()}
+            return {name: float(value) for name, value in found.items()}, result.stdout
         except ValueError:
             raise MeasureError("garbled figure in the model bench") from None
 
@@ -222,6 +242,15 @@ def need(figures, name):
     if name not in figures or not math.isfinite(figures[name]):
         raise MeasureError(f"the model bench printed no {name}")
     return figures[name]
+
+
+def band_codes(text):
+    """Calibrated code of the model at each band point, from its band_code lines."""
+    rows = tagged(text, "band_code", 2)
+    codes = {int(band): int(code) for band, code in rows}
+    if sorted(codes) != [band for band, _ in BAND_POINTS] or len(rows) != len(BAND_POINTS):
+        raise MeasureError("the model bench did not calibrate every band point exactly once")
+    return codes
 
 
 def main():
@@ -235,12 +264,15 @@ def main():
     out, _ = bench.spice("resistors")
     for name in ("high", "ppd", "sil"):
         resistance, density = tagged(out, f"resistor_{name}", 2)[0]
-        ratio = density / math.sqrt(4 * BOLTZMANN * kelvin * resistance)
-        notes[f"noise_ratio_r{name}"] = ratio
-        if abs(ratio - 1) > RESISTOR_NOISE_TOLERANCE:
-            raise MeasureError(f"r{name} makes {ratio:.3f} of its thermal noise in .noise")
+        notes[f"noise_ratio_r{name}"] = thermal_ratio(density, resistance, kelvin, f"r{name}")
 
-    # COIL, TUNING BLOCK, TANK, TAIL
+    # TUNING BLOCK NOISE at the carrier
+    out, _ = bench.spice("varnoise")
+    notes["noise_ratio_tuning_worst"] = max(
+        (thermal_ratio(density, resistance, kelvin, f"the tuning block at {bias:g} V gate to well")
+         for bias, resistance, density in tagged(out, "varactor_noise", 3)), key=lambda ratio: abs(ratio - 1))
+
+    # COIL, TUNING BLOCK, TAIL
     out, _ = bench.spice("coil")
     inductance = float(tagged(out, "coil", 1)[0, 0])
 
@@ -255,13 +287,6 @@ def main():
     notes["varactor_fit_error_ff"] = fit_error * 1e15
     notes["bank_band3_error_ff"] = (bank[3, 1] - bank[0, 1] - bit0 - bit1) * 1e15
 
-    out, tank_folder = bench.spice("tank")
-    gate_bias = float(tagged(out, "gate_bias", 1)[0, 0])
-    data = np.loadtxt(tank_folder / "tank_impedance.txt")
-    if data.ndim != 2 or data.shape[1] < 3:
-        raise MeasureError("garbled tank impedance table")
-    resonance, resistance, quality = tank_loss(data[:, 0], data[:, 1] + 1j * data[:, 2])
-
     out, _ = bench.spice("tail")
     tail = tagged(out, "tail", 2)
     fixed, lsb, inl = tail_line(tail[:, 0], tail[:, 1])
@@ -274,74 +299,127 @@ def main():
     if band_current[3] <= 0:
         raise MeasureError("the band 3 tail segment adds no current")
 
-    # CALIBRATION TRANSIENTS
-    measured = [bench.oscillation(point, f"calibration{index}") for index, point in enumerate(CALIBRATION_POINTS)]
-    currents = [fixed + lsb * code + band_current[band] for band, _, code in CALIBRATION_POINTS]
-    k_fund, i_knee = amplitude_law(currents, [a for _, a in measured], resistance)
+    def current(band, code):
+        return fixed + lsb * code + band_current[band]
 
-    rest = []
-    for (band, share, _), (hertz, swing) in zip(CALIBRATION_POINTS, measured):
+    # TANK OF EACH BAND POINT
+    tank = {}
+    for band, share in BAND_POINTS:
+        out, tank_folder = bench.spice("tank", (band, share, 0), f"tank{band}")
+        gate_bias = float(tagged(out, "gate_bias", 1)[0, 0])
+        data = np.loadtxt(tank_folder / "tank_impedance.txt")
+        if data.ndim != 2 or data.shape[1] < 3:
+            raise MeasureError("garbled tank impedance table")
+        tank[band] = tank_loss(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+    # TRANSIENT PAIRS
+    runs = {}
+    for band, share in BAND_POINTS:
+        for code in (LOW_CODE, HIGH_CODE):
+            runs[band, code] = bench.oscillation((band, share, code), f"band{band}_code{code}", code == HIGH_CODE)
+
+    def rest(band, share, hertz, swing):
         total = 1 / (inductance * (2 * math.pi * hertz) ** 2)
         banked = (band % 2) * bit0 + (band // 2) * bit1
-        rest.append(total - banked - swing_capacitance(curve, gate_bias - share * vdd, ratio * swing / 2))
-    notes["rest_spread_ff"] = (max(rest) - min(rest)) * 1e15
+        return total - banked - swing_capacitance(curve, gate_bias - share * vdd, ratio * swing / 2)
 
-    parameters = {
-        "L_TANK": inductance, "C_REST": float(np.mean(rest)), "C_BIT0": bit0, "C_BIT1": bit1,
-        "R_P": resistance, "Q_LOADED": quality,
+    parameters = {"L_TANK": inductance, "C_BIT0": bit0, "C_BIT1": bit1}
+    transistor_push = {}
+    for band, share in BAND_POINTS:
+        low, high = runs[band, LOW_CODE], runs[band, HIGH_CODE]
+        currents = [current(band, LOW_CODE), current(band, HIGH_CODE)]
+        resistance = tank[band][1]
+        k_fund, i_knee = amplitude_law(currents, [low[1], high[1]], resistance)
+        rests = [rest(band, share, *low), rest(band, share, *high)]
+        parameters.update({f"R_P{band}": resistance, f"Q_LOADED{band}": tank[band][2], f"K_FUND{band}": k_fund,
+                           f"I_KNEE{band}": i_knee, f"C_PUSH{band}": (rests[1] - rests[0]) / (currents[1] - currents[0])})
+        transistor_push[band] = (high[0] - low[0]) / (currents[1] - currents[0])
+        if band == REFERENCE_BAND:
+            parameters.update({"C_REST": float(np.mean(rests)), "I_REST": float(np.mean(currents))})
+    parameters.update({
         "C_TUNE_MIN": curve[0], "C_SHARP": curve[1], "V_SHARP": curve[2], "W_SHARP": curve[3],
         "C_WIDE": curve[4], "V_WIDE": curve[5], "W_WIDE": curve[6],
         "VG_VAR": gate_bias, "SWING_RATIO": ratio,
         "I_FIXED": fixed, "I_LSB": lsb,
         "I_BAND1": band_current[1], "I_BAND2": band_current[2], "I_BAND3": band_current[3],
-        "K_FUND": k_fund, "I_KNEE": i_knee,
         "TEMP_C": kelvin - 273.15,
-    }
+    })
 
-    # CALIBRATED CODE, then the noise at it
-    first = bench.icarus(parameters, vdd, CHECK_POINTS)
-    code = int(need(first, "cal_code"))
+    # CALIBRATED CODES, then the noise at each band point
+    quiet = {f"NOISE_FACTOR{band}": 1.0 for band, _ in BAND_POINTS}
+    quiet.update({f"SI_REL{band}": 0.0 for band, _ in BAND_POINTS})
+    quiet["SV_BIAS"] = 0.0
+    _, text = bench.icarus({**parameters, **quiet}, vdd, [])
+    codes = band_codes(text)
 
-    out, _ = bench.spice("noise", (1, 0.5, code))
-    tank_density = float(tagged(out, "tank_noise", 1)[0, 0])
-    noise_factor = 1 + tank_density ** 2 / (4 * BOLTZMANN * kelvin / resistance)
+    tail_noise = {}
+    for band, share in BAND_POINTS:
+        point = (band, share, codes[band])
+        carrier = runs[band, LOW_CODE][0]
+        out, _ = bench.spice("noise", point, f"noise{band}", f".csparam carrier={carrier:.6g}\n")
+        density = float(tagged(out, "tank_noise", 1)[0, 0])
+        parameters[f"NOISE_FACTOR{band}"] = 1 + density ** 2 / (4 * BOLTZMANN * kelvin / tank[band][1])
+        out, _ = bench.spice("tailnoise", point, f"tailnoise{band}")
+        tail_current = float(tagged(out, "tail_current", 1)[0, 0])
+        tail_noise[band] = float(tagged(out, "tail_noise", 1)[0, 0])
+        parameters[f"SI_REL{band}"] = (tail_noise[band] / tail_current) ** 2
     out, _ = bench.spice("gatenoise")
     gate_density = float(tagged(out, "gate_noise", 1)[0, 0])
-    parameters.update({"NOISE_FACTOR": noise_factor, "SV_BIAS": gate_density ** 2})
-    model = bench.icarus(parameters, vdd, CHECK_POINTS)
+    parameters["SV_BIAS"] = gate_density ** 2
 
-    # CHECK TRANSIENTS
-    model_hertz = [need(model, f"point{index}_freq_hz") for index in range(len(CHECK_POINTS))]
-    transistor = [bench.oscillation(point, f"check{index}") for index, point in enumerate(CHECK_POINTS)]
+    # ESTIMATE AND CHECK POINTS
+    checks = [(band, share, LOW_CODE) for band, share in BAND_POINTS if band != REFERENCE_BAND]
+    model, text = bench.icarus(parameters, vdd, checks)
+    model_hertz = [need(model, f"point{index}_freq_hz") for index in range(len(checks))]
+    transistor = [runs[band, code][0] for band, _, code in checks]
 
     with open(folder / "points.csv", "w") as table:
         table.write("# Written by scripts/model.py: transistor transients of the model bench\n")
         table.write("kind,band,vtune_share,code,transistor_ghz,transistor_amp_v,model_ghz\n")
-        for (band, share, point_code), (hertz, swing) in zip(CALIBRATION_POINTS, measured):
-            table.write(f"calibration,{band},{share},{point_code},{hertz / 1e9:.5f},{swing:.4f},\n")
-        for (band, share, point_code), (hertz, swing), model_value in zip(CHECK_POINTS, transistor, model_hertz):
-            table.write(f"check,{band},{share},{point_code},{hertz / 1e9:.5f},{swing:.4f},{model_value / 1e9:.5f}\n")
+        for band, share in BAND_POINTS:
+            for code in (LOW_CODE, HIGH_CODE):
+                hertz, swing = runs[band, code]
+                kind = "calibration" if band == REFERENCE_BAND else ("check" if code == LOW_CODE else "pair")
+                model_value = model_hertz[checks.index((band, share, code))] / 1e9 if kind == "check" else ""
+                model_text = f"{model_value:.5f}" if model_value != "" else ""
+                table.write(f"{kind},{band},{share},{code},{hertz / 1e9:.5f},{swing:.4f},{model_text}\n")
+    (folder / "estimate.txt").write_text(
+        "# Written by scripts/model.py: the model's estimate at every band's vtune ends, mid range and steepest point\n"
+        "# band vtune_v code amp_v freq_hz tuning_gain_hz_v pushing_hz_a tank_dbc bias_dbc tail_dbc total_dbc\n"
+        + "".join(line[len("estimate "):] + "\n" for line in text.splitlines() if line.startswith("estimate ")))
 
     for name, value in parameters.items():
         print(f"parameter {name}: {value:.6g}")
     for name, value in notes.items():
         print(f"{name}: {value:.4g}")
-    for index, (point, hertz, (tran_hertz, tran_swing)) in enumerate(zip(CHECK_POINTS, model_hertz, transistor)):
-        print(f"check point {index} (band, vtune share, code) = {point}: model {hertz / 1e9:.4f} GHz "
-              f"{need(model, f'point{index}_amp_v'):.3f} V, transistors {tran_hertz / 1e9:.4f} GHz {tran_swing:.3f} V")
-    for index, (point, (hertz, swing)) in enumerate(zip(CALIBRATION_POINTS, measured)):
-        print(f"calibration point {index} {point}: transistors {hertz / 1e9:.4f} GHz {swing:.3f} V")
-    print(f"tank resonance with the core off: {resonance / 1e9:.4f} GHz")
+    for index, (point, hertz, tran_hertz) in enumerate(zip(checks, model_hertz, transistor)):
+        print(f"check point {index} (band, vtune share, code) = {point}: model {hertz / 1e9:.4f} GHz, "
+              f"transistors {tran_hertz / 1e9:.4f} GHz")
+    for band, share in BAND_POINTS:
+        print(f"band {band} at vtune share {share}: code {codes[band]}, tail noise {tail_noise[band] * 1e9:.4g} nA/rtHz, "
+              f"pushing {transistor_push[band] / 1e9:.4g} MHz/mA over codes {LOW_CODE} to {HIGH_CODE}, "
+              f"amplitude {runs[band, LOW_CODE][1]:.3f} V and {runs[band, HIGH_CODE][1]:.3f} V")
+    print("estimate: band vtune code amplitude frequency Kv Ki tank bias tail total")
+    for line in text.splitlines():
+        if line.startswith("estimate "):
+            print(line)
+    worst = (int(need(model, "pn_band")), need(model, "pn_vtune_v"), int(need(model, "pn_code")))
+    print(f"worst estimate at band {worst[0]}, vtune {worst[1]:.3f} V, code {worst[2]}")
 
-    print(f"q_loaded = {quality:.4g}")
-    print(f"r_p_ohm = {resistance:.4g}")
-    print(f"noise_factor_db = {10 * math.log10(noise_factor):.4g}")
+    print(f"q_loaded = {tank[REFERENCE_BAND][2]:.4g}")
+    print(f"r_p_ohm = {tank[REFERENCE_BAND][1]:.4g}")
+    print(f"noise_factor_db = {10 * math.log10(parameters[f'NOISE_FACTOR{REFERENCE_BAND}']):.4g}")
     print(f"gate_noise_nv = {gate_density * 1e9:.4g}")
+    print(f"tail_noise_na = {tail_noise[REFERENCE_BAND] * 1e9:.4g}")
+    for band, _ in BAND_POINTS:
+        print(f"push_band{band}_mhz_ma = {transistor_push[band] / 1e9:.4g}")
     print(f"tuning_gain_mhz_v = {need(model, 'cal_gain_hz_v') / 1e6:.4g}")
-    print(f"cal_code = {code}")
+    print(f"cal_code = {int(need(model, 'cal_code'))}")
     print(f"cal_amp_v = {need(model, 'cal_amp_v'):.4g}")
+    print(f"pn_band = {worst[0]}")
+    print(f"pn_vtune_v = {worst[1]:.4g}")
     print(f"pn_dbc_hz = {need(model, 'pn_dbc_hz'):.4g}")
-    print(f"f_err_pct = {worst_error_pct(model_hertz, [h for h, _ in transistor]):.4g}")
+    print(f"f_err_pct = {worst_error_pct(model_hertz, transistor):.4g}")
 
 
 if __name__ == "__main__":

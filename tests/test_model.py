@@ -117,3 +117,42 @@ def test_worst_error_rejects_unpaired_points():
         model.worst_error_pct([1.0, 2.0], [1.0])
     with pytest.raises(MeasureError):
         model.worst_error_pct([], [])
+
+
+# BAND CODES
+
+def test_band_codes_reads_every_band_point():
+    text = "cal_code = 12\nband_code 0 22\nband_code 1 12\nband_code 2 15\nband_code 3 3\n"
+    assert model.band_codes(text) == {0: 22, 1: 12, 2: 15, 3: 3}
+
+
+@pytest.mark.parametrize("text", [
+    "band_code 0 22\nband_code 1 12\nband_code 2 15\n",
+    "band_code 0 22\nband_code 1 12\nband_code 2 15\nband_code 3 3\nband_code 3 4\n",
+    "band_code 0 22\nband_code 1 12\nband_code 2 15\nband_code 3 x\n",
+])
+def test_band_codes_rejects_missing_repeated_or_garbled(text):
+    with pytest.raises(MeasureError):
+        model.band_codes(text)
+
+
+# THERMAL NOISE
+
+def test_thermal_ratio_known_answer():
+    kelvin, resistance = 300.0, 1000.0
+    density = math.sqrt(4 * 1.380649e-23 * kelvin * resistance)
+    assert model.thermal_ratio(density, resistance, kelvin, "r") == pytest.approx(1.0)
+    assert model.thermal_ratio(1.04 * density, resistance, kelvin, "r") == pytest.approx(1.04)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, math.sqrt(2.0)])
+def test_thermal_ratio_rejects_too_much_or_too_little(factor):
+    density = factor * math.sqrt(4 * 1.380649e-23 * 300.0 * 1000.0)
+    with pytest.raises(MeasureError):
+        model.thermal_ratio(density, 1000.0, 300.0, "r")
+
+
+@pytest.mark.parametrize("density, resistance", [(0.0, 1000.0), (4e-9, 0.0), (4e-9, -5.0)])
+def test_thermal_ratio_rejects_missing_values(density, resistance):
+    with pytest.raises(MeasureError):
+        model.thermal_ratio(density, resistance, 300.0, "r")

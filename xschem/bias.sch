@@ -270,7 +270,7 @@ C {lab_pin.sym} 1420 650 0 0 {name=lp39 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1420 620 0 0 {name=lp40 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3200 0 0 {name=M21 l=4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3230 0 0 {name=lp41 sig_type=std_logic lab=vb_dac}
-C {lab_pin.sym} 1240 3200 0 0 {name=lp42 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1240 3200 0 0 {name=lp42 sig_type=std_logic lab=vgp_filtered}
 C {lab_pin.sym} 1280 3170 0 0 {name=lp43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1280 3200 0 0 {name=lp44 sig_type=std_logic lab=vcc}
 T {31 uA PTAT copy into vb_dac} 1310 3120 0 0 0.2 0.2 {}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 2120 3470 0 0 {name=lp63 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2120 3500 0 0 {name=lp64 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3500 0 0 {name=M26 l=8u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 3530 0 0 {name=lp65 sig_type=std_logic lab=vb_dac}
-C {lab_pin.sym} 2500 3500 0 0 {name=lp66 sig_type=std_logic lab=pi}
+C {lab_pin.sym} 2500 3500 0 0 {name=lp66 sig_type=std_logic lab=pi_filtered}
 C {lab_pin.sym} 2540 3470 0 0 {name=lp67 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2540 3500 0 0 {name=lp68 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3800 0 0 {name=M27 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 2120 3770 0 0 {name=lp87 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2120 3800 0 0 {name=lp88 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3800 0 0 {name=M31 l=8u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 3830 0 0 {name=lp89 sig_type=std_logic lab=vb_dac}
-C {lab_pin.sym} 2500 3800 0 0 {name=lp90 sig_type=std_logic lab=pi2}
+C {lab_pin.sym} 2500 3800 0 0 {name=lp90 sig_type=std_logic lab=pi2_filtered}
 C {lab_pin.sym} 2540 3770 0 0 {name=lp91 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2540 3800 0 0 {name=lp92 sig_type=std_logic lab=vcc}
 T {RHIGH SCALING} -40 3380 0 0 0.4 0.4 {}
@@ -341,4 +341,29 @@ T {M23 and M24 run at the same density, so vi follows vr: the copy is PTAT times
 T {about 7 uA into vb_dac} 2570 3420 0 0 0.2 0.2 {}
 T {SECOND RHIGH SCALING} -40 3680 0 0 0.4 0.4 {}
 T {same pair again from the first copy: PTAT times (rhigh over rppd) squared, about -0.1 %/K} -40 3720 0 0 0.2 0.2 {}
-T {about 100 uA into vb_dac} 2570 3720 0 0 0.2 0.2 {}
+T {about 100 uA into vb_dac} 2570 3720 0 0 0.2 0.2 {}T {GATE FILTERS} -40 3980 0 0 0.4 0.4 {}
+T {The core and both scaling stages put their noise on vgp, pi and pi2. M21, M26 and M31 see those nodes through rhigh with a MIM cap to vcc, so the noise near 1 MHz stays out of vb_dac. The gates draw no current, so vb_dac keeps its DC. More C would lower the noise further but slow the start-up of the vb_dac current.} -40 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 4200 0 0 {name=R19 w=0.5e-6 l=308e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4170 0 0 {name=lp93 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 0 4230 0 0 {name=lp94 sig_type=std_logic lab=vgp_filtered}
+T {1 Mohm keeps its own noise low} 50 4120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 4200 0 0 {name=C5 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 4170 0 0 {name=lp95 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 420 4230 0 0 {name=lp96 sig_type=std_logic lab=vgp_filtered}
+T {2.4 pF, about 57 kHz with R19} 470 4120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 4200 0 0 {name=R20 w=0.5e-6 l=308e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 4170 0 0 {name=lp97 sig_type=std_logic lab=pi}
+C {lab_pin.sym} 840 4230 0 0 {name=lp98 sig_type=std_logic lab=pi_filtered}
+T {1 Mohm, as R19} 890 4120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 4200 0 0 {name=C6 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 4170 0 0 {name=lp99 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1260 4230 0 0 {name=lp100 sig_type=std_logic lab=pi_filtered}
+T {1.2 pF, about 120 kHz, small copy} 1310 4120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1680 4200 0 0 {name=R21 w=0.5e-6 l=308e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 4170 0 0 {name=lp101 sig_type=std_logic lab=pi2}
+C {lab_pin.sym} 1680 4230 0 0 {name=lp102 sig_type=std_logic lab=pi2_filtered}
+T {1 Mohm, as R19} 1730 4120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 4200 0 0 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 4170 0 0 {name=lp103 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2100 4230 0 0 {name=lp104 sig_type=std_logic lab=pi2_filtered}
+T {2.4 pF, about 40 kHz with M31 gate} 2150 4120 0 0 0.2 0.2 {}

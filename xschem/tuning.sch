@@ -17,11 +17,11 @@ T {600 fF: coupling, gates biased apart from the tank} -160 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCN model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 30 0 0 {name=l8 sig_type=std_logic lab=gaten}
-C {sg13g2_pr/rhigh.sym} -200 300 0 0 {name=RGP model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+C {sg13g2_pr/rhigh.sym} -200 300 0 0 {name=RGP model=rhigh w=0.5e-6 l=3.7e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} -200 270 0 0 {name=l9 sig_type=std_logic lab=vg_var}
 C {lab_pin.sym} -200 330 0 0 {name=l10 sig_type=std_logic lab=gatep}
-T {24 kohm: gate bias, well above the tank impedance} -160 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RGN model=rhigh w=0.5e-6 l=7.4e-6 spiceprefix=X b=0 m=1 body=gnd}
+T {12 kohm: gate bias. Its thermal noise at 1 MHz is most of the varactor bias noise, and halving it costs 1.5 % of R_p} -160 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RGN model=rhigh w=0.5e-6 l=3.7e-6 spiceprefix=X b=0 m=1 body=gnd}
 C {lab_pin.sym} 200 270 0 0 {name=l11 sig_type=std_logic lab=vg_var}
 C {lab_pin.sym} 200 330 0 0 {name=l12 sig_type=std_logic lab=gaten}
 C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}

@@ -32,6 +32,10 @@ egaten gate_well halfp xtuning.gaten vtune 0.5
 .control
 set num_threads=1
 altermod xtuning.xcv:dsubw tlevc=1
+* The kit's varactor card takes the accumulation-resistance noise from its zero-bias conductance, up to
+* 600 times the thermal noise of the layer's real loss at 85 C. racnoise = 2 takes it from the same
+* conductance that the branch has, which the tuning noise deck checks against 4kT Re(Z).
+altermod xtuning.xcv:sg13_hv_svaricap racnoise=2
 noise v(gate_well) vtune lin 1 1meg 1meg
 setplot noise1
 let density = onoise_spectrum

@@ -52,7 +52,11 @@ hsense sense 0 vshort 1
 .control
 set num_threads=1
 altermod xtuning.xcv:dsubw tlevc=1
-noise v(sense) vtune lin 1 13.5g 13.5g
+* The kit's varactor card takes the accumulation-resistance noise from its zero-bias conductance, up to
+* 600 times the thermal noise of the layer's real loss at 85 C. racnoise = 2 takes it from the same
+* conductance that the branch has, which the tuning noise deck checks against 4kT Re(Z).
+altermod xtuning.xcv:sg13_hv_svaricap racnoise=2
+noise v(sense) vtune lin 1 $&carrier $&carrier
 setplot noise1
 let density = onoise_spectrum
 echo "tank_noise $&density"

@@ -3,15 +3,16 @@ Revku model: loss of the loaded tank
 .include cells.spice
 .include spice/core.sp
 .include spice/coil.sp
+.include point.spice
 
-* Band 1 at vtune = vcc/2 with the core disabled. A 1 A differential test current gives the
+* The band point of point.spice with the core disabled. A 1 A differential test current gives the
 * tank impedance in ohm.
 vcc vcc 0 {vdd}
 vddd vddd 0 {vddd}
-vtune vtune 0 {vdd / 2}
-vband1 band1_source 0 0
+vtune vtune 0 {tune * vdd}
+vband1 band1_source 0 {band1 * vddd}
 rband1 band1_source band[1] 50
-vband0 band0_source 0 {vddd}
+vband0 band0_source 0 {band0 * vddd}
 rband0 band0_source band[0] 50
 vref ref_source 0 2.88
 rref ref_source vref 1k

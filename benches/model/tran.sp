@@ -51,8 +51,9 @@ ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 set num_threads=1
 set filetype=binary
 altermod xtuning.xcv:dsubw tlevc=1
-* 1 ps trapezoidal steps keep the frequency error of the integration well under 0.1 %.
-tran 1p 11.5n 0 1p
+* 1 ps trapezoidal steps keep the frequency error of the integration well under 0.1 %. The stop time
+* comes from point.spice.
+tran 1p $&stop 0 1p
 write tran.raw
 .endc
 .end

@@ -3,23 +3,71 @@
 
 module tb_mc;
   localparam real VREF = 2.88;
-  localparam real VTUNE = 1.65;
   localparam real WINDOW_LOW = 0.8;
   localparam real WINDOW_HIGH = 1.1;
 
-  // Tail current mismatch run, tt: standard deviation of the calibrated code
-  localparam real CODE_SIGMA_COMMON = 4.6;
-  localparam real CODE_SIGMA_UNITS = 0.02;
+  // TAIL CURRENT SPREAD
+  // Relative standard deviation of the tail current (both sides) at code 0 and code 31 in band 0 and
+  // at code 0 in band 3, from the 20 samples of
+  //   signoff sim -j 2 signoff/revku.toml tail_current --corner CORNER --schematic --samples 20 --seed 1
+  // on the work tree on top of fa65e9a. The independent unit sigma is per unit: it is the part of the
+  // LSB error that does not follow code 0 (correlation 0.97 to 0.985), all given to the units, although
+  // the fixed segment's own devices may hold some of it.
+  real tail_code0, tail_code31, tail_band3, tail_unit_independent;
+  real trip_mean_v, trip_sigma_v;
 
-  // Trip run, tt, 30 samples: trip amplitude, differential at the tank
-  localparam real TRIP_MEAN_V = 0.9561;
-  localparam real TRIP_SIGMA_V = 16.6e-3;
+  task automatic tail_spread(input string corner);
+    if (corner == "tt") begin
+      tail_code0 = 0.0297;
+      tail_code31 = 0.0342;
+      tail_band3 = 0.0336;
+      tail_unit_independent = 0.0430;
+    end else if (corner == "slow") begin
+      tail_code0 = 0.0278;
+      tail_code31 = 0.0310;
+      tail_band3 = 0.0303;
+      tail_unit_independent = 0.0319;
+    end else if (corner == "fast") begin
+      tail_code0 = 0.0317;
+      tail_code31 = 0.0382;
+      tail_band3 = 0.0378;
+      tail_unit_independent = 0.0577;
+    end else if (corner == "slow_hot") begin
+      tail_code0 = 0.0312;
+      tail_code31 = 0.0358;
+      tail_band3 = 0.0351;
+      tail_unit_independent = 0.0445;
+    end else if (corner == "fast_cold") begin
+      tail_code0 = 0.0291;
+      tail_code31 = 0.0342;
+      tail_band3 = 0.0336;
+      tail_unit_independent = 0.0445;
+    end else $fatal(1, "tb_mc: no tail current spread for corner '%s'", corner);
+  endtask
+
+  // COMPARATOR AND DETECTOR TRIP
+  // Trip amplitude, differential at the tank, mean and standard deviation of the fixed-seed samples of
+  //   signoff sim -j 2 signoff/revku.toml trip --corner CORNER --samples N --seed 1
+  // on the work tree on top of fa65e9a, 10 samples at tt and 5 at slow_hot and fast_cold.
+  // slow and fast were not sampled and take the tt figures, whose sigma is the largest of the three.
+  task automatic trip_spread(input string corner);
+    if (corner == "tt" || corner == "slow" || corner == "fast") begin
+      trip_mean_v = 0.9697;
+      trip_sigma_v = 19.5e-3;
+    end else if (corner == "slow_hot") begin
+      trip_mean_v = 0.9855;
+      trip_sigma_v = 12.8e-3;
+    end else if (corner == "fast_cold") begin
+      trip_mean_v = 0.9438;
+      trip_sigma_v = 12.9e-3;
+    end else $fatal(1, "tb_mc: no trip spread for corner '%s'", corner);
+  endtask
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
   logic on, cmp, done;
   logic [4:0] code;
   logic [1:0] band = 2'd1;
-  real vtune = VTUNE, vref = VREF;
+  real vtune = 1.65, vref = VREF;
   real amp_v, freq_hz, pn_dbc_hz;
 
   revku_cal u_cal (
@@ -54,6 +102,10 @@ module tb_mc;
 
   int draws = 1000;
   int seed = 20261, first_seed;
+  int band_number = 1;
+  real vdd = 3.3;
+  string corner = "", spread_corner;
+  logic corner_given = 1'b0;
 
   // Standard normal draw with a resolution of 1e-6
   function automatic real normal();
@@ -75,8 +127,9 @@ module tb_mc;
   endtask
 
   real trip_v, nominal_amp, threshold_v;
-  real common_sigma, unit_sigma, offset_mean, offset_sigma;
-  real i_nominal, common, amp, error;
+  real i_fixed, i_band, i_top, i_band3, fixed_gain;
+  real band_sigma, unit_sigma, offset_mean, offset_sigma;
+  real common, amp, error;
   real error_sum = 0.0, error_square = 0.0, amp_min = 1e9, amp_max = -1e9;
   real code_sum = 0.0, code_square = 0.0;
   real error_mean, error_sigma, code_mean, code_sigma;
@@ -85,7 +138,26 @@ module tb_mc;
   initial begin
     void'($value$plusargs("draws=%d", draws));
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("band=%d", band_number));
+    void'($value$plusargs("vdd=%f", vdd));
+    corner_given = $value$plusargs("corner=%s", corner);
     first_seed = seed;
+    if (band_number < 0 || band_number > 3) $fatal(1, "tb_mc: band %0d is not 0 to 3", band_number);
+    if (draws < 2) $fatal(1, "tb_mc: %0d draws give no spread", draws);
+
+    // CALIBRATION POINT
+    band = band_number[1:0];
+    case (band_number)
+      0: vtune = vdd;
+      3: vtune = 0.0;
+      default: vtune = vdd / 2.0;
+    endcase
+    spread_corner = "tt";
+    if (corner_given) spread_corner = corner;
+    tail_spread(spread_corner);
+    trip_spread(spread_corner);
+    $display("band %0d, vdd %0.3f V, vtune %0.4f V, spreads of corner %s", band_number, vdd, vtune,
+             spread_corner);
 
     repeat (2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
@@ -98,35 +170,43 @@ module tb_mc;
              nominal_amp, trip_v);
 
     // TAIL DAC MISMATCH
-    // One common relative error e of the fixed segment and every unit scales the tail current,
-    // I(n) = (I_FIXED + n I_LSB)(1 + e). The code that meets a given current then moves by
-    // dn = -e (I_FIXED + n0 I_LSB) / I_LSB at the nominal code n0, so
-    //   sigma_e = 4.6 I_LSB / (I_FIXED + n0 I_LSB).
-    // Independent unit errors move the code by the sum of the errors of the n0 units switched on, so
-    //   sigma_unit = 0.02 / sqrt(n0).
-    i_nominal = dut.I_FIXED + nominal_code * dut.I_LSB;
-    common_sigma = CODE_SIGMA_COMMON * dut.I_LSB / i_nominal;
-    unit_sigma = CODE_SIGMA_UNITS / $sqrt(nominal_code > 0 ? nominal_code : 1);
-    $display("common DAC error: 4.6 x %0.2f uA / (%0.4f mA + %0d x %0.2f uA) = %0.3f %%",
-             dut.I_LSB * 1e6, dut.I_FIXED * 1e3, nominal_code, dut.I_LSB * 1e6,
-             100.0 * common_sigma);
-    $display("unit error: 0.02 / sqrt(%0d) = %0.4f %%", nominal_code > 0 ? nominal_code : 1,
-             100.0 * unit_sigma);
+    // One standard normal draw z moves every segment, I(n) = I_FIXED (1 + s_fixed z)
+    // + I_BAND (1 + s_band z) + sum of I_LSB (1 + s_unit z + unit_independent x_u) over the units on.
+    // s_fixed is the code 0 spread. s_band and s_unit take the rest of the band 3 and code 31 spreads,
+    // each at the model's own currents; the independent unit part is taken out of code 31 first.
+    i_fixed = dut.tail_current(5'd0, 2'd0);
+    i_band = dut.tail_current(5'd0, band) - i_fixed;
+    i_band3 = dut.tail_current(5'd0, 2'd3);
+    i_top = dut.tail_current(5'd31, 2'd0);
+    band_sigma = (i_band3 * tail_band3 - i_fixed * tail_code0) / (i_band3 - i_fixed);
+    unit_sigma = ($sqrt((i_top * tail_code31) ** 2 - 31.0 * (dut.I_LSB * tail_unit_independent) ** 2)
+                  - i_fixed * tail_code0) / (i_top - i_fixed);
+
+    // fixed_error carries the band segment too: its gain on the code 0 current is read off the model.
+    dut.fixed_error = 1.0;
+    fixed_gain = dut.tail_current(5'd0, band) - i_fixed - i_band;
+    dut.fixed_error = 0.0;
+    if (fixed_gain <= 0.0) $fatal(1, "tb_mc: fixed_error does not move the model's tail current");
+    $display("tail spread: fixed %0.2f %%, band %0.2f %%, unit common %0.2f %%, unit independent %0.2f %%",
+             100.0 * tail_code0, band_sigma * 100.0, unit_sigma * 100.0, 100.0 * tail_unit_independent);
+    $display("tail current at code 0: %0.4f mA, of which band segments %0.4f mA",
+             (i_fixed + i_band) * 1e3, i_band * 1e3);
 
     // COMPARATOR AND DETECTOR
     // The model trips where amp_v / 2 + offset_v = (1 - K_DIV) vref, so the mean offset that puts
-    // the trip at the measured mean is (1 - K_DIV) vref - 0.9561 / 2. offset_v is single-ended,
+    // the trip at the measured mean is (1 - K_DIV) vref - mean / 2. offset_v is single-ended,
     // so it takes half of the measured differential sigma.
-    offset_mean = threshold_v - TRIP_MEAN_V / 2.0;
-    offset_sigma = TRIP_SIGMA_V / 2.0;
-    $display("comparator offset: mean %0.2f mV, sigma %0.2f mV, single-ended", offset_mean * 1e3,
-             offset_sigma * 1e3);
+    offset_mean = threshold_v - trip_mean_v / 2.0;
+    offset_sigma = trip_sigma_v / 2.0;
+    $display("trip: mean %0.4f V, sigma %0.2f mV; comparator offset mean %0.2f mV, sigma %0.2f mV, single-ended",
+             trip_mean_v, trip_sigma_v * 1e3, offset_mean * 1e3, offset_sigma * 1e3);
 
     // DRAWS
     for (int d = 0; d < draws; d++) begin
-      common = common_sigma * normal();
-      dut.fixed_error = common;
-      for (int u = 0; u < 31; u++) dut.unit_error[u] = common + unit_sigma * normal();
+      common = normal();
+      dut.fixed_error = (i_fixed * tail_code0 + i_band * band_sigma) * common / fixed_gain;
+      for (int u = 0; u < 31; u++)
+        dut.unit_error[u] = unit_sigma * common + tail_unit_independent * normal();
       dut.offset_v = offset_mean + offset_sigma * normal();
 
       calibrate(final_code, amp);
@@ -148,11 +228,14 @@ module tb_mc;
     end
 
     // RESULTS
+    if (completed < 2) $fatal(1, "tb_mc: %0d of %0d draws finished, no spread", completed, draws);
     error_mean = error_sum / completed;
     error_sigma = $sqrt((error_square - completed * error_mean ** 2) / (completed - 1));
     code_mean = code_sum / completed;
     code_sigma = $sqrt((code_square - completed * code_mean ** 2) / (completed - 1));
 
+    $display("band = %0d", band_number);
+    if (corner_given) $display("corner = %s", corner);
     $display("draws = %0d", draws);
     $display("seed = %0d", first_seed);
     $display("unfinished = %0d", unfinished);
