@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 A second review of the plan added four cases (R2-1 to R2-4), a review of the first whole-circuit landing added six
 (R3-1 to R3-6), and a review of the band 3 tail segment, which changed the plan's tail, added four (R4-1 to R4-4).
 A review of the whole operating range, with the slow_hot and fast_cold corners added to the lock, added seven
-(R8-1 to R8-7).
+(R8-1 to R8-7), and a review of the phase-noise estimate and the model over that range added three (R9-1 to R9-3).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Where a run is still missing or a case is still unmet, the item stands in ``signoff/pending``.
 
@@ -289,3 +289,38 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
      - Both are the integral over the window divided by its length.
      - ``tests/test_measure.py``: a current sampled unevenly, densely in its pulses, gives the time average and not
        the plain mean. ``cal`` power and core_current at every corner in CI.
+   * - R9-1
+     - The estimate left out the tail current's noise, which reaches the frequency through the tail's own pushing.
+       At tt, band 1, code 12 the tail current carried 0.561 nA/√Hz at 1 MHz, almost all from the bias block's PTAT
+       core and scaling stages through the copies into vb_dac, and with 20.5 MHz/mA of pushing that alone gave
+       about −101 dBc/Hz.
+     - high
+     - The estimate adds K_I²·S_I/(2·Δf²). S_I comes from a .noise run of the tail and bias at each band's
+       calibrated code (``tailnoise`` deck), and the model's K_I follows the varactor's swing and a rest capacitance
+       whose slope against tail current comes from each band's pair of transistor transients at codes 12 and 24.
+       The gates of the three copies that feed vb_dac sit behind 1 Mohm and 1.2 to 2.4 pF filters, which cut the
+       tail noise by 9.5 to 14.8 dB at the five corners with no change of the DC (note on the tail noise filter).
+     - ``model`` bench at every corner in CI (phase_noise row). In the ``make model-data`` run on 02f1a72 the
+       tail term is −110.7 to −115.8 dBc/Hz at each corner's worst point, and the tail noise 0.12 to 0.19 nA/√Hz at
+       band 1.
+   * - R9-2
+     - The estimate was evaluated at band 1, vtune = vcc/2 only, while the varactor term peaks where the tuning
+       gain is steepest and the tail term where the pushing is largest.
+     - high
+     - The model calibrates itself with ``revku_cal`` in every band at vtune = 0, vcc/2, vcc and the band's
+       steepest point, and pn_dbc_hz is the worst of these 16 estimates, printed with its band and vtune. The worst
+       point is band 0 at mid range in every corner. On the way, two kit-model effects were found and handled:
+       the varactor card's accumulation-resistance noise, which did not follow the layer's own loss (note on the
+       varactor noise card), and the gate resistors' thermal noise, now halved (note on the varactor gate
+       resistors).
+     - ``model`` bench at every corner in CI (phase_noise and phase_noise_stretch rows): −100.6 to −101.5 dBc/Hz
+       in the ``make model-data`` run on 02f1a72, with the stretch row met at every corner.
+   * - R9-3
+     - The model's amplitude law was fitted in band 1, so it gave 0.46 V in band 0 and 1.62 V in band 3 at code 12
+       and tt, against 0.71 V and 1.15 V on the transistors, and the calibration Monte Carlo covered band 1 only.
+     - medium
+     - Each band has its own R_p, Q and noise factor from an AC and a .noise run at its calibration point, and
+       its own amplitude law from its pair of transistor transients. The Monte Carlo runs 1,000 calibrations in
+       every band at every corner with the tail current spread and the comparator trip spread measured on this
+       design, and its table is in the datasheet.
+     - ``model`` bench at every corner in CI; ``make mc-table`` outside CI, recorded in ``doc/data/mc-table.csv``.

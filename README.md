@@ -106,8 +106,8 @@ The planted layout fault (one tail unit's degeneration left unjoined) is caught 
 ## Model
 
 `revku_model` (`rtl/revku_model.sv`) is a timed real-number SystemVerilog model of the tank, detector and comparator, driven by the IP's own ports.
-The model bench (`scripts/model.py` with the decks in `benches/model/`) sets its parameters at each corner from block runs on the same netlists that CI signs off: the coil, an AC sweep of the tuning block, the loaded tank's AC loss, the tail current against code, a .noise run of the core into an AC-shorted tank, a .noise run of the varactor bias, and two transistor transients in band 1.
-It then calibrates the model with the real `revku_cal` in Icarus, prints the Leeson estimate of the phase noise at 1 MHz, and compares the model's frequency with transistor transients at three tuning points in bands 0, 2 and 3 that no parameter came from.
+The model bench (`scripts/model.py` with the decks in `benches/model/`) sets its parameters at each corner from block runs on the same netlists that CI signs off: the coil, an AC sweep of the tuning block, each band's loaded tank, the tail current against code, .noise runs of the core into an AC-shorted tank, of the varactor bias and of the tail current, and a pair of transistor transients at each band's calibration point.
+It then calibrates the model with the real `revku_cal` in Icarus in every band at vtune = 0, vcc/2, vcc and the band's steepest point, prints the worst Leeson estimate of the phase noise at 1 MHz with its tank, varactor bias and tail current terms, and compares the model's frequency with the code 12 transients of bands 0, 2 and 3.
 The estimate ignores cyclostationary noise and flicker upconversion.
 The planted circuit fault for the model (`tests/faults/bias_filter_short.patch`, the vg_var filter resistor drawn a hundred times too short) raises the varactor bias noise at 1 MHz from 12 to 60 nV/rtHz at fast, and the estimate then misses the phase-noise row there (-90.5 dBc/Hz in a run outside CI).
 
@@ -144,8 +144,9 @@ Other targets, outside CI, whose results are recorded in the datasheet and in `d
 |---|---|
 | `make rtl-bench` | the logic benches around the model |
 | `make flow` | the OpenROAD flow of `revku_cal` and its timing |
-| `make mc` | 1,000 calibrations of the model under tail DAC mismatch and comparator offset (`MODEL_PARAMS=doc/data/model-slow.svh` for another corner) |
-| `make model-data` | the model bench at the five corners, recording its parameters and transistor points in `doc/data/` |
+| `make mc` | 1,000 calibrations of the model under tail DAC mismatch and comparator offset (`MODEL_PARAMS=doc/data/model-slow.svh CORNER=slow VDD=3.135 BAND=0` for another corner and band) |
+| `make -j 6 mc-table DRAWS=1000` | the Monte Carlo in four bands at five corners, tabulated in `doc/data/mc-table.csv` by `scripts/mc_table.py` |
+| `make model-data` | the model bench at the five corners, recording its parameters, transistor points and estimates in `doc/data/` |
 | `make crossings` | the cal and core benches at the four crossings of process and passives outside the lock (`scripts/crossings.py` writes their configurations) |
 | `make curves` | the datasheet's plots from `doc/data/`, with matplotlib |
 | `make picture` | the picture of the core layout |

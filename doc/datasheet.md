@@ -34,6 +34,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | Corners | tt (3.3 V, 27 C), slow (ss, worst-case passives and HBTs, 3.135 V, −40 C), fast (ff, best-case passives and HBTs, 3.465 V, 85 C), slow_hot (as slow at 85 C), fast_cold (as fast at −40 C) |
 | Crossings | slow_hot and fast_cold are locked corners; ss with bcs passives and ff with wcs passives, at −40 and 85 C, were run once outside CI with the cal and core benches (`make crossings`, recorded runs) |
 | Calibration clock | 100 MHz |
+| en after power-up | at least 50 µs after vcc settles, while the bias gate filters settle (35 µs at slow) |
 | Output load | 100 fF per side |
 
 ## Calibration sequence
@@ -104,83 +105,99 @@ The rtl bench and the flow run no process corner, and the flow times the slow an
 
 The phase noise is an estimate from .noise and the tank's loss, not a simulation of the oscillator's noise.
 ngspice has no periodic noise analysis, so the estimate ignores cyclostationary noise and flicker upconversion, and it holds only in the 1/f² region around 1 MHz.
-We use Leeson's expression with the noise of the varactor bias added:
+We use Leeson's expression with two baseband terms added, the varactor bias noise through the tuning gain and the tail current noise through the tail's own pushing:
 
-L(Δf) = 10·log[(2·F·k·T/Ps)·(f0/(2·Q·Δf))² + K²·Sv/(2·Δf²)], with Ps = A²/(2·R_p).
+L(Δf) = 10·log[(2·F·k·T/Ps)·(f0/(2·Q·Δf))² + K_V²·S_V/(2·Δf²) + K_I²·S_I/(2·Δf²)], with Ps = A²/(2·R_p).
 
-- Q and R_p come from an AC run of the tank with every block that loads it (coil, tuning, buffer, detector, bias and the core with its tail off) in band 1 at vtune = vcc/2.
-- F = 1 + S_i/(4kT/R_p), where S_i is the noise current that .noise finds at 13.5 GHz flowing from the biased core, tail and loading blocks into an AC-shorted tank, at the calibrated code.
+- Q and R_p come from an AC run of the tank with every block that loads it (coil, tuning, buffer, detector, bias and the core with its tail off) at each band's calibration point: band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0.
+- F = 1 + S_i/(4kT/R_p), where S_i is the noise current that .noise finds at the band's carrier flowing from the biased core, tail and loading blocks into an AC-shorted tank, at the band's calibrated code.
   The loading blocks' own thermal noise is counted in S_i and again in R_p, so the estimate errs high by a little.
-- Sv is the .noise density at 1 MHz of the mean gate-to-well voltage of the two varactor halves, with the gate resistors and the bias filter, and K is the model's tuning gain at the calibrated point.
-- A and f0 are the model's amplitude and frequency after its own calibration at band 1, vtune = vcc/2, vref = 2.88 V.
-- The bench checks that the kit's rhigh, rppd and rsil resistors make their thermal noise in .noise (within 5 % of 4kTR).
+- S_V is the .noise density at 1 MHz of the mean gate-to-well voltage of the two varactor halves, with the gate resistors and the bias filter, and K_V is the model's tuning gain.
+- S_I is the .noise density at 1 MHz of the tail current (both sides summed) from the tail DAC and bias at each band's calibrated code, with the MOS mirrors' flicker noise. The model scales it with the square of the tail current. K_I is the model's df/dI_tail, which holds the varactor's response to the swing and a rest capacitance that falls with the tail current at a slope fitted to each band's pair of transistor transients.
+- The model calibrates itself with `revku_cal` in each band at vtune = 0, vcc/2, vcc and the band's steepest point, 16 points in all, and pn_dbc_hz is the worst of them.
+- The bench checks that the kit's rhigh, rppd and rsil resistors, and the tuning block at the carrier, make their thermal noise in .noise (within 5 % of 4kTR and 4kT·Re(Z)). The kit's varactor card overstates the accumulation layer's noise by up to 600 times at 85 C, so the noise decks select the card's own consistent noise equation (see the note on the varactor noise card).
 
 | Figure (model bench) | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| Loaded Q | 9.06 | 8.98 | 9.27 | 8.79 | 9.53 |
-| R_p, differential | 464 Ω | 442 Ω | 496 Ω | 433 Ω | 510 Ω |
-| Noise factor F | 11.0 dB | 12.0 dB | 12.4 dB | 11.4 dB | 11.2 dB |
-| Varactor bias noise √Sv at 1 MHz | 12.6 nV/√Hz | 13.2 nV/√Hz | 11.6 nV/√Hz | 14.3 nV/√Hz | 10.5 nV/√Hz |
-| Tuning gain K | 560 MHz/V | 484 MHz/V | 648 MHz/V | 427 MHz/V | 730 MHz/V |
-| Calibrated code and amplitude (model) | 12, 0.958 V | 13, 0.948 V | 10, 0.939 V | 20, 0.912 V | 9, 0.950 V |
-| Tank term at 1 MHz | −102.4 dBc/Hz | −102.8 dBc/Hz | −99.5 dBc/Hz | −101.2 dBc/Hz | −102.9 dBc/Hz |
-| Varactor term at 1 MHz | −106.0 dBc/Hz | −106.9 dBc/Hz | −105.5 dBc/Hz | −107.3 dBc/Hz | −105.3 dBc/Hz |
-| Estimate at 1 MHz | −100.8 dBc/Hz | −101.4 dBc/Hz | −98.6 dBc/Hz | −100.2 dBc/Hz | −100.9 dBc/Hz |
+| Loaded Q, band 1 | 9.00 | 8.94 | 9.17 | 8.74 | 9.45 |
+| R_p, band 1 | 461 Ω | 440 Ω | 491 Ω | 431 Ω | 506 Ω |
+| Noise factor F, band 1 | 10.7 dB | 12.0 dB | 9.9 dB | 10.8 dB | 11.2 dB |
+| Varactor bias noise √S_V at 1 MHz | 9.2 nV/√Hz | 9.5 nV/√Hz | 8.6 nV/√Hz | 10.3 nV/√Hz | 7.7 nV/√Hz |
+| Tail current noise √S_I at 1 MHz, band 1 | 140 pA/√Hz | 124 pA/√Hz | 157 pA/√Hz | 189 pA/√Hz | 122 pA/√Hz |
+| Pushing K_I, band 1 (transistors, codes 12 to 24) | 20.5 MHz/mA | 21.6 MHz/mA | 17.8 MHz/mA | 17.8 MHz/mA | 19.2 MHz/mA |
+| Worst point: band, vtune, code | 0, 1.65 V, 18 | 0, 1.57 V, 20 | 0, 1.73 V, 18 | 0, 1.57 V, 24 | 0, 1.73 V, 17 |
+| Amplitude there (model) | 0.929 V | 0.960 V | 0.948 V | 0.914 V | 0.936 V |
+| Tuning gain K_V there | 637 MHz/V | 547 MHz/V | 728 MHz/V | 485 MHz/V | 826 MHz/V |
+| Pushing K_I there (model) | 28.3 MHz/mA | 31.7 MHz/mA | 21.0 MHz/mA | 28.2 MHz/mA | 22.4 MHz/mA |
+| Tank term | −102.4 dBc/Hz | −102.8 dBc/Hz | −102.0 dBc/Hz | −102.0 dBc/Hz | −102.6 dBc/Hz |
+| Varactor bias term | −107.7 dBc/Hz | −108.7 dBc/Hz | −107.0 dBc/Hz | −109.0 dBc/Hz | −106.9 dBc/Hz |
+| Tail current term | −112.5 dBc/Hz | −112.6 dBc/Hz | −113.9 dBc/Hz | −110.7 dBc/Hz | −115.8 dBc/Hz |
+| Estimate at 1 MHz (pn_dbc_hz) | −100.9 dBc/Hz | −101.5 dBc/Hz | −100.6 dBc/Hz | −100.8 dBc/Hz | −101.1 dBc/Hz |
 
-These are the model bench's own figures from `make model-data` on this design (the same estimates as the CI run), and the two terms are computed from its recorded parameters with the expression above. The model calibrates on code 20 at slow_hot, where the transistors end on 24, because its amplitude law is fitted to two band 1 points.
+These are the model bench's figures from `make model-data` on the tree of commit 02f1a72, and its 16 estimates at each corner are recorded in `doc/data/model-CORNER-estimate.txt`. The worst point lies in band 0 at mid range in every corner, where the tuning gain is steepest and the model's pushing is largest. There the model's K_I is its own, since the transistor pairs sit at the band points (19.6 MHz/mA in band 0 at vtune = vcc, 10.3 MHz/mA in band 3 at vtune = 0, at tt).
 
-A per-device listing of one .noise run at tt (code 12, outside the bench) puts most of S_i in the colpitts devices (88 % of the listed contributions), with 5 % in the varactor and 4 % in the tail DAC.
+With the tail term and the 16 points added, the estimate first gave −97.8 dBc/Hz at tt, and with the tail filters −93.6 dBc/Hz at fast, where the varactor card's noise dominated band 0. Three changes brought it here. The gates of the bias copies that feed vb_dac are filtered, which cut the tail current noise by 9.5 to 14.8 dB. The tank noise decks use the varactor card's consistent noise equation. The varactor gate resistors are 12 kohm instead of 24 kohm, which cut the varactor bias noise by 2.6 to 2.9 dB. The notes on the tail noise filter, the varactor noise card and the varactor gate resistors give the runs.
 
-![Phase noise estimate against offset](phase_noise.png)
+A per-device listing of one tank noise run at tt (band 1, code 11, outside the bench) puts most of S_i in the lower colpitts devices, with their base resistances the largest part.
+
+![Phase noise estimate against offset at each corner's worst point, with its three terms](phase_noise.png)
 
 ## Model
 
 `revku_model` (`rtl/revku_model.sv`) is a timed real-number SystemVerilog model of the tank, detector and comparator, driven by the IP's ports (vtune as a real, band, on, code, vref and clk).
 It gives the tank's differential amplitude and frequency, the phase-noise estimate above and the comparator output, so that the real `revku_cal` can calibrate it.
 
-- Frequency: f = 1/(2π·√(L·C)), with C the sum of a fixed part, the bank bits and the varactor's capacitance under the swing.
+- Frequency: f = 1/(2π·√(L·C)), with C the sum of a rest capacitance, the bank bits and the varactor's capacitance under the swing.
   The varactor's capacitance against gate-to-well voltage is a floor and two tanh steps fitted to an AC sweep of the tuning block, and its first-harmonic value under a swing a is (2/π)∫C(v + a·cos θ)·sin²θ dθ.
-- Amplitude: A = K_FUND·R_p·(I_tail − I_KNEE), with I_tail from a DC run of the core against code (and the band 3 segment) and K_FUND and I_KNEE from two transistor transients.
+  The rest capacitance falls as the tail current rises (the core's own pushing), at a slope C_PUSH of each band.
+- Amplitude: A = K_FUND·R_p·(I_tail − I_KNEE) with K_FUND, R_p and I_KNEE of each band, and I_tail from a DC run of the core against code and each band's segment.
   After a code change the amplitude settles with the envelope time constant 2Q/ω0. Growth from rest is not modelled.
 - Detector and comparator: the hold capacitor follows the peak at once and droops at 0.1 V/ns, and the comparator is strobed at the falling clock edge against (1 − 0.833)·vref single-ended.
 
-The model bench (`scripts/model.py`, one command bench at each corner) sets every parameter from its own block runs at that corner: the coil's inductance, the tuning block's capacitance against bias and bank, the loaded tank's Q and R_p, the tail current against code, the noise runs, and two transistor transients in band 1 at vtune = vcc/2 and codes 4 and 20 that fix the fixed capacitance and the amplitude law.
-It then compares the model's frequency with transistor transients at three tuning points that no parameter came from (band 0 at 0.8·vcc, band 2 at 0.3·vcc and band 3 at 0.6·vcc, code 12).
-The transients use a 1 ps trapezoidal step and average about 100 periods or more.
+The model bench (`scripts/model.py`, one command bench at each corner) sets every parameter from its own block runs at that corner: the coil's inductance, the tuning block's capacitance against bias and bank, each band's loaded tank, the tail current against code, the noise runs, and a pair of transistor transients at each band's calibration point, at codes 12 and 24.
+The band 1 pair fixes the rest capacitance. Each pair fixes its band's amplitude law and pushing slope. Against the band 1 slope, a band's own slope moves its frequency at code 12 by under 0.05 % (tt), so the check below still tests the model's frequency.
+The model's frequency is then compared with the code 12 transients of bands 0, 2 and 3.
+The transients use a 1 ps trapezoidal step. The code 12 runs average over 100 periods or more, and the code 24 runs over 50 or more, which agrees with a full-length run within 2 ppm (tt, band 0).
 
 | Check point (model bench) | tt model / transistors (GHz) | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| band 0, vtune = 0.8·vcc | 14.481 / 14.395 | 13.929 / 13.851 | 15.103 / 15.018 | 13.879 / 13.805 | 15.154 / 15.064 |
-| band 2, vtune = 0.3·vcc | 12.720 / 12.763 | 12.259 / 12.299 | 13.242 / 13.286 | 12.259 / 12.309 | 13.233 / 13.275 |
-| band 3, vtune = 0.6·vcc | 12.614 / 12.688 | 12.094 / 12.163 | 13.208 / 13.287 | 12.085 / 12.172 | 13.233 / 13.298 |
-| Largest error | 0.59 % | 0.57 % | 0.59 % | 0.71 % | 0.60 % |
+| band 0, vtune = vcc | 14.546 / 14.503 | 14.006 / 13.958 | 15.156 / 15.101 | 13.959 / 13.910 | 15.213 / 15.169 |
+| band 2, vtune = vcc/2 | 12.942 / 12.971 | 12.427 / 12.455 | 13.533 / 13.562 | 12.416 / 12.454 | 13.548 / 13.571 |
+| band 3, vtune = 0 | 12.239 / 12.320 | 11.800 / 11.873 | 12.733 / 12.820 | 11.792 / 11.888 | 12.740 / 12.816 |
+| Largest error | 0.66 % | 0.62 % | 0.67 % | 0.81 % | 0.59 % |
 
-The model's amplitude law is fitted in band 1, and each band adds only its own step current. At code 12 the transistors give 0.26 to 0.76 V in band 0, 0.53 to 1.02 V in band 2 and 0.88 to 1.41 V in band 3 over the five corners, against the model's 0.46 V, 1.17 V and 1.62 V at tt, so the model's amplitude is only meant for band 1.
-The recorded parameters of each corner are in `doc/data/model-CORNER.svh`, written by the model bench, and the transistor points beside them.
+The transistor amplitudes of the pairs, from which each band's law is fitted, are the circles of the amplitude plot below. The recorded parameters of each corner are in `doc/data/model-CORNER.svh`, written by the model bench, with the transistor points and the 16 estimates beside them.
 
-![Frequency against vtune for the four bands at the calibrated code; lines are the model, circles the transistor transients of the model bench](frequency_vtune.png)
+![Frequency against vtune for the four bands at each band's calibrated code; lines are the model, circles the transistor transients of the model bench](frequency_vtune.png)
 
-![Amplitude against tail code in band 1, model](amplitude_code.png)
+![Amplitude against tail code in each band at the five corners; lines are the model, circles the transistor transients of the model bench](amplitude_code.png)
 
-`make model-data` reruns the model bench at the five corners and records its parameters and points in `doc/data/`, and `make curves` draws these plots from them (it needs matplotlib); both were run on this design.
+`make model-data` reruns the model bench at the five corners and records its parameters, points and estimates in `doc/data/`, and `make curves` draws these plots from them (it needs matplotlib). Both were run on the tree of commit 02f1a72.
 
 ## Amplitude after calibration under mismatch
 
-The table below comes from the earlier design (commit 72b2a52) and its recorded parameters, and was not rerun on this one: its DAC spread was measured on the old tail DAC, and its model had no band step in band 1. `make mc` runs 1,000 calibrations of the model with `revku_cal` (fixed seed 20261) at band 1, vtune = 1.65 V and vref = 2.88 V, and `make mc MODEL_PARAMS=doc/data/model-CORNER.svh` does the same with another corner's parameters.
-Each draw sets a common error of the whole tail DAC, with a sigma that gives the 4.6-code spread of the recorded operating-point mismatch run of the tail current, an independent error of each unit, and a comparator offset drawn from the 30-sample trip run at tt (trip amplitude 0.9561 V mean, 16.6 mV standard deviation, differential at the tank).
-The amplitude error is the final amplitude less the nominal trip amplitude of 0.9619 V.
+`make mc-table DRAWS=1000` runs 1,000 calibrations of the model with `revku_cal` in each band at its calibration point (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0) at each corner, with that corner's recorded parameters and spreads and a fixed seed (20261), and `scripts/mc_table.py` tabulates them in `doc/data/mc-table.csv`.
+Each draw sets one common error of the tail (fixed segment, band segments and units) and an independent error of each unit, from 20 fixed-seed operating-point samples of the tail current at each corner (`signoff sim signoff/revku.toml tail_current --corner CORNER --schematic --samples 20 --seed 1`): 2.8 to 3.2 % at code 0 and 3.1 to 3.8 % at code 31.
+It also draws a comparator and detector offset from the trip bench's own samples (`signoff sim signoff/revku.toml trip --corner CORNER --samples N --seed 1`): 0.970 V mean and 19.5 mV sigma over 10 samples at tt, 0.986 V and 12.8 mV over 5 at slow_hot, and 0.944 V and 12.9 mV over 5 at fast_cold, differential at the tank. slow and fast were not sampled and take the tt figures.
+The amplitude error is the final amplitude less the nominal trip amplitude of 0.9619 V. The tail samples were taken before the bias gate filters, which leave the DC unchanged. The parameters are those of `make model-data` on the tree of commit 02f1a72.
 
-| Monte Carlo on the model | tt | slow | fast |
-|---|---|---|---|
-| Nominal code | 17 | 13 | 16 |
-| Calibrated code, mean and standard deviation | 17.1, 4.8 | 12.8, 4.8 | 16.3, 4.7 |
-| Amplitude error, mean | −12.9 mV | −11.8 mV | −14.3 mV |
-| Amplitude error, 3 sigma | 52.3 mV | 51.3 mV | 52.8 mV |
-| Smallest and largest amplitude | 0.894, 1.000 V | 0.902, 1.009 V | 0.896, 1.001 V |
-| Draws outside 0.8 to 1.1 V | 0 of 1000 | 0 of 1000 | 0 of 1000 |
+| Amplitude error, mean / 3 sigma (mV) | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| band 0 | −11.5 / 70.2 | −8.6 / 67.3 | −13.7 / 69.9 | −2.6 / 59.1 | −34.3 / 49.5 |
+| band 1 | −7.0 / 65.3 | −5.0 / 63.5 | −7.7 / 66.7 | 6.2 / 49.5 | −31.5 / 46.5 |
+| band 2 | −5.7 / 64.1 | −3.9 / 63.0 | −7.1 / 65.8 | 8.3 / 48.8 | −30.1 / 44.9 |
+| band 3 | −2.3 / 62.0 | −1.7 / 61.5 | 1.9 / 70.9 | 10.3 / 46.0 | 8.3 / 92.1 |
 
-The comparator's own offset (20.5 mV single-ended 3 sigma at the tank) is twice the 10 mV that the plan's error budget gave it, but with it included the calibrated amplitude stays inside the 0.8 to 1.1 V row in every draw at every corner.
-The draws at slow and fast reuse the tt spreads of the tail DAC and the comparator, which were measured at tt only.
+| Calibrated code (mean ± sigma) and amplitude range (V) | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| band 0 | 18.6 ± 1.4, 0.880 to 1.022 | 19.8 ± 1.3, 0.885 to 1.030 | 18.0 ± 1.5, 0.868 to 1.012 | 24.9 ± 1.6, 0.898 to 1.012 | 16.8 ± 1.3, 0.876 to 0.973 |
+| band 1 | 11.8 ± 1.7, 0.896 to 1.023 | 13.4 ± 1.6, 0.890 to 1.024 | 10.3 ± 1.8, 0.889 to 1.017 | 22.4 ± 2.0, 0.925 to 1.013 | 8.4 ± 1.5, 0.884 to 0.985 |
+| band 2 | 9.9 ± 1.9, 0.891 to 1.022 | 11.6 ± 1.8, 0.890 to 1.035 | 8.0 ± 2.0, 0.888 to 1.031 | 23.8 ± 2.3, 0.921 to 1.013 | 5.0 ± 1.6, 0.885 to 0.977 |
+| band 3 | 4.0 ± 2.1, 0.895 to 1.019 | 5.4 ± 2.1, 0.900 to 1.021 | 2.3 ± 2.1, 0.897 to 1.068 | 22.2 ± 2.8, 0.927 to 1.018 | 0.2 ± 0.7, 0.904 to 1.081 |
+
+Every draw finished within 12 cycles, and none of the 20,000 left 0.8 to 1.1 V.
+In band 3 at fast_cold the calibrated code sits at the bottom of the range (mean 0.2), where the amplitude at code 0 already lies above the trip, and the 3 sigma error grows to 92.1 mV.
+At slow_hot the codes are highest (22 to 25), and the trip bench's higher mean there shifts the error up. At fast_cold its lower mean shifts the error down by about 30 mV in bands 0 to 2.
 
 ## Logic
 
@@ -211,5 +228,7 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml` (C
 - Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 22 there.
 - The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
 - Trials are still moving at their strobes at slow_hot: 4.1 % to 5.0 % over the last nanosecond in bands 1 to 3, and 10.3 % in band 0, where the first trial regrows slowly after the step down from the top code (CI run on 01fd9ad), and 4.7 % at the ss_bcs_hot crossing (outside CI). At the other locked corners and band points the trials are flat to 0.3 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.
-- The core current exceeds the 4 mA stretch row at slow_hot (4.47 mA), and the phase-noise estimate misses the −100 dBc/Hz stretch row at fast (−98.6 dBc/Hz).
-- The model's amplitude is fitted in band 1 only.
+- The core current exceeds the 4 mA stretch row at slow_hot (4.47 mA).
+- The phase-noise estimate is a Leeson estimate with baseband terms. It holds no cyclostationary noise and no flicker upconversion, and its tank noise factor counts the loading blocks' loss noise twice.
+- The model's pushing between the band points is its own: transistor pairs exist only at the four band points, and the worst estimate lies at mid range in band 0, where the model's K_I (21 to 32 MHz/mA) lies above most of the transistor pairs' 6 to 27 MHz/mA at the band points.
+- The Monte Carlo's tail spreads come from 20 operating-point samples of the tail at each corner, taken before the bias gate filters, which do not move the DC. Its trip spread was sampled at tt, slow_hot and fast_cold only, and slow and fast take the tt figures.
