@@ -36,7 +36,8 @@ xoscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc 
 * A 100 fC differential kick starts the oscillation within 2 ns.
 ikick 0 outp pulse(0 5m 50p 10p 10p 20p 1)
 
-.options klu
+* The default solver, not KLU: under KLU the operating point of the band 1, vtune = 0 run at tt came out
+* as NaN in the bias block (clean-clone CI on 9af6002).
 .save v(outp) v(outn)
 
 .control

@@ -24,7 +24,9 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 01fd9ad, 2026-12-23, at the five locked corners.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 01fd9ad, 2026-12-23, at the five locked corners, except the phase-noise and model rows, which come from `make model-data` on the tree of commit 02f1a72.
+
+The later clean-clone CI run on 9af6002 (the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors) ended in SIGNOFF FAIL. One of the ten tune transients at tt (band 1, vtune = 0) lost its operating point under the KLU solver, so cover_low, cover_high, cover_overlap and pushing gave no value at tt. Every other check and row held as on 01fd9ad, the faults were all caught, and revku_core ended in SIGNOFF PASS. The tune deck is back on the default solver since then, which a `signoff sim` of tune at tt checks, but no whole CI run has been made on it. That run also used 498 core-minutes of processor time against the 220 budget and took 6435 s on 8 cores (see ci_bench_time on the pending list).
 That run ended in SIGNOFF OPEN: every check passed but spec, and every row that spec failed is on the pending list, so the whole circuit is not signed off.
 The pending misses all come from the top-code start, which overdrives the core at fast_cold and slow, and from band 3 at fast_cold, which calibrates on code 0 (see the note on the top-code start).
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics.
@@ -47,9 +49,9 @@ Phase noise and the model's frequency error come from the model bench, the logic
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
 | Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.47 | 3.02 | printed, missed at slow_hot |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | met |
-| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.593 | 0.570 | 0.588 | 0.711 | 0.597 | met |
+| Phase noise at 1 MHz, estimate at the worst of 16 tuning points (phase_noise) | at most -95 dBc/Hz | -100.9 | -101.5 | -100.6 | -100.8 | -101.1 | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.9 | -101.5 | -100.6 | -100.8 | -101.1 | printed, met |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.658 | 0.618 | 0.672 | 0.805 | 0.595 | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
 | Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 1.786, 0.113, 5 | | | | | met |
@@ -109,7 +111,7 @@ The planted layout fault (one tail unit's degeneration left unjoined) is caught 
 The model bench (`scripts/model.py` with the decks in `benches/model/`) sets its parameters at each corner from block runs on the same netlists that CI signs off: the coil, an AC sweep of the tuning block, each band's loaded tank, the tail current against code, .noise runs of the core into an AC-shorted tank, of the varactor bias and of the tail current, and a pair of transistor transients at each band's calibration point.
 It then calibrates the model with the real `revku_cal` in Icarus in every band at vtune = 0, vcc/2, vcc and the band's steepest point, prints the worst Leeson estimate of the phase noise at 1 MHz with its tank, varactor bias and tail current terms, and compares the model's frequency with the code 12 transients of bands 0, 2 and 3.
 The estimate ignores cyclostationary noise and flicker upconversion.
-The planted circuit fault for the model (`tests/faults/bias_filter_short.patch`, the vg_var filter resistor drawn a hundred times too short) raises the varactor bias noise at 1 MHz from 12 to 60 nV/rtHz at fast, and the estimate then misses the phase-noise row there (-90.5 dBc/Hz in a run outside CI).
+The planted circuit fault for the model (`tests/faults/bias_filter_short.patch`, the vg_var filter resistor drawn a hundred times too short) raises the varactor bias noise at 1 MHz, and the estimate then misses the phase-noise row. The clean-clone CI run on 9af6002 caught it.
 
 ## Logic benches and flow
 

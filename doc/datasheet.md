@@ -98,7 +98,7 @@ Calibrated code and amplitude in every band at every corner (band 0 at vtune = v
 | band 3 | 8, 1.051 V | 6, 0.973 V | 4, 1.001 V | 22, 0.986 V | **0**, 0.961 V |
 
 Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the simulated netlist (97 on the extracted core, with the 46 dummies of the tail array counted apart).
-The model, rtl and flow benches ran in the same CI run. The phase-noise and model sections below and the recorded parameters in `doc/data/` come from `make model-data` on commit 9d20454, before the make before break and the spaced base lines, and were not rerun; the CI run's own model figures above differ from that run's by at most 0.3 dB in phase noise; the Monte Carlo section comes from the earlier design (commit 72b2a52) and was not rerun, because its mismatch spreads and its band 1 tail current predate the band steps.
+The rtl and flow benches ran in the same CI run. The phase-noise, model and Monte Carlo sections below and the recorded data in `doc/data/` come from `make model-data` and `make mc-table` on the tree of commit 02f1a72, which adds the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors. Its clean-clone CI run (on 9af6002) gave the same model figures, but lost one tune run at tt to the KLU solver (see the README), so the figures above are not yet from a green CI run of this design.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
 
 ## Phase noise estimate
