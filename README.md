@@ -26,7 +26,7 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 01fd9ad, 2026-12-23, at the five locked corners, except the phase-noise and model rows, which come from `make model-data` on the tree of commit 02f1a72.
 
-The later clean-clone CI run on 9af6002 (the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors) ended in SIGNOFF FAIL. One of the ten tune transients at tt (band 1, vtune = 0) lost its operating point under the KLU solver, so cover_low, cover_high, cover_overlap and pushing gave no value at tt. Every other check and row held as on 01fd9ad, the faults were all caught, and revku_core ended in SIGNOFF PASS. The tune deck is back on the default solver since then, which a `signoff sim` of tune at tt checks, but no whole CI run has been made on it. That run also used 498 core-minutes of processor time against the 220 budget and took 6435 s on 8 cores (see ci_bench_time on the pending list).
+The later clean-clone CI run on 9af6002 (the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors) ended in SIGNOFF FAIL. One of the ten tune transients at tt (band 1, vtune = 0) lost its operating point under the KLU solver, so cover_low, cover_high, cover_overlap and pushing gave no value at tt. Every other check and row held as on 01fd9ad, the faults were all caught, and revku_core ended in SIGNOFF PASS. The tune deck is back on the default solver since then. A `signoff sim` of tune at tt on it met all four rows (12.332 to 14.510 GHz, 223 MHz of overlap, 26.5 MHz/V), but no whole CI run has been made on it. That run also used 498 core-minutes of processor time against the 220 budget and took 6435 s on 8 cores (see ci_bench_time on the pending list).
 That run ended in SIGNOFF OPEN: every check passed but spec, and every row that spec failed is on the pending list, so the whole circuit is not signed off.
 The pending misses all come from the top-code start, which overdrives the core at fast_cold and slow, and from band 3 at fast_cold, which calibrates on code 0 (see the note on the top-code start).
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics.
