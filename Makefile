@@ -6,7 +6,7 @@ LEAVES := colpitts taildac bias tuning detector comparator buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TOP_SPICE := spice/revku.sp spice/core.sp spice/coil.sp spice/cal_logic.sp
 
-.PHONY: FORCE all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc mc-table flow model-data curves crossings
+.PHONY: FORCE all netlists probes cosim test test-py test-rtl sim clean layout picture rtl-bench mc mc-table flow model-data curves crossings range
 all: netlists cosim probes layout
 
 # PROJECT TESTS
@@ -151,6 +151,17 @@ crossings: all
 	signoff sim -j $(JOBS) build/crossings/revku.toml cal --corner $(CROSSINGS) --out build/crossings/cal; cal=$$?; \
 	  signoff sim -j $(JOBS) build/crossings/revku_core.toml core --corner $(CROSSINGS) --out build/crossings/core; \
 	  core=$$?; [ $$cal -eq 0 ] && [ $$core -eq 0 ]
+
+# SWING AFTER CALIBRATION IN EVERY BAND, recorded outside CI
+# Every band at every corner, calibrated at vtune = vcc/2 with vtune and the supply moved after done, and
+# the code found at each corner held at the other end of the temperature range. CI runs band 1.
+RANGE_CORNERS := tt,slow,fast,slow_hot,fast_cold
+HOLD_CORNERS := slow,fast,slow_hot,fast_cold
+
+range: all
+	signoff sim -j $(JOBS) signoff/revku.toml moved --corner $(RANGE_CORNERS) --at band=0,1,2,3 --out build/range/moved; \
+	  moved=$$?; signoff sim -j $(JOBS) signoff/revku.toml hold --corner $(HOLD_CORNERS) --at band=0,1,2,3 \
+	  --out build/range/hold; hold=$$?; [ $$moved -eq 0 ] && [ $$hold -eq 0 ]
 
 curves: scripts/curves.py doc/data/model-tt.svh
 	python3 scripts/curves.py

@@ -25,6 +25,12 @@ DECAY_S = 10e-9
 EARLY_S = 2e-9
 HOLD_S = 5e-9
 LATE_S = 1e-9
+CAL_SETTLE_S = 10e-9
+STATE_SETTLE_S = 4e-9
+STATE_MIN_S = 5e-9
+STILL_V = 1e-6
+SHARE_TOLERANCE = 0.02
+TUNE_LABELS = {0.0: "tune0", 0.5: "tunemid", 1.0: "tunevcc"}
 
 
 class MeasureError(Exception):
@@ -264,6 +270,94 @@ def cal_figures(vectors, vddd, devices):
     return figures, notes
 
 
+# STATES AFTER CALIBRATION
+
+def plateaus(time, levels, least=STATE_MIN_S):
+    """(start, stop) of every stretch of at least least seconds over which none of the levels moves."""
+    moving = np.zeros(len(time) - 1, dtype=bool)
+    for values in levels:
+        moving |= np.abs(np.diff(values)) > STILL_V
+    found, begin = [], 0
+    for index in np.flatnonzero(moving):
+        if time[index] - time[begin] >= least:
+            found.append((float(time[begin]), float(time[index])))
+        begin = index + 1
+    if time[-1] - time[begin] >= least:
+        found.append((float(time[begin]), float(time[-1])))
+    return found
+
+
+def held_states(time, tank, tune, supply, t_held, first_settle=CAL_SETTLE_S):
+    """[(label, swing, (start, stop))] of every state of vtune from t_held on.
+
+    The state that holds at t_held is read from t_held + first_settle, each later one from
+    STATE_SETTLE_S after its step. Each is labelled by vtune's share of the supply: 0, 1/2 or 1.
+    """
+    states = [(start, stop) for start, stop in plateaus(time, [tune, supply]) if stop > t_held + first_settle]
+    if not states or states[0][0] > t_held:
+        raise MeasureError(f"vtune or the supply moves at {t_held:g} s, where the held states should begin")
+    found = []
+    for index, (start, stop) in enumerate(states):
+        begin = t_held + first_settle if index == 0 else start + STATE_SETTLE_S
+        if stop - begin < STATE_MIN_S - STATE_SETTLE_S:
+            raise MeasureError(f"the state from {start:g} to {stop:g} s is too short to read")
+        share = time_average(time, tune, begin, stop) / time_average(time, supply, begin, stop)
+        nearest = min(TUNE_LABELS, key=lambda value: abs(value - share))
+        if abs(nearest - share) > SHARE_TOLERANCE:
+            raise MeasureError(f"vtune sits at {share:.3f} of the supply from {start:g} s, not at 0, 1/2 or 1")
+        label = TUNE_LABELS[nearest]
+        if any(label == other for other, _, _ in found):
+            raise MeasureError(f"the state {label} comes twice")
+        found.append((label, amplitude(time, tank, begin, stop), (begin, stop)))
+    return found
+
+
+def swing_figures(states, reference):
+    """Swing in each state, the least and most, and their change from reference in per cent."""
+    figures = {f"amp_{label}_v": swing for label, swing, _ in states}
+    low, high = min(swing for _, swing, _ in states), max(swing for _, swing, _ in states)
+    figures.update({"amp_min_v": low, "amp_max_v": high,
+                    "swing_drop_pct": 100 * (1 - low / reference), "swing_rise_pct": 100 * (high / reference - 1)})
+    return figures
+
+
+def code_reader(time, vectors, threshold):
+    def code_at(moment):
+        bits = [level_at(time, vector(vectors, f"v(code[{bit}])"), moment) > threshold for bit in range(5)]
+        return sum(bit << index for index, bit in enumerate(bits))
+    return code_at
+
+
+# MOVED BENCH
+
+def moved_figures(vectors, vddd, devices):
+    """Search at mid tuning, then vtune moved with the code held: swing and stress in each state."""
+    time = vector(vectors, "time")
+    threshold = vddd / 2
+    tank = vector(vectors, "v(xdut.outp)") - vector(vectors, "v(xdut.outn)")
+    t_enable = first_edge(time, vector(vectors, "v(en)"), threshold)
+    t_on = first_edge(time, vector(vectors, "v(xdut.on)"), threshold, after=t_enable)
+    t_done = first_edge(time, vector(vectors, "v(done)"), threshold, after=t_on)
+    states = held_states(time, tank, vector(vectors, "v(tune_source)"), vector(vectors, "v(vcc)"), t_done)
+    if states[0][0] != "tunemid":
+        raise MeasureError(f"the search ran at {states[0][0]}, not at vtune = vcc/2")
+    code_at = code_reader(time, vectors, threshold)
+    codes = {code_at(sum(window) / 2) for _, _, window in states}
+    if len(codes) != 1:
+        raise MeasureError(f"the code moved after done: {sorted(codes)}")
+
+    found = junctions(vectors, devices)
+    vce = {name: vbe - vbc for name, (vbe, vbc) in found.items()}
+    vbc = {name: values for name, (_, values) in found.items()}
+    vce_device, vce_moved = largest(time, vce, [(t_done, time[-1])])
+    vbc_device, vbc_moved = largest(time, vbc, [(t_done, time[-1])])
+    calibrated = states[0][1]
+    figures = {"code": codes.pop(), "amp_cal_v": calibrated}
+    figures.update(swing_figures(states[1:], calibrated))
+    figures.update({"vce_moved_v": vce_moved, "vbc_moved_v": vbc_moved})
+    return figures, {"vce_moved_device": vce_device, "vbc_moved_device": vbc_device}
+
+
 # DISABLE BENCH
 
 def disable_figures(vectors, vddd, devices):
@@ -379,14 +473,14 @@ def core_figures(runs, vddd):
 # COMMAND LINE
 
 def main(argv):
-    benches = ("cal", "disable", "tune", "core")
+    benches = ("cal", "disable", "moved", "tune", "core")
     if len(argv) != 2 or argv[1] not in benches:
         raise MeasureError(f"usage: measure.py {'|'.join(benches)}, with SIGNOFF_DIR set")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if argv[1] in ("cal", "disable"):
+    if argv[1] in ("cal", "disable", "moved"):
         devices, dummies = simulated(folder / "run.sp", "xdut")
         vectors = read_raw(folder / f"{argv[1]}.raw")
-        measure = cal_figures if argv[1] == "cal" else disable_figures
+        measure = {"cal": cal_figures, "disable": disable_figures, "moved": moved_figures}[argv[1]]
         figures, notes = measure(vectors, float(os.environ["SIGNOFF_VDDD"]), devices)
         notes["hbts_scanned"] = f"{len(devices)}, and {len(dummies)} dummies with collector, base and emitter on one net"
     elif argv[1] == "core":
