@@ -324,3 +324,8 @@ that covers it. Where a run is still missing or a case is still unmet, the item 
        every band at every corner with the tail current spread and the comparator trip spread measured on this
        design, and its table is in the datasheet.
      - ``model`` bench at every corner in CI; ``make mc-table`` outside CI, recorded in ``doc/data/mc-table.csv``.
+   * - R11-4, R12-6, R12-7
+     - With the code held, vtune, temperature and supply move the swing out of 0.8 to 1.1 V (0.794 to 1.360 V).
+     - high
+     - None yet; three attempts recorded.
+     - ``moved``, ``hold`` (band 1 in CI), ``make range``.

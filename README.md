@@ -76,6 +76,30 @@ The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0
 
 Every band point took 7 cycles. Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
 The five mismatch samples at tt ended on codes 12, 10, 15, 15 and 13. Their whole-run figures, which no row judges, reached 1.518 V and 0.316 V (samples 2 and 1), from the same top-code start.
+### Swing after calibration
+
+The swing is not yet held after calibration. The search runs with vtune at vcc/2, and with the code kept, vtune, temperature and supply then move the swing out of 0.8 to 1.1 V.
+The `moved` bench calibrates the whole circuit at vtune = vcc/2 and then steps vtune to 0 and to vcc. The `hold` bench takes the code that the search finds at the corner and holds it in the analog blocks at the other end of the temperature range at both supply ends, and at the other supply end, each from its own operating point, with vtune at 0, vcc/2 and vcc.
+Band 1 runs in CI, and `make range` runs every band at every corner (note on the swing after calibration).
+The figures come from `make range` on the tree of commit 45cc400, whose band 1 runs are the decks that CI runs.
+
+| Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Least amplitude with vtune at 0 and vcc (moved_amplitude_low) | at least 0.8 V | 0.853 | 0.875 | 0.794 | 0.866 | 0.824 | pending |
+| Largest amplitude with vtune at 0 and vcc (moved_amplitude_high) | at most 1.1 V | 1.095 | 1.070 | 1.076 | 1.101 | 1.061 | pending |
+| Fall from the calibrated amplitude (moved_swing_drop) | at most 2 % | 11.5 | 8.2 | 15.9 | 10.4 | 12.9 | pending |
+| Rise from the calibrated amplitude (moved_swing_rise) | at most 5.5 % | 13.5 | 12.2 | 14.1 | 13.9 | 12.1 | pending |
+| Highest HBT Vce with vtune moved (moved_vce) | at most 1.5 V | 1.361 | 1.377 | 1.345 | 1.440 | 1.369 | met |
+| Highest HBT Vbc forward with vtune moved (moved_vbc) | at most 0.3 V | 0.087 | 0.204 | 0.036 | 0.130 | 0.142 | met |
+| Least amplitude of the code held at the other ends (hold_amplitude_low) | at least 0.8 V | | 0.542 | | 0.921 | | pending |
+| Largest amplitude of the code held at the other ends (hold_amplitude_high) | at most 1.1 V | | 1.106 | | 1.360 | | pending |
+| Highest HBT Vce of the held code (hold_vce) | at most 1.5 V | | 1.454 | | 1.484 | | met |
+| Highest HBT Vbc forward of the held code (hold_vbc) | at most 0.3 V | | 0.141 | | 0.236 | | met |
+
+In every band at every corner the swing rises with vtune by 7 % to 17 % each way of its calibrated value. At ss a fixed code loses 31 % of its swing in band 1 from −40 C to 85 C and gains 23 % the other way, and a supply that rises across its range adds 5 % to 10 %.
+In `make range` band 3 at slow_hot goes 0.305 V base-collector forward held at −40 C and 3.465 V, where its swing reaches 1.48 V, and band 3 calibrates on code 0 at fast and fast_cold with vtune at vcc/2.
+Three attempts at the cause are recorded in the notes, and none holds the swing yet.
+
 Designing runs outside CI are recorded in `doc/recorded-runs.md` and in the notes under `doc/notes/`.
 The band points at tt, slow and fast, and the four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives, `make crossings`), were run once outside CI on the earlier design (before the make before break and the spaced base lines) and are recorded there: every row that the specification's limits hold after calibration is met at each of them, and the whole-run stress misses there come from the same top-code start.
 Each search trial's swing is printed at its strobe, 1 ns and 2 ns before it. Over the last nanosecond before each strobe the swing moves by at most 0.3 % at tt, slow, fast and fast_cold, in the band points at fast_cold and in the mismatch samples, but by 4.1 % to 5.0 % at slow_hot in bands 1 to 3 and 10.3 % in band 0 (trial_final_drift_pct), and by 4.7 % at the ss_bcs_hot crossing outside CI. Those trials have not settled by the strobe (see the note on trial settling), which stays on the pending list.
@@ -149,6 +173,7 @@ Other targets, outside CI, whose results are recorded in the datasheet and in `d
 | `make mc` | 1,000 calibrations of the model under tail DAC mismatch and comparator offset (`MODEL_PARAMS=doc/data/model-slow.svh CORNER=slow VDD=3.135 BAND=0` for another corner and band) |
 | `make -j 6 mc-table DRAWS=1000` | the Monte Carlo in four bands at five corners, tabulated in `doc/data/mc-table.csv` by `scripts/mc_table.py` |
 | `make model-data` | the model bench at the five corners, recording its parameters, transistor points and estimates in `doc/data/` |
+| `make range` | the moved and hold benches in every band at every corner, with `JOBS` runs at once (about 5 core-hours with the speed reference at 7 s) |
 | `make crossings` | the cal and core benches at the four crossings of process and passives outside the lock (`scripts/crossings.py` writes their configurations) |
 | `make curves` | the datasheet's plots from `doc/data/`, with matplotlib |
 | `make picture` | the picture of the core layout |
@@ -160,9 +185,9 @@ Other targets, outside CI, whose results are recorded in the datasheet and in `d
 | xschem | leaf cells: colpitts, taildac, bias, tuning, detector, comparator, buffer |
 | spice | core, coil, calibration logic wrapper and the top cell `revku` |
 | rtl | `revku_cal`, its d_cosim wrapper and the model `revku_model` |
-| benches | ngspice testbenches (cal, tune, bias, core and the block benches), the model bench's decks and Icarus bench (`model/`), and the logic benches and Monte Carlo (`rtl/`) |
+| benches | ngspice testbenches (cal, moved, tune, bias, core and the block benches), the hold bench's deck (`hold/`), the model bench's decks and Icarus bench (`model/`), and the logic benches and Monte Carlo (`rtl/`) |
 | flow | the OpenROAD flow script, its configuration, constraints and timing scripts |
-| scripts | the measurements of the cal, tune, core and model benches, the probe list writer and the curve plotter |
+| scripts | the measurements of the cal, moved, tune, core and model benches, the hold bench, the probe list writer and the curve plotter |
 | signoff | the configurations, the locked limits and the pending list |
 | layout | the Magic script of the core and the picture generator |
 | tests | tests of the measurements and the logic, their cases, and the planted faults |

@@ -98,8 +98,23 @@ Calibrated code and amplitude in every band at every corner (band 0 at vtune = v
 | band 3 | 8, 1.051 V | 6, 0.973 V | 4, 1.001 V | 22, 0.986 V | **0**, 0.961 V |
 
 Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the simulated netlist (97 on the extracted core, with the 46 dummies of the tail array counted apart).
+
 The rtl and flow benches ran in the same CI run. The phase-noise, model and Monte Carlo sections below and the recorded data in `doc/data/` come from `make model-data` and `make mc-table` on the tree of commit 02f1a72, which adds the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors. Its clean-clone CI run (on 9af6002) gave the same model figures, but lost one tune run at tt to the KLU solver (see the README), so the figures above are not yet from a green CI run of this design.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
+
+### Swing after calibration
+
+The code stays as the search left it, so the swing follows vtune, temperature and supply after done. These figures come from `make range` on the tree of commit 45cc400 (extracted core). The `moved` bench calibrates with vtune at vcc/2 and then steps vtune to 0 and to vcc. The `hold` bench holds the code that the search finds at the corner at the other end of the temperature range and at the other supply end, each from its own operating point. Band 1 of both runs in CI, and the rows are pending.
+
+| Band 1, code held | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| Calibrated code, swing at vcc/2 | 12, 0.965 V | 13, 0.953 V | 10, 0.943 V | 22, 0.967 V | 9, 0.946 V |
+| Swing at vtune = 0 and vcc | 0.853, 1.095 V | 0.875, 1.070 V | **0.794**, 1.076 V | 0.866, **1.101** V | 0.824, 1.061 V |
+| Held at the other temperature, vcc/2 | | 0.657 V at 85 C | 0.973 V at −40 C | 1.190 V at −40 C | 0.905 V at 85 C |
+| Least and largest swing of the held code | | **0.542**, **1.106** V | **0.738**, 1.090 V | 0.921, **1.360** V | **0.698**, 1.039 V |
+| Highest Vce and Vbc forward, moved and held | 1.361, 0.087 V | 1.454, 0.204 V | 1.369, 0.150 V | 1.484, 0.236 V | 1.369, 0.142 V |
+
+Every band and corner is tabulated in the note on the swing after calibration. The swing rises with vtune by 7 % to 17 % each way of its calibrated value in every band, a fixed code at ss loses about a third of its swing from −40 C to 85 C, and a supply that rises across its range adds 5 % to 10 %.
 
 ## Phase noise estimate
 
@@ -225,6 +240,7 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml` (C
 ## Known limits
 
 - The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.511 V collector-emitter and 0.360 V base-collector forward in band 1, and 1.511 V and 0.418 V in bands 2 and 3, and at slow 0.308 V forward (CI run on 01fd9ad); the mismatch samples at tt reach 1.518 V and 0.316 V, which no row judges; on the earlier design, at tt band 3 reached 1.513 V and 0.339 V, and the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
+- The swing after calibration is not held. With the code kept, vtune at either end, the other end of the temperature range or the other supply end take it out of 0.8 to 1.1 V (0.369 V to 1.480 V over every band and corner, `make range`), and band 3 at slow_hot held at −40 C and 3.465 V goes 0.305 V base-collector forward. Three attempts at the tail reference are recorded in the notes. Open, on the pending list.
 - Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 22 there.
 - The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
 - Trials are still moving at their strobes at slow_hot: 4.1 % to 5.0 % over the last nanosecond in bands 1 to 3, and 10.3 % in band 0, where the first trial regrows slowly after the step down from the top code (CI run on 01fd9ad), and 4.7 % at the ss_bcs_hot crossing (outside CI). At the other locked corners and band points the trials are flat to 0.3 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.

@@ -448,3 +448,7 @@ Step, startup and inphase give the same figures, because their netlists differ o
 The tail bench used to end the detector and buffer bias outputs in diodes and leave the detector and buffer out. It now takes the shared subcircuit, so the tank carries its real load. The kick and the final shift agree within 0.1 mV. The error at the strobe rose from 0.02 mV to 0.16 mV, 0.2 % of the 86 mV unit degeneration and near the 0.13 mV recorded in the table at the top, far below the quarter LSB of the error budget.
 
 After the change, tune was also run at slow_hot and fast_cold (`--corner slow_hot`, `--corner fast_cold`, extracted core). At fast_cold it gave f_min_ghz = 12.8864, f_max_ghz = 15.2622, overlap_min_mhz = 330.79 and pushing_mhz_v = 23.7783 in 16.9 minutes, the figures of the ff_cold crossing above. Before the change the same run gave 12.8864, 15.2622, 330.792 and 23.7618 in 17.7 minutes. At slow_hot the measurement fails before and after the change, because the tank rings down in every run (band 0 at vtune = 0 holds 0.204 V after the kick and 0.169 V at the end, the other runs fall to zero), as at the ss_hot crossing. The slow_hot run took 17.2 minutes before and 14.3 minutes after.
+
+## Swing after calibration in every band
+
+`make range JOBS=4` on the tree of commit 45cc400 (extracted core) ran the moved bench in every band at the five corners and the hold bench in every band at slow, fast, slow_hot and fast_cold, four runs at once. The moved runs took 328 to 406 s each and the hold runs 628 to 717 s, wall-clock on one core each with no more simulations than cores, against a speed reference of 7.0 s timed in the same hour. Both signoff sim calls ended with rows missed, which the note on the swing after calibration tabulates and the pending list names.
