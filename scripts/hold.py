@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hbt_probes import ProbeError, simulated  # noqa: E402
 from measure import (MeasureError, amplitude, code_reader, first_edge, held_states, junctions, largest,  # noqa: E402
-                     read_raw, swing_figures, vector)
+                     read_raw, report, swing_figures, vector)
 
 SEARCH_STOP = "90n"
 SEARCH_WINDOW_S = 8e-9
@@ -143,10 +143,7 @@ def main():
     figures = {"code": code, "amp_search_v": swing}
     figures.update(swing_figures(states, swing))
     figures.update({"vce_hold_v": max(vce)[0], "vbc_hold_v": max(vbc)[0]})
-    for name, value in notes.items():
-        print(f"{name}: {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(notes, figures)
 
 
 if __name__ == "__main__":

@@ -472,6 +472,13 @@ def core_figures(runs, vddd):
 
 # COMMAND LINE
 
+def report(notes, figures):
+    for name, value in notes.items():
+        print(f"{name}: {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv):
     benches = ("cal", "disable", "moved", "tune", "core")
     if len(argv) != 2 or argv[1] not in benches:
@@ -492,10 +499,7 @@ def main(argv):
             vectors = read_raw(path)
             runs[path.stem[len("tune_"):]] = (vector(vectors, "time"), vector(vectors, "v(outp)") - vector(vectors, "v(outn)"))
         figures, notes = tune_figures(runs, PUSH_STEP_V)
-    for name, value in notes.items():
-        print(f"{name}: {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(notes, figures)
 
 
 if __name__ == "__main__":

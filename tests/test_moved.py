@@ -55,6 +55,12 @@ def moved_vectors(schedule=SCHEDULE, code=12, code_after=None, vce_peak=1.45, pe
     return vectors
 
 
+def read_states(schedule, t_held=75.2e-9):
+    vectors = moved_vectors(schedule)
+    tank = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
+    return measure.held_states(vectors["time"], tank, vectors["v(tune_source)"], vectors["v(vcc)"], t_held)
+
+
 # PLATEAUS
 
 def test_plateaus_between_ramps():
@@ -78,10 +84,7 @@ def test_plateaus_see_a_move_of_either_level():
 # STATES
 
 def test_held_states_known_swings_and_labels():
-    vectors = moved_vectors()
-    time = vectors["time"]
-    tank = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
-    states = measure.held_states(time, tank, vectors["v(tune_source)"], vectors["v(vcc)"], 75.2e-9)
+    states = read_states(SCHEDULE)
     labels = [label for label, _, _ in states]
     assert labels == ["tunemid", "tune0", "tunevcc"]
     for (_, swing, _), (_, _, _, expected) in zip(states, SCHEDULE):
@@ -92,45 +95,35 @@ def test_held_states_known_swings_and_labels():
 
 def test_held_states_share_follows_the_supply():
     schedule = [(0, 0.5, 3.135, 0.96), (95e-9, 0.5, 3.465, 1.0), (107e-9, 0.0, 3.465, 0.8)]
-    vectors = moved_vectors(schedule)
-    tank = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
     with pytest.raises(MeasureError, match="tunemid comes twice"):
-        measure.held_states(vectors["time"], tank, vectors["v(tune_source)"], vectors["v(vcc)"], 75.2e-9)
+        read_states(schedule)
 
 
 def test_held_states_vtune_between_the_labels_fails():
     schedule = list(SCHEDULE)
     schedule[1] = (95e-9, 0.3, 3.135, 0.8)
-    vectors = moved_vectors(schedule)
-    tank = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
     with pytest.raises(MeasureError, match="0.300"):
-        measure.held_states(vectors["time"], tank, vectors["v(tune_source)"], vectors["v(vcc)"], 75.2e-9)
+        read_states(schedule)
 
 
 def test_held_states_repeated_state_fails():
     schedule = list(SCHEDULE)
     schedule[2] = (107e-9, 0.5, 3.135, 1.12)
-    vectors = moved_vectors(schedule)
-    tank = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
     with pytest.raises(MeasureError, match="tunemid comes twice"):
-        measure.held_states(vectors["time"], tank, vectors["v(tune_source)"], vectors["v(vcc)"], 75.2e-9)
+        read_states(schedule)
 
 
 def test_held_states_order_follows_the_run():
     schedule = list(SCHEDULE)
     schedule[1], schedule[2] = (95e-9, 1.0, 3.135, 1.12), (107e-9, 0.0, 3.135, 0.8)
-    vectors = moved_vectors(schedule)
-    tank = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
-    states = measure.held_states(vectors["time"], tank, vectors["v(tune_source)"], vectors["v(vcc)"], 75.2e-9)
+    states = read_states(schedule)
     assert [(label, round(swing, 2)) for label, swing, _ in states][:3] == [
         ("tunemid", 0.96), ("tunevcc", 1.12), ("tune0", 0.8)]
 
 
 def test_held_states_move_before_the_window_fails():
-    vectors = moved_vectors()
-    tank = vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"]
     with pytest.raises(MeasureError):
-        measure.held_states(vectors["time"], tank, vectors["v(tune_source)"], vectors["v(vcc)"], 96e-9)
+        read_states(SCHEDULE, t_held=96e-9)
 
 
 @pytest.mark.parametrize("order", [(0.8, 1.2), (1.2, 0.8)])
