@@ -185,7 +185,7 @@ Other targets, outside CI, whose results are recorded in the datasheet and in `d
 | xschem | leaf cells: colpitts, taildac, bias, tuning, detector, comparator, buffer, and the amplitude leveller, which is not yet placed in `revku` (see the note on the amplitude leveller) |
 | spice | core, coil, calibration logic wrapper and the top cell `revku` |
 | rtl | `revku_cal`, its d_cosim wrapper and the model `revku_model` |
-| benches | ngspice testbenches (cal, moved, tune, bias, core and the block benches), the hold bench's deck (`hold/`), the model bench's decks and Icarus bench (`model/`), the logic benches and Monte Carlo (`rtl/`), and the leveller's decks (`level/`) |
+| benches | ngspice testbenches (cal, moved, tune, bias, core and the block benches), the hold bench's deck (`hold/`), the model bench's decks and Icarus bench (`model/`), and the logic benches and Monte Carlo (`rtl/`) |
 | flow | the OpenROAD flow script, its configuration, constraints and timing scripts |
 | scripts | the measurements of the cal, moved, tune, core and model benches, the hold bench, the probe list writer and the curve plotter |
 | signoff | the configurations, the locked limits and the pending list |

@@ -15,7 +15,7 @@ It is not yet placed in the top cell `revku`, and no CI bench runs it.
 | vcc, vddd, gnd | supply | |
 
 bias has a new last port, pi2, the diode node of M30 that sets the 100 uA copy M31 through the R21 and C7 gate filter.
-Every instance of bias now names it, and only the leveller bench connects it.
+Every instance of bias now names it, and nothing in the project connects it yet.
 The trim current enters before the gate filter, so its noise above 40 kHz is filtered together with M30's.
 
 - A level shifter (M1 to M6) turns track into track_hv, a vcc-level signal.
@@ -31,14 +31,16 @@ The loop crossover is about 10 kHz at tt, a quarter of the 40 kHz pole of the pi
 The loop settles in tens of microseconds, which no transient of the tank can cover at a 2 ps step.
 We split it into two kinds of run.
 
-- The steady state comes from held transients of the analog blocks (`benches/level/trimmed.sp`, 25 ns at 2 ps, extracted core, band 1, code held from the start) with the integrator forced to zero plus delta by an ideal source. Each case first runs with track low, then at two or three values of delta. The steady state is the delta where the mean of vpk - vrp over 13 to 25 ns equals the integrator's own DC input offset, read from a DC sweep of the leaf with bias at the same corner. A final transient at that delta gives the swing and the stress. Every one of the 98 HBTs of the netlist is scanned from 5 ns on, as in the hold bench.
-- The step response comes from `benches/level/step.sp`, which runs the real bias and leveller with a linear plant in place of the core and detector. vpk - vrp follows the vb_dac current along the secant of the held runs. Track rises at 5 us with the untrimmed error, and at 250 us a further 2 mV step of the error gives the small-signal response.
+The decks below were scratch decks on the branch `level` (commit 354c039), run by a scratch script, and are not kept in the project, because no bench of the project places the leaf yet.
 
-The noise comes from `benches/level/noise.sp`, the tail-noise deck of the model benches with the leaf added and the integrator held by an ideal source.
+- The steady state comes from held transients of the analog blocks (a copy of the hold bench's deck with the leaf added, 25 ns at 2 ps, extracted core, band 1, code held from the start) with the integrator forced to zero plus delta by an ideal source. Each case first runs with track low, then at two or three values of delta. The steady state is the delta where the mean of vpk - vrp over 13 to 25 ns equals the integrator's own DC input offset, read from a DC sweep of the leaf with bias at the same corner. A final transient at that delta gives the swing and the stress. Every one of the 98 HBTs of the netlist is scanned from 5 ns on, as in the hold bench.
+- The step response comes from a deck that runs the real bias and leveller with a linear plant in place of the core and detector. vpk - vrp follows the vb_dac current along the secant of the held runs. Track rises at 5 us with the untrimmed error, and at 250 us a further 2 mV step of the error gives the small-signal response.
+
+The noise comes from a copy of the tail-noise deck of the model benches with the leaf added and the integrator held by an ideal source.
 
 ## Steady state
 
-Runs on the worktree of branch `level`, held at the given temperature and supply.
+Runs on the branch `level` (commit 354c039), held at the given temperature and supply.
 The swing is half the peak-to-peak of outp - outn per cycle, averaged over 13 to 25 ns.
 The trim is the change of the vb_dac current from the untrimmed value.
 
