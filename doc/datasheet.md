@@ -240,7 +240,7 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml` (C
 ## Known limits
 
 - The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.511 V collector-emitter and 0.360 V base-collector forward in band 1, and 1.511 V and 0.418 V in bands 2 and 3, and at slow 0.308 V forward (CI run on 01fd9ad); the mismatch samples at tt reach 1.518 V and 0.316 V, which no row judges; on the earlier design, at tt band 3 reached 1.513 V and 0.339 V, and the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
-- The swing after calibration is not held. With the code kept, vtune at either end, the other end of the temperature range or the other supply end take it out of 0.8 to 1.1 V (0.369 V to 1.480 V over every band and corner, `make range`), and band 3 at slow_hot held at −40 C and 3.465 V goes 0.305 V base-collector forward. Three attempts at the tail reference are recorded in the notes. Open, on the pending list.
+- The swing after calibration is not held. With the code kept, vtune at either end, the other end of the temperature range or the other supply end take it out of 0.8 to 1.1 V (0.369 V to 1.480 V over every band and corner, `make range`), and band 3 at slow_hot held at −40 C and 3.465 V goes 0.305 V base-collector forward. Three attempts at the cause are recorded in the note on the swing after calibration. Open, on the pending list.
 - Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 22 there.
 - The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
 - Trials are still moving at their strobes at slow_hot: 4.1 % to 5.0 % over the last nanosecond in bands 1 to 3, and 10.3 % in band 0, where the first trial regrows slowly after the step down from the top code (CI run on 01fd9ad), and 4.7 % at the ss_bcs_hot crossing (outside CI). At the other locked corners and band points the trials are flat to 0.3 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.
