@@ -66,7 +66,7 @@ The rows after calibration read the disabled state before enable and the calibra
 The tune bench takes each band's upper edge at code 16, the search's first trial, and its lower edge at code 28 (see the note on the tune edges).
 In the disable bench the drops themselves reached 1.382 V and 0.181 V at fast_cold and 1.415 V and 0.128 V at slow_hot; its whole-run figures come from the top-code starts.
 
-The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, and run in CI at slow_hot and fast_cold, the corners that bind them:
+The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0, and run in CI at slow_hot and fast_cold, the corners that bind them. These vtune values are test points that bracket the tank's loss. In use the search runs with vtune held at vcc/2 and the synthesizer's loop open, and the loop moves vtune only after done.
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|

@@ -34,7 +34,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | Corners | tt (3.3 V, 27 C), slow (ss, worst-case passives and HBTs, 3.135 V, −40 C), fast (ff, best-case passives and HBTs, 3.465 V, 85 C), slow_hot (as slow at 85 C), fast_cold (as fast at −40 C) |
 | Crossings | slow_hot and fast_cold are locked corners; ss with bcs passives and ff with wcs passives, at −40 and 85 C, were run once outside CI with the cal and core benches (`make crossings`, recorded runs) |
 | Calibration clock | 100 MHz |
-| en after power-up | at least 50 µs after vcc settles, while the bias gate filters settle (35 µs at slow) |
+| en after power-up | at least 50 µs after vcc settles, while the tail reference's gate filters settle (35 µs at slow). The varactor gate bias vg_var settles more slowly and is still a few per cent low at 50 µs at slow |
 | Output load | 100 fF per side |
 
 ## Calibration sequence
@@ -46,6 +46,8 @@ Each trial is applied at a rising edge, the comparator is strobed at the falling
 At each strobe the logic already switches on the next trial's bit, so that a bit which the comparator clears turns off only after its successor conducts (a tail bit takes about 4 ns to turn on and under 1.5 ns to turn off). Between a strobe and the next rising edge the code is therefore the trial code with the next bit set.
 A trial bit is kept when the amplitude reads below the threshold, so the search ends on the largest code below it.
 The final code and done are set at edge 7.
+vtune must be held at vcc/2 while the search runs, with the synthesizer's loop open, and the loop may take vtune to the channel only after done.
+The code then stays as the search left it, so the swing follows vtune, the supply and the temperature (see the swing after calibration below).
 
 ## Characteristics
 
@@ -80,7 +82,7 @@ Every figure in these tables comes from the clean-clone CI run of `signoff run s
 | Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.493 | 1.511 | pending |
 | Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.162 | 0.360 | pending |
 
-Band points, in CI at slow_hot and fast_cold:
+Band points, in CI at slow_hot and fast_cold. Their vtune values are test points that bracket the tank's loss, not the calibration sequence, which holds vtune at vcc/2:
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|
@@ -88,7 +90,7 @@ Band points, in CI at slow_hot and fast_cold:
 | band 2, vtune = vcc/2 | 24, 0.990 V, 1.477 V, 0.167 V | 6, 0.961 V, **1.511 V**, **0.383 V** |
 | band 3, vtune = 0 | 22, 0.986 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.496 V, **0.418 V** |
 
-Calibrated code and amplitude in every band at every corner (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on the earlier design (commit 2a72ee0, recorded runs), before the make before break and the spaced base lines, and were not rerun. On the locked points the change moved codes by up to two (slow_hot in bands 0 to 3, fast_cold in band 1).
+Calibrated code and amplitude in every band at every corner at the band points' test values of vtune (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on the earlier design (commit 2a72ee0, recorded runs), before the make before break and the spaced base lines, and were not rerun. On the locked points the change moved codes by up to two (slow_hot in bands 0 to 3, fast_cold in band 1).
 
 | Band | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
