@@ -153,8 +153,8 @@ crossings: all
 	  core=$$?; [ $$cal -eq 0 ] && [ $$core -eq 0 ]
 
 # SWING AFTER CALIBRATION IN EVERY BAND, recorded outside CI
-# Every band at every corner, calibrated at vtune = vcc/2 with vtune and the supply moved after done, and
-# the code found at each corner held at the other end of the temperature range. CI runs band 1.
+# Every band at every corner, calibrated at vtune = vcc/2 with vtune moved after done, and the code found
+# at each corner held at the other temperature and supply ends. CI runs band 1.
 RANGE_CORNERS := tt,slow,fast,slow_hot,fast_cold
 HOLD_CORNERS := slow,fast,slow_hot,fast_cold
 

@@ -157,6 +157,13 @@ def swing_at(time, values, moment):
 
 # CAL BENCH
 
+def code_reader(time, vectors, threshold):
+    def code_at(moment):
+        bits = [level_at(time, vector(vectors, f"v(code[{bit}])"), moment) > threshold for bit in range(5)]
+        return sum(bit << index for index, bit in enumerate(bits))
+    return code_at
+
+
 def junctions(vectors, devices):
     """{device: (vbe, vbc)} of every HBT of the simulated netlist; each must be saved and must move."""
     if not devices:
@@ -216,10 +223,7 @@ def cal_figures(vectors, vddd, devices):
     if t_end < t_done + SETTLE_DELAY_S + FINAL_WINDOW_S:
         raise MeasureError(f"the run ends {t_end:g} s, before the settling and final windows after done at {t_done:g} s")
 
-    def code_at(moment):
-        bits = [level_at(time, vector(vectors, f"v(code[{bit}])"), moment) > threshold for bit in range(5)]
-        return sum(bit << index for index, bit in enumerate(bits))
-
+    code_at = code_reader(time, vectors, threshold)
     final_start = t_end - FINAL_WINDOW_S
     final_amplitude = amplitude(time, tank, final_start, t_end)
     settle_amplitude = amplitude(time, tank, t_done + SETTLE_DELAY_S - 0.5e-9, t_done + SETTLE_DELAY_S + 0.5e-9)
@@ -319,13 +323,6 @@ def swing_figures(states, reference):
     figures.update({"amp_min_v": low, "amp_max_v": high,
                     "swing_drop_pct": 100 * (1 - low / reference), "swing_rise_pct": 100 * (high / reference - 1)})
     return figures
-
-
-def code_reader(time, vectors, threshold):
-    def code_at(moment):
-        bits = [level_at(time, vector(vectors, f"v(code[{bit}])"), moment) > threshold for bit in range(5)]
-        return sum(bit << index for index, bit in enumerate(bits))
-    return code_at
 
 
 # MOVED BENCH

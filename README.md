@@ -81,7 +81,7 @@ The five mismatch samples at tt ended on codes 12, 10, 15, 15 and 13. Their whol
 The swing is not yet held after calibration. The search runs with vtune at vcc/2, and with the code kept, vtune, temperature and supply then move the swing out of 0.8 to 1.1 V.
 The `moved` bench calibrates the whole circuit at vtune = vcc/2 and then steps vtune to 0 and to vcc. The `hold` bench takes the code that the search finds at the corner and holds it in the analog blocks at the other end of the temperature range at both supply ends, and at the other supply end, each from its own operating point, with vtune at 0, vcc/2 and vcc.
 Band 1 runs in CI, and `make range` runs every band at every corner (note on the swing after calibration).
-The figures come from `make range` on the tree of commit 45cc400, whose band 1 runs are the decks that CI runs.
+The figures come from `make range` on the tree of commit 45cc400, with colpitts and taildac extracted and the other blocks from their schematics, and the clean-clone CI run on 8b5ab85 gave the same figures in band 1.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
