@@ -33,8 +33,8 @@ def cases(temp, vdd):
     return {"temp": (other_temp, vdd), "temp_supply": (other_temp, other_vdd), "supply": (temp, other_vdd)}
 
 
-def flattened(path, skip=()):
-    """Lines of a deck with its own includes inlined, kit paths and $ROOT made absolute."""
+def flattened(path, skip=(), root="."):
+    """Lines of a deck with its own includes inlined, kit paths made absolute and $ROOT set to root."""
     lines = []
     for line in path.read_text().splitlines():
         words = line.split()
@@ -45,9 +45,9 @@ def flattened(path, skip=()):
             if Path(name).is_absolute():
                 lines.append(f".include {name}")
             else:
-                lines += flattened(path.parent / name, skip)
+                lines += flattened(path.parent / name, skip, root)
         else:
-            lines.append(line.replace("$ROOT", str(Path.cwd())))
+            lines.append(line.replace("$ROOT", root))
     return lines
 
 
@@ -81,6 +81,10 @@ def search(folder, band):
     deck += [line for line in lines[1:] if not re.match(r"^\.param band=", line)]
     for name in ("header.spice", "cells.spice"):
         shutil.copy(folder / name, run / name)
+    # ngspice lowercases a .model line, so d_cosim must reach the logic by a relative path.
+    link = run / "build"
+    if not link.exists():
+        link.symlink_to(Path.cwd() / "build")
     (run / "search.sp").write_text("\n".join(deck) + "\n")
     ngspice(run, "search.sp")
 

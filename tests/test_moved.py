@@ -216,7 +216,7 @@ def test_hold_flattened_inlines_own_files_and_keeps_kit_paths(tmp_path, monkeypa
                                      "sim_args=[\"$ROOT/build/x.vvp\"]\n")
     monkeypatch.chdir(tmp_path)
     lines = hold.flattened(tmp_path / "top.sp", skip={"probes.sp"})
-    assert lines == ["Title", "r1 a b 1k", ".include /kit/cells.spice", f"sim_args=[\"{tmp_path}/build/x.vvp\"]"]
+    assert lines == ["Title", "r1 a b 1k", ".include /kit/cells.spice", "sim_args=[\"./build/x.vvp\"]"]
 
 
 def test_hold_flattened_missing_include_fails(tmp_path, monkeypatch):
