@@ -10,6 +10,8 @@ The search sets the code once, with vtune at vcc/2, at the supply and temperatur
 
 The supply is never stepped inside a run. The gate filters of the tail reference and of vg_var take tens of microseconds to follow the supply, so a step read a few nanoseconds later shows a state that a slow drift never reaches. A first version that stepped vcc from 3.135 V to 3.465 V in 1 ns drove a bias device 0.80 V base-collector forward and a buffer device to 1.533 V during the edge (slow, band 1).
 
+The hold bench's search deck first named the logic for d_cosim by its absolute path. ngspice lowercases a .model line, so in a clone whose path held capitals the logic never loaded, done never rose and the bench failed at slow and slow_hot (clean-clone CI run on 3e5f85b). The deck now reaches the logic through a relative link to the project's build folder, as signoff's own decks do.
+
 A step of vtune to vcc still creeps by about 0.5 % over the read window, so the stepped states read slightly low. At slow_hot, with the code of band 1 held at −40 C and 3.135 V, the stepped state read 1.319 V and a run started at vtune = vcc from its operating point settled at 1.324 V (−0.4 %).
 
 Band 1 runs in CI: `moved` at the five corners and `hold` at slow and slow_hot, with the rows moved_amplitude_low and moved_amplitude_high (0.8 to 1.1 V), moved_swing_drop and moved_swing_rise (the 2 % and 5.5 % that the error budget leaves for the move of vtune), moved_vce and moved_vbc, and hold_amplitude_low, hold_amplitude_high, hold_vce and hold_vbc. `make range` runs every band at every corner, and `hold` at the four corners at an end of the temperature range. A moved run costs about 54 reference units and a hold run about 97 (376 s and 677 s on average in `make range`, wall-clock on one core each with no more simulations than cores, against a speed reference of 7.0 s timed in the same hour), so the band 1 runs add about 460 units to CI.
