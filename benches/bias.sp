@@ -6,7 +6,7 @@ bias start-up from a fast and a slow supply ramp
 vsup vin 0 dc {vdd} pwl(0 0 {trise} {vdd}) ac 1
 rsup vin vcc 0.5
 vmeas vcc vcc_bias 0
-xdut vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc_bias 0 pi2 bias
+xdut vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc_bias 0 bias
 
 * CORE STAND-IN, BOTH HALVES
 * Each half is the DC stack of the core, with its emitter on rppd for about 1.65 mA.

@@ -21,7 +21,7 @@ rpoint point_source 0 1meg
 rref ref_source vref 1k
 
 * CORE WITH IDEAL TAIL CURRENTS, TANK AND THE BLOCKS THAT LOAD IT
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 pi2 bias
+xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xcolpitts outp outn emp emn vb_hi vb_lo vcc 0 colpitts
 itailp emp 0 {itail}
 itailn emn 0 {itail}

@@ -17,7 +17,7 @@ vband1 band[1] 0 {band_high * vddd}
 vband0 band[0] 0 {band_low * vddd}
 
 * BIAS, CORE AND TANK
-xbias vb_hi vb_lo vb_bias vg_var ib_det ib_cmp ib_buf vcc 0 pi2 bias
+xbias vb_hi vb_lo vb_bias vg_var ib_det ib_cmp ib_buf vcc 0 bias
 vref vb_bias vb_dac 0
 xcolpitts outp outn emp_core emn_core vb_hi vb_lo vcc 0 colpitts
 vtailp emp_core emp 0

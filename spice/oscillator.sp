@@ -2,7 +2,7 @@
 .include coil.sp
 
 .subckt oscillator outp outn vtune vref on code[4] code[3] code[2] code[1] code[0] vcc vddd gnd band[1] band[0]
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc gnd pi2 bias
+xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc gnd bias
 xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd gnd band[1] band[0] core
 xtuning outp outn vtune vg_var band[1] band[0] vcc vddd gnd tuning
 xbuffer outp outn bufp bufn ib_buf vcc gnd buffer

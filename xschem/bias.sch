@@ -199,8 +199,6 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=ib_cmp}
 C {opin.sym} -400 240 0 0 {name=p7 lab=ib_buf}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=gnd}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=pi2}
-T {pi2 is a port for the leveller's trim current, which R21 and C7 filter with the M30 share} -400 400 0 0 0.2 0.2 {}
 T {TAIL REFERENCE} -40 3000 0 0 0.4 0.4 {}
 T {The tail needs about 13 % more current at 85 C than at -40 C and 10 % more with ss devices and wcs passives. vb_dac takes a PTAT copy, a PTAT copy scaled once and once more by rhigh over rppd, and a small Vbe/rppd share. The rhigh scaling turns the rppd spread, which the tail's own degeneration would otherwise put against the need, into a small gain at wcs.} -40 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=M19 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -14,7 +14,7 @@ rband0 band0_source band[0] 50
 vref ref_source 0 2.88
 rref ref_source vref 1k
 
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 pi2 bias
+xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
 xbuffer outp outn bufp bufn ib_buf vcc 0 buffer
 xdetector outp outn vref vpk vrp ib_det vcc 0 detector

@@ -20,7 +20,7 @@ vc0 c0_source 0 {vddd * (code - 2 * floor(code / 2))}
 rc0 c0_source code[0] 50
 
 * The core's two cells with a 0 V probe in each emitter line
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 pi2 bias
+xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xcolpitts outp outn emp emn vb_hi vb_lo vcc 0 colpitts
 vprobep emp tailp 0
 vproben emn tailn 0

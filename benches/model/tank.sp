@@ -20,7 +20,7 @@ von on 0 0
 vcode code 0 0
 iac outn outp dc 0 ac 1
 
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 pi2 bias
+xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xcore outp outn vb_hi vb_lo on code code code code code vb_dac vcc vddd 0 band[1] band[0] core
 xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
 xbuffer outp outn bufp bufn ib_buf vcc 0 buffer

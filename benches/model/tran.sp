@@ -30,7 +30,7 @@ rc1 c1_source code[1] 50
 vc0 c0_source 0 {vddd * (code - 2 * floor(code / 2))}
 rc0 c0_source code[0] 50
 
-xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 pi2 bias
+xbias vb_hi vb_lo vb_dac vg_var ib_det ib_cmp ib_buf vcc 0 bias
 xcore outp outn vb_hi vb_lo on code[4] code[3] code[2] code[1] code[0] vb_dac vcc vddd 0 band[1] band[0] core
 xtuning outp outn vtune vg_var band[1] band[0] vcc vddd 0 tuning
 xbuffer outp outn bufp bufn ib_buf vcc 0 buffer

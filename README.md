@@ -182,7 +182,7 @@ Other targets, outside CI, whose results are recorded in the datasheet and in `d
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: colpitts, taildac, bias, tuning, detector, comparator, buffer, and the amplitude leveller, which is not yet placed in `revku` (see the note on the amplitude leveller) |
+| xschem | leaf cells: colpitts, taildac, bias, tuning, detector, comparator, buffer |
 | spice | core, coil, calibration logic wrapper and the top cell `revku` |
 | rtl | `revku_cal`, its d_cosim wrapper and the model `revku_model` |
 | benches | ngspice testbenches (cal, moved, tune, bias, core and the block benches), the hold bench's deck (`hold/`), the model bench's decks and Icarus bench (`model/`), and the logic benches and Monte Carlo (`rtl/`) |

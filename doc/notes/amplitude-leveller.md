@@ -2,8 +2,8 @@
 
 After calibration the code stays where the search left it, while the swing at that code follows temperature, supply and vtune.
 The leveller closes a slow loop around the same detector outputs that the comparator reads. It integrates vpk against vrp and trims the tail reference so that the swing returns to the detector's trip point.
-It is a new schematic leaf, `xschem/leveller.sch`, built from sg13_hv MOS devices only, so it adds no HBT to the stress scan.
-It is not yet placed in the top cell `revku`, and no CI bench runs it.
+It was drawn as a schematic leaf built from sg13_hv MOS devices only, so it would add no HBT to the stress scan.
+It is kept on the branch `level` (commit 354c039, `xschem/leveller.sch`) and is not in the design, because its open points below and the plan's choice of digital tracking stand against placing it.
 
 ## Circuit
 
@@ -14,8 +14,7 @@ It is not yet placed in the top cell `revku`, and no CI bench runs it.
 | trim | in/out | to pi2 of bias |
 | vcc, vddd, gnd | supply | |
 
-bias has a new last port, pi2, the diode node of M30 that sets the 100 uA copy M31 through the R21 and C7 gate filter.
-Every instance of bias now names it, and nothing in the project connects it yet.
+On the branch, bias has a last port pi2, the diode node of M30 that sets the 100 uA copy M31 through the R21 and C7 gate filter.
 The trim current enters before the gate filter, so its noise above 40 kHz is filtered together with M30's.
 
 - A level shifter (M1 to M6) turns track into track_hv, a vcc-level signal.
@@ -31,7 +30,7 @@ The loop crossover is about 10 kHz at tt, a quarter of the 40 kHz pole of the pi
 The loop settles in tens of microseconds, which no transient of the tank can cover at a 2 ps step.
 We split it into two kinds of run.
 
-The decks below were scratch decks on the branch `level` (commit 354c039), run by a scratch script, and are not kept in the project, because no bench of the project places the leaf yet.
+The decks below were scratch decks on the branch `level` (commit 354c039), run by a scratch script, and are not kept in the project.
 
 - The steady state comes from held transients of the analog blocks (a copy of the hold bench's deck with the leaf added, 25 ns at 2 ps, extracted core, band 1, code held from the start) with the integrator forced to zero plus delta by an ideal source. Each case first runs with track low, then at two or three values of delta. The steady state is the delta where the mean of vpk - vrp over 13 to 25 ns equals the integrator's own DC input offset, read from a DC sweep of the leaf with bias at the same corner. A final transient at that delta gives the swing and the stress. Every one of the 98 HBTs of the netlist is scanned from 5 ns on, as in the hold bench.
 - The step response comes from a deck that runs the real bias and leveller with a linear plant in place of the core and detector. vpk - vrp follows the vb_dac current along the secant of the held runs. Track rises at 5 us with the untrimmed error, and at 250 us a further 2 mV step of the error gives the small-signal response.
@@ -90,4 +89,4 @@ With track low the trim current is 4 pA at tt, 0.3 nA at fast and at most 16 pA 
 - The trim tail must follow the reference, for example from a copy of vgp, so that the range stays near +/-30 % at slow and slow_hot.
 - The negative trim must stop near -16 % of the reference to keep X193 at or below 1.5 V at slow_hot held cold, or the follower's headroom must come from elsewhere, since taildac is drawn.
 - The integrator's offset has not been run under mismatch. Its systematic part (1 to 3 mV) is 0.4 to 1.1 % of swing.
-- The leaf is not yet in the top cell, where track would come from done. No closed-loop transient of the whole circuit has been run.
+- The leaf was never placed in the top cell, where track would come from done. No closed-loop transient of the whole circuit has been run.

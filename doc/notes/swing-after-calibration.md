@@ -86,6 +86,6 @@ Three attempts were made on branches and run with held codes. None is in the des
 
 1. A share of the tail reference that falls as vtune rises (note on the tail share that follows vtune, not kept). At eight held codes over tt, fast, fast_cold and slow_hot the swing then stays within −1.9 % and +5.4 % of its value at vcc/2, against −16 % and +21 % before, with 0.1 % to 0.3 % of margin at three of them. It raises the tail current of the top-code start at vtune = 0 by about 10 %, which takes band 3 at fast_cold to 1.542 V whole-run collector-emitter, ends band 3 at tt on code 0 and band 0 at slow_hot on code 28, and it leaves the temperature term as it was.
 2. A steeper tail reference, the PTAT copy made half of vb_dac (note on the tail reference over temperature and supply, not kept). At ss the loss of swing from −40 C to 85 C falls from 31 % to 15 % in band 1, but ff moves by −7 % and +10 %, against +3 % and −4 % before, and the top-code start at fast rises past 1.5 V and 0.3 V (1.532 V and 0.352 V in band 1). The reference's slope moves together at ss and ff whatever share is changed, so no fixed reference separates them.
-3. A slow loop, the amplitude leveller, that integrates the detector's vpk against vrp after done and trims the tail reference (note on the amplitude leveller). The leaf is in the project but not placed in revku. With the integrator at its settled level the swing of six held cases lies within 0.957 to 0.993 V, against 0.659 to 1.244 V without it. Its negative trim takes a tail follower to 1.511 V at slow_hot held at −40 C and 3.465 V, its range ends at +20 % at slow and −21 % at slow_hot, and it settles in 28 to 192 µs, which the transient benches of this note cannot show.
+3. A slow loop, the amplitude leveller, that integrates the detector's vpk against vrp after done and trims the tail reference (note on the amplitude leveller). The leaf is kept on the branch `level` (commit 354c039) and is not in the design. With the integrator at its settled level the swing of six held cases lies within 0.957 to 0.993 V, against 0.659 to 1.244 V without it. Its negative trim takes a tail follower to 1.511 V at slow_hot held at −40 C and 3.465 V, its range ends at +20 % at slow and −21 % at slow_hot, and it settles in 28 to 192 µs, which the transient benches of this note cannot show.
 
 The leveller is the only one of the three that follows all three terms. What it still needs is a trim range that follows the reference, a negative trim that stops near −16 %, a place in revku with track taken from done, and a bench that reads its settled state. It replaces the plan's digital tracking with a quarter-LSB fine segment, so the plan must be reviewed before it is placed.
