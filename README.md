@@ -24,30 +24,30 @@ At enable, a SystemVerilog successive-approximation search sets a 5-bit tail DAC
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit 01fd9ad, 2026-12-23, at the five locked corners, except the phase-noise and model rows, which come from `make model-data` on the tree of commit 02f1a72.
+Every figure below comes from the clean-clone CI run (`.ci/run`) of `signoff run signoff/revku.toml` on commit ab253c2, 2026-12-24, at the five locked corners. Its model bench gave the same phase-noise and model figures as `make model-data` on the tree of commit 02f1a72, which the datasheet's model sections record.
 
-The later clean-clone CI run on 9af6002 (the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors) ended in SIGNOFF FAIL. One of the ten tune transients at tt (band 1, vtune = 0) lost its operating point under the KLU solver, so cover_low, cover_high, cover_overlap and pushing gave no value at tt. Every other check and row held as on 01fd9ad, the faults were all caught, and revku_core ended in SIGNOFF PASS. The tune deck is back on the default solver since then. A `signoff sim` of tune at tt on it met all four rows (12.332 to 14.510 GHz, 223 MHz of overlap, 26.5 MHz/V), but no whole CI run has been made on it. That run also used 498 core-minutes of processor time against the 220 budget and took 6435 s on 8 cores (see ci_bench_time on the pending list).
-That run ended in SIGNOFF OPEN: every check passed but spec, and every row that spec failed is on the pending list, so the whole circuit is not signed off.
-The pending misses all come from the top-code start, which overdrives the core at fast_cold and slow, and from band 3 at fast_cold, which calibrates on code 0 (see the note on the top-code start).
+The run took 3228 s on 8 cores and used 255.5 core-minutes of processor time against the 220 that `.ci/run` prints, about 2,290 reference units with the speed reference at 6.7 s in the same hour (see ci_bench_time on the pending list).
+It ended in SIGNOFF OPEN: every check passed but spec, and every row that spec failed is on the pending list, so the whole circuit is not signed off.
+The pending misses in the table below come from the top-code start, which overdrives the core at fast_cold and slow, and from band 3 at fast_cold, which calibrates on code 1 (see the note on the top-code start). The misses of the swing after calibration follow in their own section.
 The core (colpitts and taildac) is simulated from its extracted layout with wiring capacitance, and the other blocks (bias, tuning, buffer, detector, comparator, calibration logic) from their schematics.
 Phase noise and the model's frequency error come from the model bench, the logic rows from the rtl and flow benches, all in the same CI run.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
+| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.414 | | | | | met |
 | Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 22 | 9 | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | 12.329 | 11.882 | 12.829 | 11.893 | 12.827 | met |
-| Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
-| Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
-| Supply pushing (pushing) | at most 150 MHz/V | 26.7 | 27.3 | 21.1 | 24.4 | 25.6 | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.971 | 0.956 | 0.958 | 0.976 | 0.953 | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.919 to 0.987 | | | | | met |
-| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.340 | 1.343 | 1.338 | 1.418 | 1.369 | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.064 | 0.201 | 0.015 | 0.130 | 0.113 | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.332 | 11.884 | 12.834 | 11.896 | 12.831 | met |
+| Highest frequency (cover_high) | at least 13.8 GHz | 14.510 | 13.966 | 15.108 | 13.914 | 15.179 | met |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 315 | 140 | 334 | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.5 | 27.2 | 20.7 | 24.2 | 25.5 | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.961 | 0.950 | 0.940 | 0.964 | 0.943 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.888 to 0.970 | | | | | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.337 | 1.341 | 1.336 | 1.415 | 1.369 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.060 | 0.201 | 0.012 | 0.130 | 0.110 | met |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 100.00 | 99.99 | 99.99 | 99.98 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 100.00 | 99.99 | 99.99 | 99.99 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.47 | 3.02 | printed, missed at slow_hot |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.48 | 3.02 | printed, missed at slow_hot |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | Phase noise at 1 MHz, estimate at the worst of 16 tuning points (phase_noise) | at most -95 dBc/Hz | -100.9 | -101.5 | -100.6 | -100.8 | -101.1 | met |
 | Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.9 | -101.5 | -100.6 | -100.8 | -101.1 | printed, met |
@@ -56,10 +56,10 @@ Phase noise and the model's frequency error come from the model bench, the logic
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
 | Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 1.786, 0.113, 5 | | | | | met |
 | Routing violations (flow_violations) | 0 | 0 | | | | | met |
-| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.498 | 1.499 | 1.490 | 1.493 | 1.511 | pending |
-| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.293 | 0.308 | 0.286 | 0.162 | 0.360 | pending |
-| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.493 | 1.511 | pending |
-| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.162 | 0.360 | pending |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.494 | 1.497 | 1.482 | 1.490 | 1.506 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.289 | 0.304 | 0.279 | 0.162 | 0.355 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.490 | 1.506 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.162 | 0.355 | pending |
 
 Vce and Vbc are the intrinsic junction voltages that the kit's VBIC model reports for every HBT of the simulated netlist (vbe - vbc, and vbc): 97 HBTs on the extracted core, with the 46 dummies of the tail array counted apart.
 The rows after calibration read the disabled state before enable and the calibrated state after the final code. The whole-run rows read everything after enable, the top-code start and the search included.
@@ -70,12 +70,12 @@ The band points calibrate band 0 at vtune = vcc, band 2 at vcc/2 and band 3 at 0
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|
-| band 0, vtune = vcc | 25, 0.968 V, 1.477 V, 0.143 V | 16, 0.916 V, 1.494 V, 0.289 V |
-| band 2, vtune = vcc/2 | 24, 0.990 V, 1.477 V, 0.167 V | 6, 0.961 V, **1.511 V**, **0.383 V** |
-| band 3, vtune = 0 | 22, 0.986 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.496 V, **0.418 V** |
+| band 0, vtune = vcc | 25, 0.955 V, 1.474 V, 0.143 V | 17, 0.939 V, 1.488 V, 0.283 V |
+| band 2, vtune = vcc/2 | 24, 0.978 V, 1.474 V, 0.166 V | 6, 0.952 V, **1.507 V**, **0.377 V** |
+| band 3, vtune = 0 | 23, 1.002 V, 1.478 V, 0.193 V | **1**, 0.976 V, 1.492 V, **0.415 V** |
 
 Every band point took 7 cycles. Frequency and amplitude are taken from the tank's differential voltage over the last 10 ns of the cal run.
-The five mismatch samples at tt ended on codes 12, 10, 15, 15 and 13. Their whole-run figures, which no row judges, reached 1.518 V and 0.316 V (samples 2 and 1), from the same top-code start.
+The five mismatch samples at tt ended on codes 14, 7, 13, 12 and 14. Their whole-run figures, which no row judges, reached 1.540 V and 0.335 V (both in sample 2, which ends on code 7), from the same top-code start.
 ### Swing after calibration
 
 The swing is not yet held after calibration. The search runs with vtune at vcc/2, and with the code kept, vtune, temperature and supply then move the swing out of 0.8 to 1.1 V.
@@ -102,7 +102,7 @@ Three attempts at the cause are recorded in the notes, and none holds the swing 
 
 Designing runs outside CI are recorded in `doc/recorded-runs.md` and in the notes under `doc/notes/`.
 The band points at tt, slow and fast, and the four crossings outside the lock (ss devices with bcs passives and ff devices with wcs passives, `make crossings`), were run once outside CI on the earlier design (before the make before break and the spaced base lines) and are recorded there: every row that the specification's limits hold after calibration is met at each of them, and the whole-run stress misses there come from the same top-code start.
-Each search trial's swing is printed at its strobe, 1 ns and 2 ns before it. Over the last nanosecond before each strobe the swing moves by at most 0.3 % at tt, slow, fast and fast_cold, in the band points at fast_cold and in the mismatch samples, but by 4.1 % to 5.0 % at slow_hot in bands 1 to 3 and 10.3 % in band 0 (trial_final_drift_pct), and by 4.7 % at the ss_bcs_hot crossing outside CI. Those trials have not settled by the strobe (see the note on trial settling), which stays on the pending list.
+Each search trial's swing is printed at its strobe, 1 ns and 2 ns before it. Over the last nanosecond before each strobe the swing moves by at most 0.33 % at tt, slow, fast and fast_cold, in the band points at fast_cold and in the mismatch samples, but by 3.9 % to 4.7 % at slow_hot in bands 1 to 3 and 10.5 % in band 0 (trial_final_drift_pct), and by 4.7 % at the ss_bcs_hot crossing outside CI. Those trials have not settled by the strobe (see the note on trial settling), which stays on the pending list.
 
 ## Core layout
 
@@ -119,7 +119,7 @@ Device sizes, and the device count of every segment, are kept in one table at th
 
 ![Core layout](doc/layout_core.png)
 
-The figures come from the clean-clone CI run on 01fd9ad, whose revku_core sign-off passed DRC, LVS, core start-up at the five corners and the planted fault, and the wiring capacitance from `signoff extract` of the same layout, summed over every extracted capacitor. The unit base lines of the taildac keep an empty slot either side, which takes the cell from 48012 um² to 58491 um² (see the notes on the tail DAC layout and on trial settling).
+The figures come from the clean-clone CI run on ab253c2, whose revku_core sign-off passed DRC, LVS, core start-up at the five corners and the planted fault, and the wiring capacitance from `signoff extract` of the same layout, summed over every extracted capacitor. The unit base lines of the taildac keep an empty slot either side, which takes the cell from 48012 um² to 58491 um² (see the notes on the tail DAC layout and on trial settling).
 
 | Cell | DRC | LVS | Area | Wiring capacitance |
 |---|---|---|---|---|
@@ -135,7 +135,7 @@ The planted layout fault (one tail unit's degeneration left unjoined) is caught 
 The model bench (`scripts/model.py` with the decks in `benches/model/`) sets its parameters at each corner from block runs on the same netlists that CI signs off: the coil, an AC sweep of the tuning block, each band's loaded tank, the tail current against code, .noise runs of the core into an AC-shorted tank, of the varactor bias and of the tail current, and a pair of transistor transients at each band's calibration point.
 It then calibrates the model with the real `revku_cal` in Icarus in every band at vtune = 0, vcc/2, vcc and the band's steepest point, prints the worst Leeson estimate of the phase noise at 1 MHz with its tank, varactor bias and tail current terms, and compares the model's frequency with the code 12 transients of bands 0, 2 and 3.
 The estimate ignores cyclostationary noise and flicker upconversion.
-The planted circuit fault for the model (`tests/faults/bias_filter_short.patch`, the vg_var filter resistor drawn a hundred times too short) raises the varactor bias noise at 1 MHz, and the estimate then misses the phase-noise row. The clean-clone CI run on 9af6002 caught it.
+The planted circuit fault for the model (`tests/faults/bias_filter_short.patch`, the vg_var filter resistor drawn a hundred times too short) raises the varactor bias noise at 1 MHz, and the estimate then misses the phase-noise row. The clean-clone CI run on ab253c2 caught it.
 
 ## Logic benches and flow
 

@@ -51,57 +51,57 @@ The code then stays as the search left it, so the swing follows vtune, the suppl
 
 ## Characteristics
 
-Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit 01fd9ad (`.ci/run`), which ended in SIGNOFF OPEN: every failed row is on the pending list, and the circuit is not signed off.
+Every figure in these tables comes from the clean-clone CI run of `signoff run signoff/revku.toml` on commit ab253c2 (`.ci/run`), which ended in SIGNOFF OPEN: every failed row is on the pending list, and the circuit is not signed off.
 
 | Row | Limit | tt | slow | fast | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.411 | | | | | met |
+| Frequency, band 1, vtune = vcc/2 (function_tt) | 13.2 to 13.8 GHz | 13.414 | | | | | met |
 | Calibrated code (function) | 1 to 30 | 12 | 13 | 10 | 22 | 9 | met |
-| Lowest frequency (cover_low) | at most 13.2 GHz | 12.329 | 11.882 | 12.829 | 11.893 | 12.827 | met |
-| Highest frequency (cover_high) | at least 13.8 GHz | 14.507 | 13.963 | 15.104 | 13.910 | 15.175 | met |
-| Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 314 | 139 | 333 | met |
-| Supply pushing (pushing) | at most 150 MHz/V | 26.7 | 27.3 | 21.1 | 24.4 | 25.6 | met |
-| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.971 | 0.956 | 0.958 | 0.976 | 0.953 | met |
-| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.919 to 0.987 | | | | | met |
-| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.340 | 1.343 | 1.338 | 1.418 | 1.369 | met |
-| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.064 | 0.201 | 0.015 | 0.130 | 0.113 | met |
+| Lowest frequency (cover_low) | at most 13.2 GHz | 12.332 | 11.884 | 12.834 | 11.896 | 12.831 | met |
+| Highest frequency (cover_high) | at least 13.8 GHz | 14.510 | 13.966 | 15.108 | 13.914 | 15.179 | met |
+| Smallest band overlap (cover_overlap) | at least 0 MHz | 223 | 135 | 315 | 140 | 334 | met |
+| Supply pushing (pushing) | at most 150 MHz/V | 26.5 | 27.2 | 20.7 | 24.2 | 25.5 | met |
+| Differential amplitude (amplitude) | 0.8 to 1.1 V | 0.961 | 0.950 | 0.940 | 0.964 | 0.943 | met |
+| Amplitude, 5 mismatch samples at tt (amplitude_mismatch) | 0.8 to 1.1 V | 0.888 to 0.970 | | | | | met |
+| Highest HBT Vce after calibration (vce_peak) | at most 1.5 V | 1.337 | 1.341 | 1.336 | 1.415 | 1.369 | met |
+| Highest HBT Vbc forward after calibration (vbc_forward) | at most 0.3 V | 0.060 | 0.201 | 0.012 | 0.130 | 0.110 | met |
 | Cycles to the final code (cal_cycles) | at most 12 | 7 | 7 | 7 | 7 | 7 | met |
-| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 100.00 | 99.99 | 99.99 | 99.98 | met |
+| Amplitude 20 ns after the final code (settling) | at least 90 % | 99.97 | 100.00 | 99.99 | 99.99 | 99.99 | met |
 | Power (power) | at most 80 mW | 58.3 | | | | | met |
-| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.47 | 3.02 | printed, missed at slow_hot |
+| Core current (core_current, stretch) | at most 4 mA | 3.68 | 3.69 | 3.56 | 4.48 | 3.02 | printed, missed at slow_hot |
 | Bias start-up (bias_startup) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | met |
-| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.8 | -101.4 | -98.6 | -100.5 | -100.9 | printed, missed at fast |
-| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.593 | 0.570 | 0.588 | 0.711 | 0.597 | met |
+| Phase noise at 1 MHz, estimate (phase_noise) | at most -95 dBc/Hz | -100.9 | -101.5 | -100.6 | -100.8 | -101.1 | met |
+| Phase noise at 1 MHz (phase_noise_stretch) | at most -100 dBc/Hz | -100.9 | -101.5 | -100.6 | -100.8 | -101.1 | printed, met |
+| Model frequency error at three tuning points (model_frequency) | at most 1 % | 0.658 | 0.618 | 0.672 | 0.805 | 0.595 | met |
 | Logic bench around the model, failures and checks (logic_bench, logic_checks) | 0, at least 1 | 0, 648 | | | | | met |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | | met |
 | Setup and hold slack, slow and fast, 5 % derate (flow_setup, flow_hold, flow_derate) | at least 0 ns, 5 % | 1.786, 0.113, 5 | | | | | met |
 | Routing violations (flow_violations) | 0 | 0 | | | | | met |
-| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.498 | 1.499 | 1.490 | 1.493 | 1.511 | pending |
-| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.293 | 0.308 | 0.286 | 0.162 | 0.360 | pending |
-| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.493 | 1.511 | pending |
-| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.162 | 0.360 | pending |
+| Whole-run Vce, band 1 (vce_run) | at most 1.5 V | 1.494 | 1.497 | 1.482 | 1.490 | 1.506 | pending |
+| Whole-run Vbc forward, band 1 (vbc_run) | at most 0.3 V | 0.289 | 0.304 | 0.279 | 0.162 | 0.355 | pending |
+| Whole-run Vce with en dropped (disable_vce) | at most 1.5 V | | | | 1.490 | 1.506 | pending |
+| Whole-run Vbc forward with en dropped (disable_vbc) | at most 0.3 V | | | | 0.162 | 0.355 | pending |
 
 Band points, in CI at slow_hot and fast_cold. Their vtune values are test points that bracket the tank's loss, not the calibration sequence, which holds vtune at vcc/2:
 
 | Band point | slow_hot: code, amplitude, vce_run_v, vbc_run_v | fast_cold: code, amplitude, vce_run_v, vbc_run_v |
 |---|---|---|
-| band 0, vtune = vcc | 25, 0.968 V, 1.477 V, 0.143 V | 16, 0.916 V, 1.494 V, 0.289 V |
-| band 2, vtune = vcc/2 | 24, 0.990 V, 1.477 V, 0.167 V | 6, 0.961 V, **1.511 V**, **0.383 V** |
-| band 3, vtune = 0 | 22, 0.986 V, 1.481 V, 0.196 V | **0**, 0.961 V, 1.496 V, **0.418 V** |
+| band 0, vtune = vcc | 25, 0.955 V, 1.474 V, 0.143 V | 17, 0.939 V, 1.488 V, 0.283 V |
+| band 2, vtune = vcc/2 | 24, 0.978 V, 1.474 V, 0.166 V | 6, 0.952 V, **1.507 V**, **0.377 V** |
+| band 3, vtune = 0 | 23, 1.002 V, 1.478 V, 0.193 V | **1**, 0.976 V, 1.492 V, **0.415 V** |
 
-Calibrated code and amplitude in every band at every corner at the band points' test values of vtune (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on the earlier design (commit 2a72ee0, recorded runs), before the make before break and the spaced base lines, and were not rerun. On the locked points the change moved codes by up to two (slow_hot in bands 0 to 3, fast_cold in band 1).
+Calibrated code and amplitude in every band at every corner at the band points' test values of vtune (band 0 at vtune = vcc, bands 1 and 2 at vcc/2, band 3 at 0). Band 1 and the slow_hot and fast_cold band points are from the CI run above; the tt, slow and fast band points are from `signoff sim` runs outside CI on an earlier design (commit 2a72ee0, recorded runs), before the make before break, the spaced base lines, the bias gate filters and the 12 kohm varactor gate resistors, and were not rerun.
 
 | Band | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| band 0 | 20, 1.029 V | 20, 0.973 V | 17, 0.946 V | 25, 0.968 V | 16, 0.916 V |
-| band 1 | 12, 0.971 V | 13, 0.956 V | 10, 0.958 V | 22, 0.976 V | 9, 0.953 V |
-| band 2 | 10, 0.966 V | 12, 0.974 V | 8, 0.962 V | 24, 0.990 V | 6, 0.961 V |
-| band 3 | 8, 1.051 V | 6, 0.973 V | 4, 1.001 V | 22, 0.986 V | **0**, 0.961 V |
+| band 0 | 20, 1.029 V | 20, 0.973 V | 17, 0.946 V | 25, 0.955 V | 17, 0.939 V |
+| band 1 | 12, 0.961 V | 13, 0.950 V | 10, 0.940 V | 22, 0.964 V | 9, 0.943 V |
+| band 2 | 10, 0.966 V | 12, 0.974 V | 8, 0.962 V | 24, 0.978 V | 6, 0.952 V |
+| band 3 | 8, 1.051 V | 6, 0.973 V | 4, 1.001 V | 23, 1.002 V | **1**, 0.976 V |
 
 Vce and Vbc are the intrinsic junction voltages of the kit's VBIC model, scanned over every HBT of the simulated netlist (97 on the extracted core, with the 46 dummies of the tail array counted apart).
 
-The rtl and flow benches ran in the same CI run. The phase-noise, model and Monte Carlo sections below and the recorded data in `doc/data/` come from `make model-data` and `make mc-table` on the tree of commit 02f1a72, which adds the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors. Its clean-clone CI run (on 9af6002) gave the same model figures, but lost one tune run at tt to the KLU solver (see the README), so the figures above are not yet from a green CI run of this design.
+The rtl and flow benches ran in the same CI run. The phase-noise, model and Monte Carlo sections below and the recorded data in `doc/data/` come from `make model-data` and `make mc-table` on the tree of commit 02f1a72, which adds the tail-noise term, the per-band model, the bias gate filters and the 12 kohm varactor gate resistors. The model bench of the CI run above gave the same phase-noise and model figures.
 The rtl bench and the flow run no process corner, and the flow times the slow and fast libraries itself.
 
 ### Swing after calibration
@@ -241,12 +241,12 @@ Both pass the kit's DRC deck and LVS in `signoff run signoff/revku_core.toml` (C
 
 ## Known limits
 
-- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.511 V collector-emitter and 0.360 V base-collector forward in band 1, and 1.511 V and 0.418 V in bands 2 and 3, and at slow 0.308 V forward (CI run on 01fd9ad); the mismatch samples at tt reach 1.518 V and 0.316 V, which no row judges; on the earlier design, at tt band 3 reached 1.513 V and 0.339 V, and the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
+- The top-code start overdrives the core with the 41 uA LSB: at fast_cold the whole run reaches 1.506 V collector-emitter and 0.355 V base-collector forward in band 1, and 1.507 V and 0.415 V in bands 2 and 3, and at slow 0.304 V forward (CI run on ab253c2); the mismatch samples at tt reach 1.540 V and 0.335 V, which no row judges; on the earlier design, at tt band 3 reached 1.513 V and 0.339 V, and the crossings outside the lock up to 1.529 V and 0.362 V (runs outside CI). The tail reference follows the core's need over temperature but only 0.85 to 1.09 of it over process. Open, on the pending list.
 - The swing after calibration is not held. With the code kept, vtune at either end, the other end of the temperature range or the other supply end take it out of 0.8 to 1.1 V (0.369 V to 1.480 V over every band and corner, `make range`), and band 3 at slow_hot held at −40 C and 3.465 V goes 0.305 V base-collector forward. Three attempts at the cause are recorded in the note on the swing after calibration. Open, on the pending list.
-- Band 3 at fast_cold calibrates on code 0, while slow_hot ends on code 22 there.
+- Band 3 at fast_cold calibrates on code 1, while slow_hot ends on code 23 there.
 - The tuning range is taken with the upper edges at code 16, the search's first trial, which reads them up to about 0.1 % high where the search ends under code 16 (bands 1 and 2 at fast and fast_cold).
-- Trials are still moving at their strobes at slow_hot: 4.1 % to 5.0 % over the last nanosecond in bands 1 to 3, and 10.3 % in band 0, where the first trial regrows slowly after the step down from the top code (CI run on 01fd9ad), and 4.7 % at the ss_bcs_hot crossing (outside CI). At the other locked corners and band points the trials are flat to 0.3 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.
-- The core current exceeds the 4 mA stretch row at slow_hot (4.47 mA).
+- Trials are still moving at their strobes at slow_hot: 3.9 % to 4.7 % over the last nanosecond in bands 1 to 3, and 10.5 % in band 0, where the first trial regrows slowly after the step down from the top code (CI run on ab253c2), and 4.7 % at the ss_bcs_hot crossing (outside CI). At the other locked corners and band points the trials are flat to 0.33 %. The decisions were right in every run. The logic makes the next trial's bit at the strobe and the tail DAC layout spaces the unit base lines, which removed the dips that a bit switching off caused on the extracted core (see the note on trial settling). Open, on the pending list.
+- The core current exceeds the 4 mA stretch row at slow_hot (4.48 mA).
 - The phase-noise estimate is a Leeson estimate with baseband terms. It holds no cyclostationary noise and no flicker upconversion, and its tank noise factor counts the loading blocks' loss noise twice.
 - The model's pushing between the band points is its own: transistor pairs exist only at the four band points, and the worst estimate lies at mid range in band 0, where the model's K_I (21 to 32 MHz/mA) lies above most of the transistor pairs' 6 to 27 MHz/mA at the band points.
 - The Monte Carlo's tail spreads come from 20 operating-point samples of the tail at each corner, taken before the bias gate filters, which do not move the DC. Its trip spread was sampled at tt, slow_hot and fast_cold only, and slow and fast take the tt figures.
